@@ -1,35 +1,62 @@
 * Boxtide 4-bit differential tuning bank
-* Each bit is a cap_cmim pair from SECP and SECN with an NMOS switch between the
-* bottom plates. An off bit still shows its pair in series with the switch
-* junctions. Switches are sized so that junction and overlap capacitance is
-* about 0.4 of the pair, which keeps the all-off bank near 14 fF.
-.subckt tuning_bank SECP SECN CODE0 CODE1 CODE2 CODE3 VSS
+* Bit b is 2^b unit cells in parallel. A unit is a cap_cmim from each of SECP
+* and SECN to its own bottom plate, with an NMOS switch between the plates.
+* The plates of a bit are biased through rhigh from the bit's inverted code, so
+* an off bit holds its plates at VSTORE. The off switch then sees a gate at
+* least VSTORE below its source and drain, and its junctions stay reverse
+* biased over the whole swing.
+.subckt tuning_bank SECP SECN CODE0 CODE1 CODE2 CODE3 VSTORE VSS
 
-* Bit 0, Ca 6 fF a side
-XC0P SECP b0p cap_cmim w=2.0u l=2.0u
-XC0N SECN b0n cap_cmim w=2.0u l=2.0u
-XM0 b0p CODE0 b0n VSS sg13_lv_nmos w=3.4u l=0.13u ng=1    ; Ron near 340 ohm, Q about 30, width scales with Ca
-XR0P b0p VSS VSS rhigh w=0.5u l=40u                         ; holds the off plates at VSS
-XR0N b0n VSS VSS rhigh w=0.5u l=40u
+* Plate bias, inverted code on VSTORE
+XIN0 BIAS0 CODE0 VSTORE VSS tuning_inv
+XIN1 BIAS1 CODE1 VSTORE VSS tuning_inv
+XIN2 BIAS2 CODE2 VSTORE VSS tuning_inv
+XIN3 BIAS3 CODE3 VSTORE VSS tuning_inv
 
-* Bit 1, Ca 12 fF a side
-XC1P SECP b1p cap_cmim w=2.83u l=2.83u
-XC1N SECN b1n cap_cmim w=2.83u l=2.83u
-XM1 b1p CODE1 b1n VSS sg13_lv_nmos w=6.8u l=0.13u ng=2
-XR1P b1p VSS VSS rhigh w=0.5u l=40u
-XR1N b1n VSS VSS rhigh w=0.5u l=40u
+* 109 kohm against 360 ohm of bit 3's plate capacitance at 5.8 GHz, and an
+* 8 ns time constant for a code change
+XRB0P b0p BIAS0 VSS rhigh w=0.5u l=40u
+XRB0N b0n BIAS0 VSS rhigh w=0.5u l=40u
+XRB1P b1p BIAS1 VSS rhigh w=0.5u l=40u
+XRB1N b1n BIAS1 VSS rhigh w=0.5u l=40u
+XRB2P b2p BIAS2 VSS rhigh w=0.5u l=40u
+XRB2N b2n BIAS2 VSS rhigh w=0.5u l=40u
+XRB3P b3p BIAS3 VSS rhigh w=0.5u l=40u
+XRB3N b3n BIAS3 VSS rhigh w=0.5u l=40u
 
-* Bit 2, Ca 24 fF a side
-XC2P SECP b2p cap_cmim w=4.0u l=4.0u
-XC2N SECN b2n cap_cmim w=4.0u l=4.0u
-XM2 b2p CODE2 b2n VSS sg13_lv_nmos w=13.7u l=0.13u ng=4
-XR2P b2p VSS VSS rhigh w=0.5u l=40u
-XR2N b2n VSS VSS rhigh w=0.5u l=40u
+* Bit 0
+XU0 SECP SECN b0p b0n CODE0 VSS tuning_unit
 
-* Bit 3, Ca 48 fF a side
-XC3P SECP b3p cap_cmim w=5.66u l=5.66u
-XC3N SECN b3n cap_cmim w=5.66u l=5.66u
-XM3 b3p CODE3 b3n VSS sg13_lv_nmos w=27.4u l=0.13u ng=8
-XR3P b3p VSS VSS rhigh w=0.5u l=40u
-XR3N b3n VSS VSS rhigh w=0.5u l=40u
+* Bit 1
+XU1A SECP SECN b1p b1n CODE1 VSS tuning_unit
+XU1B SECP SECN b1p b1n CODE1 VSS tuning_unit
+
+* Bit 2
+XU2A SECP SECN b2p b2n CODE2 VSS tuning_unit
+XU2B SECP SECN b2p b2n CODE2 VSS tuning_unit
+XU2C SECP SECN b2p b2n CODE2 VSS tuning_unit
+XU2D SECP SECN b2p b2n CODE2 VSS tuning_unit
+
+* Bit 3
+XU3A SECP SECN b3p b3n CODE3 VSS tuning_unit
+XU3B SECP SECN b3p b3n CODE3 VSS tuning_unit
+XU3C SECP SECN b3p b3n CODE3 VSS tuning_unit
+XU3D SECP SECN b3p b3n CODE3 VSS tuning_unit
+XU3E SECP SECN b3p b3n CODE3 VSS tuning_unit
+XU3F SECP SECN b3p b3n CODE3 VSS tuning_unit
+XU3G SECP SECN b3p b3n CODE3 VSS tuning_unit
+XU3H SECP SECN b3p b3n CODE3 VSS tuning_unit
 .ends tuning_bank
+
+* One LSB: 3.6 fF differential between on and off
+.subckt tuning_unit SECP SECN BP BN GATE VSS
+XCP SECP BP cap_cmim w=2.6u l=2.6u
+XCN SECN BN cap_cmim w=2.6u l=2.6u
+XM BP GATE BN VSS sg13_lv_nmos w=6u l=0.13u ng=2    ; 170 ohm on at tt, Q near 45 with the pair
+.ends tuning_unit
+
+* Plate bias driver, minimum size
+.subckt tuning_inv Y A VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+.ends tuning_inv
