@@ -146,10 +146,17 @@ if {abs([dict get $ramp temp_used] - $temp) > 0.01} {
 set top 1.3
 set rise [expr {$top / 0.2e6}]
 set stimulus "PWL(0 0 $rise $top)"
+# Release delay: READY's rise less the moment VSTORE passes the rising threshold of the slow
+# ramps above, both times taken on the cold start. The slow-ramp threshold is the one the trim
+# sets, so the delay holds the comparator's own delay and any lag of VREF, BIASOK or the tap.
+set threshold [dict get $ramp vth_rise]
 set path [deck coldstart $code "" $stimulus [expr {$rise + 20e-6}] [list \
     "meas tran release_v find v(vstore) when half=0 rise=1" \
-    "meas tran biasok_v find v(vstore) when biasok_half=0 rise=1"]]
-set start [run $path {release_v biasok_v}]
+    "meas tran biasok_v find v(vstore) when biasok_half=0 rise=1" \
+    "meas tran release_t when half=0 rise=1" \
+    "meas tran threshold_t when v(vstore)=$threshold rise=1"]]
+set start [run $path {release_v biasok_v release_t threshold_t}]
+set delay [expr {1e6 * ([dict get $start release_t] - [dict get $start threshold_t])}]
 
 puts "trim_code = $code"
 puts "vth_rise_untrimmed_v = $untrimmed"
@@ -158,3 +165,4 @@ puts "vth_fall_v = [dict get $ramp vth_fall]"
 puts "hysteresis_mv = [expr {1000 * ([dict get $ramp vth_rise] - [dict get $ramp vth_fall])}]"
 puts "release_v = [dict get $start release_v]"
 puts "biasok_v = [dict get $start biasok_v]"
+puts "release_delay_us = $delay"

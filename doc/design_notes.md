@@ -46,7 +46,23 @@ At ss_cold the third front end still falls at every code (best -0.52 mV/us at co
 
 **Reference mismatch, open.** The 0.5 um by 0.5 um core device sets most of VREF's spread (about 43 mV sigma across five samples), which uses most of the trim range. Three larger core sizes made VREF rise by 23 mV to 40 mV from 25 C to 70 C at ff, which pushes the ff_hot threshold out of its window, so the small device stays for now.
 
-**BIASOK late on a cold start, open.** The VREF branch's 10.9 Mohm resistor and its substrate capacitance delay BIASOK to 1.25 V at tt on a 0.2 V/us ramp. Pre-charging VREF through a PMOS overshot to 0.8 V and took 3 us to recover, so it was dropped.
+**BIASOK late on a cold start, open.** On the detector bench's 0.2 V/us cold start BIASOK rises at 1.249 V (tt), 1.296 V (ss_cold) and 0.682 V (ff_hot), and READY follows 2.40 us, 6.97 us and 2.25 us after VSTORE passes the slow-ramp threshold (`release_delay_us`, `signoff sim signoff/boxtide.toml detector --corner CORNER --samples 0`). The rhigh model puts half of each resistor's substrate capacitance on either end, about 176 fF for XR2 (a one-off AC run at tt), so the VREF branch's 20 nA needs some 5 us to charge both ends of XR2. Three things add to it on a ramp:
+
+- The start-up device keeps injecting. XCX needs 2.8 nA to follow 0.2 V/us and XMPX gives about half a unit, so x stays 0.3 V to 0.5 V under VSTORE and the core runs hot until the ramp stops.
+- XMP2 charges the capacitance from pg to ground as well as the core's current, so every copy runs up to twice its settled current on the ramp and VREF overshoots (0.50 V at tt, 0.52 V at ff_hot, against 0.44 V settled). At ff_hot the comparator then waits for VREF to fall, which is why READY is late there although BIASOK is early.
+- XCB feeds b1 2.8 nA on the ramp against a net pull-down of about 3 nA, so b1 only falls once the ramp has stopped.
+
+Pre-charging VREF through a PMOS from VSTORE overshot to 0.8 V and took 3 us to recover. Three further attempts were run with the cold-start deck of the detector bench on trial netlists (ngspice at tt, ss_cold and ff_hot, trim codes 16, 7 and 23 as the bench chose them), none of which went into the tree:
+
+| Attempt | Change | BIASOK at (tt, ss_cold, ff_hot) | READY at |
+|---|---|---|---|
+| 1 | 12 units from pg into VREF through a PMOS opened by BIASOK, and BIASOK with hysteresis (a second pull-up unit on b1 that BIASOK switches off, XMN4 doubled) | 0.814, 1.090, 0.490 V | 1.293, 1.300, 1.281 V |
+| 2 | A copy of the VREF branch at four times the current and a quarter of the resistor, switched onto VREF and n3 until BIASOK, with the start-up fix and the hysteresis of attempt 1 | 0.962, 1.225, 0.542 V | 0.963, 1.225, 0.544 V |
+| 3 | VREF branch at eight units with half of XR2 (5.4 Mohm) and a diode of twice the width, which keeps VREF within 0.5 mV at every corner from 0 C to 70 C, XMPX at 2 um so that the start-up turns off on the ramp, and the hysteresis of attempt 1 | 0.846, 1.191, 0.503 V | 1.283, 1.193, 1.258 V |
+
+In attempt 1 n3 lags VREF by the resistor's RC, so BIASOK came late and VREF had already reached 0.78 V at tt. In attempt 2 switching the copy's mirror out kicked pg by 20 mV, the core current fell by about 40%, and VREF dropped from 0.43 V to 0.38 V just as BIASOK rose, so READY came early at ff_hot. Attempt 3 charges VREF four times faster for 20 nA more (63 nA in the reference at tt and 1.0 V), but the hot core on the ramp takes VREF to 0.62 V at tt. A capacitor from pg to VSTORE of 37 fF to 96 fF held VREF under 0.46 V at tt, but it let READY rise at 0.55 V at ff_hot and moved BIASOK at tt to between 0.95 V and 1.06 V. We expect the fix to need all of attempt 3, a core whose copies do not see the ramp (pg driven from a low impedance, or the mirrors fed from a node that follows VSTORE), and a b1 stage with more current than XCB's coupling. The ss_cold corner also needs the PMOS copies to conduct earlier, since at 0 C they only start at about 0.55 V.
+
+**Draw at 1.0 V.** The quiescent bench also holds a second reference and detector at 1.0 V, the node voltage of the sensitivity bench, and prints their draw as `iq_1v0_na`: 134.4 nA at tt, 96.8 nA at ss_cold and 262.4 nA at ff_hot (70 C), from `signoff sim signoff/boxtide.toml quiescent --corner CORNER`. At ff_hot and 1.3 V the reference takes 90 nA, the divider 101 nA and the comparator with the load switch 127 nA. The reference and the comparator scale with the PTAT bias at the bcs resistor corner. No change to the draw was made, since none of the attempts above kept every row.
 
 ## Comparator and logic
 
