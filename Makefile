@@ -2,7 +2,7 @@
 
 CONFIG := signoff/boxtide.toml
 
-.PHONY: all test harvest signoff clean
+.PHONY: all test harvest signoff clean layout
 
 all: build/calibration.vvp
 
@@ -16,6 +16,17 @@ test: all
 # Whole circuit at the typical corner
 harvest: all
 	signoff sim $(CONFIG) top --corner tt
+
+# Harvester core layout from the kit's Magic device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := build/layout/harvester_core.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/harvester_core.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/harvester_core.tcl </dev/null >build/layout.log 2>&1 || (cat build/layout.log; exit 1)
+	test -s $@ || (cat build/layout.log; exit 1)
 
 signoff: all
 	signoff run $(CONFIG)

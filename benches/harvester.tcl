@@ -20,9 +20,7 @@ proc harvester::head {title} {
     set text "$title\n"
     append text ".include $::env(SIGNOFF_HEADER)\n"
     append text ".include $::env(SIGNOFF_NETLIST)\n"
-    foreach level {harvester_core front_end} {
-        append text ".include $root/spice/$level.spice\n"
-    }
+    append text ".include $root/spice/front_end.spice\n"
 
     # Relaxed from 1e-4 to hold a 300 ns run near 20 s. On an earlier front end
     # (LS 5 nH, tt, code 1) this moved the efficiency by 0.06 points.

@@ -17,9 +17,4 @@ XMN3 AP AN VMID VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XMN4 AN AP VMID VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XMP3 AP AN VSTORE VSTORE sg13_lv_pmos w=4.5u l=0.13u ng=3
 XMP4 AN AP VSTORE VSTORE sg13_lv_pmos w=4.5u l=0.13u ng=3
-
-* Estimated wire loads
-XWAP AP VSS cparasitic c=4f
-XWAN AN VSS cparasitic c=4f
-XWMID VMID VSS cparasitic c=6f
 .ends rectifier
