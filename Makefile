@@ -25,8 +25,9 @@ layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): layout/harvester_core.tcl
 	rm -rf build/layout
+	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/harvester_core.tcl </dev/null >build/layout.log 2>&1 || (cat build/layout.log; exit 1)
-	test -s $@ || (cat build/layout.log; exit 1)
+	grep -q "^harvester_core written" build/layout.log || (cat build/layout.log; exit 1)
 
 signoff: all
 	signoff run $(CONFIG)

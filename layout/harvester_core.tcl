@@ -545,5 +545,5 @@ layout.write(sys.argv[1])
 }
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 exec $python -c $marker $gds
-puts "harvester_core: [box values]"
+puts "harvester_core written: [box values]"
 quit -noprompt

@@ -65,3 +65,30 @@ At ss_cold the third front end still falls at every code (best -0.52 mV/us at co
 **Comparator offset and droop, open.** With mismatch the offset is about 10 mV in either SWAP state, against 1.2 mV to 2.5 mV with mismatch on the input pair alone, and the held sample drifts 6 mV in 2 s at tt. The swapped pair therefore ties for any step inside about 10 mV. Neither a weaker tail nor larger swap switches moved the offset, and no auto-zero or trim is built yet.
 
 **Whole-circuit runs too slow.** A strap expression `1e12 * floor(trim / 1) % 2` parsed as `(1e12 * floor(trim)) % 2`, which shorted VSTORE through 2 ohm and collapsed it in 2 ns. With that fixed the whole circuit ran at about 1.2 s of CPU per ns, five times the plan's figure. The 32-tap mux tree of the first detector was replaced by five shorted segments (155 to 26 devices), but the logic's 17 kit buffers and the comparator's gates still cost about half of every step. At 10 MHz the search's first decision comes about 50 cycles after CODE_LOAD falls, so `top` stops at 300 ns and the decision is left to the `calibration` bench.
+
+## Layout
+
+The core is drawn by `layout/harvester_core.tcl`, which places the kit's Magic device generators and wires them. `make layout` runs it in batch Magic and writes `build/layout/harvester_core.gds`. The axis between SECP (left) and SECN (right) is vertical, and every half is drawn once for each side with the generator cells mirrored. From the bottom edge up, the core contains the 1.35 pF VMID capacitor on the axis, the lower VSS rail, stage 1 (an NMOS under a PMOS on each side, gates joined between them), the VMID rail, stage 2 with its 150 fF coupling capacitors beside it, the VSTORE rail, the four plate bias drivers, the upper VSS rail, the four bias lines and the bank. The bank has one unit a row (bit 0 at the bottom, bit 3 at the top), with the switch on the axis and a capacitor on each side. The bias resistors stand beside the bank, four on each side.
+
+SECP and SECN run the full height as TopMetal2 trunks (4 um wide) from the bottom edge, over TopMetal1 columns that join the stage-1 outputs, the coupling capacitors' top plates and the bank's top plates. Each stage's cross-coupling is a metal 4 strap from the other side's output to the joined gates. The two straps of a stage have equal length and layer and sit 1.4 um apart in height, because they cross on the axis. The bank switch is a single two-finger device on the axis, so its drain reaches the SECP-side plate on the upper strap and its source reaches the SECN-side plate on the lower one.
+
+| Port | Layer | Where |
+|---|---|---|
+| SECP, SECN | TopMetal2 | bottom edge, 6.6 um either side of the axis |
+| CODE0 to CODE3 | Metal4 | top edge, on the axis |
+| VSTORE | Metal3 | rail above stage 2 |
+| VSS | Metal3 | lower rail, also carried up both edges to the upper rail; the substrate |
+
+Every device size is taken from the `size` table at the top of the script, in the same units as the schematics (`w`, `l` and `ng` for transistors, `w` and `l` for capacitors and resistors). A change to `spice/tuning_bank.spice` or `spice/rectifier.spice` is a one-line edit there, for instance `stage_n {w 4 l 0.13 ng 2}`. Rows, rails and device spacing follow the generated sizes. The capacitors' positions follow their widths, and the bias resistors stay centred beside the bank, so a much longer resistor than the bank's height would need its own place.
+
+DRC (`signoff run signoff/harvester_core.toml --only drc`) is clean in the kit's KLayout deck, and LVS (`--only lvs`) matches. The extracted core has not yet been simulated in the harvest bench (see the last note below).
+
+**Resistors missing from LVS.** Magic wrote the eight rhigh resistors without EXTBlock (111/0) and nSD (7/0), so the extraction found no resistors and every bias net was open. The script now adds both layers to each rhigh cell of the GDS through KLayout's Python module. Growing only the poly heads by 0.18 um left the body uncovered and failed Rhi.a and Rhi.f, so the script copies the kit's own rhigh cell: poly heads and body grown by 0.18 um, plus the salicide block.
+
+**Generator gate pads against the source and drain straps.** With one gate contact the generator places the guard ring too close to the channel (pSD.j), and on a finger under 1.5 um its gate pad sits 0.19 um from the source and drain straps (M2.b). Every device therefore has gate contacts at both ends, and fingers under 1.5 um get our own source and drain pads, kept 0.21 um clear of the gate pads.
+
+**Notch at the gate strap.** A 0.3 um gate strap on a bar whose middle is 0.31 um wide left a 5 nm notch, and its end cap reached to 0.2 um from the drain straps. Both showed as M2.b. The strap is now exactly as wide as the bar's middle and starts at the bar's centre line.
+
+**Bit 0 plate open.** Bit 0 has a single row, and its resistor tab was placed half a row pitch above that row, off the plate. LVS showed the bit's plate and its resistor end as separate nets. A single-row bit now has its tab at the row's height.
+
+**Harvest bench on the extracted core.** `signoff sim signoff/harvester_core.toml harvest --corner tt` stopped in the first ngspice run with ".ic syntax error". The flat extraction names the rectifier's inner nets `xrect_vmid`, `xrect_ap` and `xrect_an`, while `benches/harvester.tcl` sets initial conditions and writes data on `xfe.xcore.xrect.vmid` and `xfe.xcore.xrect.ap`. The bench has to name those nets in the extracted form before an extracted efficiency exists.
