@@ -81,6 +81,10 @@ SECP and SECN run the full height as TopMetal2 trunks (4 um wide) from the botto
 
 Every device size is taken from the `size` table at the top of the script, in the same units as the schematics (`w`, `l` and `ng` for transistors, `w` and `l` for capacitors and resistors). A change to `spice/tuning_bank.spice` or `spice/rectifier.spice` is a one-line edit there, for instance `stage_n {w 4 l 0.13 ng 2}`. Rows, rails and device spacing follow the generated sizes. The capacitors' positions follow their widths, and the bias resistors stay centred beside the bank, so a much longer resistor than the bank's height would need its own place.
 
+![Harvester core layout](layout.png)
+
+The figure was rendered by `$PYTHON_EXE doc/layout_png.py` (KLayout) from the GDS that `make layout` wrote from this tree.
+
 DRC (`signoff run signoff/harvester_core.toml --only drc`) is clean in the kit's KLayout deck, and LVS (`--only lvs`) matches. The extracted core has not yet been simulated in the harvest bench (see the last note below).
 
 **Resistors missing from LVS.** Magic wrote the eight rhigh resistors without EXTBlock (111/0) and nSD (7/0), so the extraction found no resistors and every bias net was open. The script now adds both layers to each rhigh cell of the GDS through KLayout's Python module. Growing only the poly heads by 0.18 um left the body uncovered and failed Rhi.a and Rhi.f, so the script copies the kit's own rhigh cell: poly heads and body grown by 0.18 um, plus the salicide block.
