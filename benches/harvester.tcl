@@ -7,6 +7,14 @@ namespace eval harvester {
     variable dir $::env(SIGNOFF_DIR)
     variable f0 5.8e9
     variable cstore 1e-9
+
+    # Rectifier nets inside the core: flat names once the core is extracted
+    variable rect xrect.
+    set handle [open $::env(SIGNOFF_NETLIST)]
+    if {[regexp {\mxrect_vmid\M} [read $handle]]} {
+        set rect xrect_
+    }
+    close $handle
 }
 
 proc harvester::fail {message} {
@@ -89,6 +97,7 @@ proc harvester::column {table name} {
 proc harvester::front_end_runs {deck cases dbm rload stop {saved_cycles 102} {lp_scale 1} {ls_scale 1}} {
     variable f0
     variable dir
+    variable rect
     set window_start [expr {$stop - double($saved_cycles) / $f0}]
     set text [head "Boxtide front end at $dbm dBm into $rload ohm"]
     append text [rf_source $dbm]
@@ -97,9 +106,9 @@ proc harvester::front_end_runs {deck cases dbm rload stop {saved_cycles 102} {lp
     append text ".param vstart=1.0 vmid=0.5\n"
     append text "CSTORE vstore istore 1n\nVISTORE istore 0 0\n"
     append text "RLOAD vstore 0 $rload\n"
-    append text ".ic v(vstore)={vstart} v(xfe.xcore.xrect.vmid)={vmid}\n"
+    append text ".ic v(vstore)={vstart} v(xfe.xcore.${rect}vmid)={vmid}\n"
     append text ".ic v(xfe.secp)={vmid / 2} v(xfe.secn)={vmid / 2}\n"
-    append text ".ic v(xfe.xcore.xrect.ap)={(vmid + vstart) / 2} v(xfe.xcore.xrect.an)={(vmid + vstart) / 2}\n"
+    append text ".ic v(xfe.xcore.${rect}ap)={(vmid + vstart) / 2} v(xfe.xcore.${rect}an)={(vmid + vstart) / 2}\n"
     append text ".tran 1p $stop $window_start 5p uic\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     foreach item $cases {
@@ -108,7 +117,7 @@ proc harvester::front_end_runs {deck cases dbm rload stop {saved_cycles 102} {lp
             set vmid [expr {$vstart / 2.0}]
         }
         append text "alterparam code=$code\nalterparam vstart=$vstart\nalterparam vmid=$vmid\nreset\nrun\n"
-        append text "wrdata [file join $dir $name.dat] v(rfin) i(vsrc) v(vstore) i(vistore) v(xfe.xcore.xrect.vmid)\n"
+        append text "wrdata [file join $dir $name.dat] v(rfin) i(vsrc) v(vstore) i(vistore) v(xfe.xcore.${rect}vmid)\n"
         append text "destroy all\n"
     }
     append text ".endc\n.end\n"
@@ -138,7 +147,7 @@ proc harvester::figures {table dbm rload} {
     set net [measure::rise_mv_per_us $t [column $table i(vistore)] $cstore $f0 100]
     set window [measure::window $t 100 $f0]
     set vmean [measure::mean $t $vstore {*}$window]
-    set vmid [measure::mean $t [column $table v(xfe.xcore.xrect.vmid)] {*}$window]
+    set vmid [measure::mean $t [column $table v(xfe.xcore.${harvester::rect}vmid)] {*}$window]
     return [dict create eff $efficiency rl $return_loss z $impedance rise $net v $vmean vmid $vmid]
 }
 
@@ -212,6 +221,7 @@ proc harvester::bus_straps {parameter nets} {
 proc harvester::whole_circuit_runs {deck cases dbm rload trim stop save_from clock_hz load_end signals} {
     variable root
     variable dir
+    variable rect
     set text [head "Boxtide whole circuit at $dbm dBm into $rload ohm behind the switch"]
     foreach level {calibration boxtide} {
         append text ".include $root/spice/$level.spice\n"
@@ -233,10 +243,10 @@ proc harvester::whole_circuit_runs {deck cases dbm rload trim stop save_from clo
 
     append text "CSTORE vstore istore 1n\nVISTORE istore 0 0\n"
     append text "RLOAD vload 0 $rload\n"
-    append text ".ic v(vstore)={vstart} v(xtop.xfe.xcore.xrect.vmid)={vmid}\n"
+    append text ".ic v(vstore)={vstart} v(xtop.xfe.xcore.${rect}vmid)={vmid}\n"
     append text ".ic v(ready)={vstart} v(xtop.biasok)={vstart}\n"
     append text ".ic v(xtop.xfe.secp)={vmid / 2} v(xtop.xfe.secn)={vmid / 2}\n"
-    append text ".ic v(xtop.xfe.xcore.xrect.ap)={(vmid + vstart) / 2} v(xtop.xfe.xcore.xrect.an)={(vmid + vstart) / 2}\n"
+    append text ".ic v(xtop.xfe.xcore.${rect}ap)={(vmid + vstart) / 2} v(xtop.xfe.xcore.${rect}an)={(vmid + vstart) / 2}\n"
     append text ".tran 1p $stop $save_from 5p\n"
 
     # One ngspice session a case: the d_cosim logic does not restart on reset
@@ -331,7 +341,7 @@ proc harvester::settle_vmid {deck codes dbm rload vstart stop} {
             lassign $item name code - vmid
             set table [dict get $tables $name]
             set t [column $table time]
-            set v [column $table v(xfe.xcore.xrect.vmid)]
+            set v [column $table v(xfe.xcore.${harvester::rect}vmid)]
             lassign [measure::window $t 600 $f0] start end
             set first [measure::mean $t $v $start [expr {$start + $cycle}]]
             set last [measure::mean $t $v [expr {$end - $cycle}] $end]
