@@ -87,8 +87,9 @@ proc harvester::column {table name} {
 # Front end at DBM into RLOAD: Cser, transformer, core, 1 nF and load. One
 # deck runs each case of CASES, a list of {name code vstart ?vmid?}, so the
 # kit's libraries are read once. VMID defaults to half the node, and the
-# secondary and stage-2 inputs start at their DC levels.
-proc harvester::front_end_runs {deck cases dbm rload stop {saved_cycles 102} {lp_scale 1} {ls_scale 1}} {
+# secondary and stage-2 inputs start at their DC levels. With UIC at 0 the
+# other nodes start from an operating point, as in the whole circuit.
+proc harvester::front_end_runs {deck cases dbm rload stop {saved_cycles 102} {lp_scale 1} {ls_scale 1} {uic 1}} {
     variable f0
     variable dir
     set window_start [expr {$stop - double($saved_cycles) / $f0}]
@@ -102,7 +103,7 @@ proc harvester::front_end_runs {deck cases dbm rload stop {saved_cycles 102} {lp
     append text ".ic v(vstore)={vstart} v(xfe.xcore.xrect.vmid)={vmid}\n"
     append text ".ic v(xfe.secp)={vmid / 2} v(xfe.secn)={vmid / 2}\n"
     append text ".ic v(xfe.xcore.xrect.ap)={(vmid + vstart) / 2} v(xfe.xcore.xrect.an)={(vmid + vstart) / 2}\n"
-    append text ".tran 1p $stop $window_start 5p uic\n"
+    append text ".tran 1p $stop $window_start 5p[expr {$uic ? { uic} : {}}]\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     foreach item $cases {
         lassign $item name code vstart vmid
@@ -253,65 +254,6 @@ proc harvester::whole_circuit_runs {deck cases dbm rload trim stop save_from clo
         dict set tables $name [table $name]
     }
     return $tables
-}
-
-# Logic leakage estimate: the calibration RTL mapped by Yosys onto the kit's
-# cells, each cell's leakage from the Liberty nearest the corner. The
-# Liberty covers 1.08 V to 1.35 V and no 70 C view, so ff_hot takes the
-# 125 C view and overstates it. Returns amps.
-proc harvester::logic_leakage_a {} {
-    variable root
-    variable dir
-    set libs $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
-    if {$::env(SIGNOFF_CORNER) eq "ff_hot"} {
-        set liberty $libs/sg13g2_stdcell_slow_1p35V_125C.lib
-        set volts 1.35
-    } else {
-        set liberty $libs/sg13g2_stdcell_typ_1p20V_25C.lib
-        set volts 1.2
-    }
-    set script [file join $dir logic_leakage.ys]
-    set handle [open $script w]
-    puts $handle "read_slang $root/rtl/calibration.sv"
-    puts $handle "synth -top calibration -flatten"
-    puts $handle "dfflibmap -liberty $liberty"
-    puts $handle "abc -liberty $liberty"
-    puts $handle "opt_clean"
-    puts $handle "tee -o [file join $dir logic_cells.txt] stat"
-    close $handle
-    if {[catch {exec yosys -q -s $script 2>@1} message]} {
-        fail "yosys could not map the calibration logic: $message"
-    }
-
-    # Leakage of each cell in the Liberty, in its own unit
-    set handle [open $liberty]
-    set text [read $handle]
-    close $handle
-    if {![regexp {leakage_power_unit\s*:\s*"1pW"} $text]} {
-        fail "unexpected leakage unit in $liberty"
-    }
-    set leakage {}
-    foreach {- cell value} [regexp -all -inline {cell\s*\(\s*"?(\w+)"?\s*\)\s*\{[^\}]*?cell_leakage_power\s*:\s*([0-9.eE+-]+)} $text] {
-        dict set leakage $cell $value
-    }
-
-    set handle [open [file join $dir logic_cells.txt]]
-    set stat [read $handle]
-    close $handle
-    set total 0.0
-    set cells 0
-    foreach {- count cell} [regexp -all -inline -line {^\s+(\d+)\s+[0-9.]*\s*(sg13g2_\w+)\s*$} $stat] {
-        if {![dict exists $leakage $cell]} {
-            fail "no leakage for $cell in $liberty"
-        }
-        set total [expr {$total + $count * [dict get $leakage $cell] * 1e-12}]
-        incr cells $count
-    }
-    if {$cells == 0} {
-        fail "no mapped cells found in the Yosys statistics"
-    }
-    puts "logic_cells = $cells"
-    return [expr {$total / $volts}]
 }
 
 # Settle VMID with the node held near VSTART. Each pass runs long enough for

@@ -1,7 +1,8 @@
 # Sensitivity: -12 dBm into 1 Mohm from 1.0 V, code sweep on the front end,
-# then the whole circuit at the best code and its neighbours
+# then the whole circuit at the best code and the front end at its neighbours
 
 source [file join [file dirname [info script]] harvester.tcl]
+source [file join [file dirname [info script]] logic.tcl]
 
 set dbm -12
 set rload 1e6
@@ -22,6 +23,10 @@ for {set code 0} {$code < 16} {incr code} {
 }
 set best [measure::best_index $rises]
 
+# Logic leakage, idle with the best code loaded and the node as its supply
+set leakage [logic::idle_current_a $harvester::root $harvester::dir $best $vstart]
+puts [format "logic_leakage_na = %.4f" [expr {$leakage * 1e9}]]
+
 # VMID settled at the best code and its neighbours
 set codes {}
 foreach code [list [expr {$best - 1}] $best [expr {$best + 1}]] {
@@ -31,32 +36,63 @@ foreach code [list [expr {$best - 1}] $best [expr {$best + 1}]] {
 }
 set vmids [harvester::settle_vmid settle $codes $dbm $rload $vstart 1.5e-6]
 
-# Whole circuit, code loaded by CODE_LOAD on the one CLK edge of the run (a
-# 32 kHz CLK rises at 5 ns), so only leakage flows in the logic afterwards.
-# The trim sits at its middle code, whose falling threshold is at most 0.89 V
-# (ss_cold, untrimmed), below the node's 1.0 V.
-set leakage [harvester::logic_leakage_a]
+# Front end alone from the settled VMID, started from an operating point and
+# saved over the same window as the whole circuit
+set stop 300e-9
 set cases {}
 dict for {code vmid} $vmids {
-    lappend cases [list whole$code $code $vstart $vmid]
+    lappend cases [list alone$code $code $vstart $vmid]
 }
-set stop 300e-9
-set tables [harvester::whole_circuit_runs whole $cases $dbm $rload 16 $stop [expr {$stop - 102 / $harvester::f0}] \
-    32768 1 {v(vstore) i(vistore) v(ready) v(vload)}]
-set results {}
-dict for {code vmid} $vmids {
-    set table [dict get $tables whole$code]
-    set t [harvester::column $table time]
-    set rise [measure::rise_mv_per_us $t [harvester::column $table i(vistore)] $harvester::cstore $harvester::f0 100]
-    set net [measure::rise_mv_per_us $t [harvester::column $table i(vistore)] $harvester::cstore $harvester::f0 100 $leakage]
-    set ready [expr {[lindex [harvester::column $table v(ready)] end] > [lindex [harvester::column $table v(vstore)] end] / 2}]
-    if {!$ready} {
-        harvester::fail "READY is low in the whole circuit at code $code"
+set alone [harvester::front_end_runs alone $cases $dbm $rload $stop 102 1 1 0]
+
+# Whole circuit at the best code, loaded by CODE_LOAD on the one CLK edge of
+# the run (a 32 kHz CLK rises at 5 ns), so only leakage flows in the logic
+# afterwards. The trim sits at its middle code, whose falling threshold is at
+# most 0.89 V (ss_cold, untrimmed), below the node's 1.0 V.
+set signals {v(vstore) i(vistore) v(ready) v(vload) v(code0) v(code1) v(code2) v(code3)}
+set whole [dict get [harvester::whole_circuit_runs whole [list [list whole $best $vstart [dict get $vmids $best]]] \
+    $dbm $rload 16 $stop [expr {$stop - 102 / $harvester::f0}] 32768 1 $signals] whole]
+set t_whole [harvester::column $whole time]
+set i_whole [harvester::column $whole i(vistore)]
+set vstore [harvester::column $whole v(vstore)]
+if {[lindex [harvester::column $whole v(ready)] end] <= [lindex $vstore end] / 2} {
+    harvester::fail "READY is low in the whole circuit at code $best"
+}
+set bank 0
+for {set bit 0} {$bit < 4} {incr bit} {
+    if {[lindex [harvester::column $whole v(code$bit)] end] > [lindex $vstore end] / 2} {
+        incr bank [expr {1 << $bit}]
     }
-    lappend results $net
-    puts [format "code %2d: VMID %.3f V, rise %+.4f mV/us, %+.4f mV/us less logic leakage" $code $vmid $rise $net]
+}
+if {$bank != $best} {
+    harvester::fail "the bank got code $bank in the whole circuit, not the loaded code $best"
 }
 
-puts "logic_leakage_na = [expr {$leakage * 1e9}]"
+# Extra draw of the reference, detector, comparator and logic buffers over the
+# front end alone, taken at the best code and applied to the neighbours
+set table [dict get $alone alone$best]
+set extra [measure::extra_draw_a [harvester::column $table time] [harvester::column $table i(vistore)] \
+    $t_whole $i_whole $harvester::f0 100]
+puts [format "extra_draw_na = %.4f" [expr {$extra * 1e9}]]
+if {$extra < 0} {
+    harvester::fail "the whole circuit delivers more into the 1 nF than the front end alone"
+}
+
+# Net rise of each code, less the logic leakage
+set results {}
+dict for {code vmid} $vmids {
+    set table [dict get $alone alone$code]
+    set t [harvester::column $table time]
+    set current [harvester::column $table i(vistore)]
+    set rise [measure::rise_mv_per_us $t $current $harvester::cstore $harvester::f0 100]
+    if {$code == $best} {
+        set net [measure::rise_mv_per_us $t_whole $i_whole $harvester::cstore $harvester::f0 100 $leakage]
+    } else {
+        set net [measure::rise_mv_per_us $t $current $harvester::cstore $harvester::f0 100 [expr {$extra + $leakage}]]
+    }
+    lappend results $net
+    puts [format "code %2d: VMID %.3f V, front end alone %+.4f mV/us, net %+.4f mV/us" $code $vmid $rise $net]
+}
+
 puts "best_code = $best"
 puts "rise_mv_per_us = [measure::worst $results]"

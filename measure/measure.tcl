@@ -269,6 +269,34 @@ proc measure::rise_mv_per_us {t icap cstore f0 ncycles {leak 0.0}} {
     return [expr {$net / $cstore * 1e-3}]
 }
 
+# Mean of a current that should have settled. The two halves of the window
+# must agree within TOLERANCE, or the state was still moving.
+proc measure::settled_mean {t x t0 t1 tolerance} {
+    series $t $x signal
+    span $t $t0 $t1
+    positive $tolerance tolerance
+    set middle [expr {($t0 + $t1) / 2.0}]
+    set first [average $t $x $t0 $middle]
+    set second [average $t $x $middle $t1]
+    if {abs($second - $first) > $tolerance} {
+        error "not settled: the mean moves from $first to $second over the window"
+    }
+    return [expr {($first + $second) / 2.0}]
+}
+
+# Extra current drawn from the 1 nF by the rest of the circuit: the mean
+# current into it over the last NCYCLES of a run without the rest, less the
+# same in a run with it. Each run keeps its own time grid.
+proc measure::extra_draw_a {t_alone i_alone t_whole i_whole f0 ncycles} {
+    series $t_alone $i_alone "current alone"
+    series $t_whole $i_whole "current in the whole circuit"
+    lassign [window $t_alone $ncycles $f0] start end
+    set alone [average $t_alone $i_alone $start $end]
+    lassign [window $t_whole $ncycles $f0] start end
+    set whole [average $t_whole $i_whole $start $end]
+    return [expr {$alone - $whole}]
+}
+
 # Picking results
 
 proc measure::worst {values {sense min}} {

@@ -283,6 +283,65 @@ test rise_mv_per_us-2.3 {garbled leakage fails} -body {
     measure::rise_mv_per_us [column current.dat time] [column current.dat i(vstore)] 1e-9 $f0 100 0.3n
 } -returnCodes error -match glob -result {leakage is not a finite number*}
 
+# Settled supply current
+
+test settled_mean-1.1 {slow ramp inside the tolerance} -body {
+    set t [lmap k [lsearch -all [lrepeat 101 0] 0] {expr {0.1 * $k}}]
+    set x [lmap time $t {expr {2.0 + 0.1 * $time}}]
+    measure::settled_mean $t $x 2.0 8.0 0.5
+} -match within -result {2.5 +- 1e-9}
+
+test settled_mean-1.2 {ripple over whole cycles averages out} -body {
+    measure::settled_mean [column current.dat time] [column current.dat i(vstore)] \
+        [expr {3.0 / $f0}] [expr {103.0 / $f0}] 1e-9
+} -match within -result {0.5e-9 +- 2e-11}
+
+test settled_mean-2.1 {rising current fails} -body {
+    measure::settled_mean {0 1 2 3 4} {1.0 1.2 1.4 1.6 1.8} 0 4 0.3
+} -returnCodes error -match glob -result {not settled: the mean moves from 1.2 to 1.6*}
+
+test settled_mean-2.2 {falling current fails} -body {
+    measure::settled_mean {0 1 2 3 4} {1.8 1.6 1.4 1.2 1.0} 0 4 0.3
+} -returnCodes error -match glob -result {not settled: the mean moves from 1.6 to 1.2*}
+
+test settled_mean-2.3 {garbled current fails} -body {
+    measure::settled_mean {0 1 2 3 4} {1.0 1.0 -nan 1.0 1.0} 0 4 0.3
+} -returnCodes error -match glob -result {signal is not a finite number*}
+
+test settled_mean-2.4 {zero tolerance fails} -body {
+    measure::settled_mean {0 1 2 3 4} {1.0 1.0 1.0 1.0 1.0} 0 4 0
+} -returnCodes error -match glob -result {tolerance must be positive*}
+
+# Extra draw of the whole circuit
+
+test extra_draw_a-1.1 {150 nA more drawn in the whole circuit, both orders} -body {
+    set t [column current.dat time]
+    set alone [column current.dat i(vstore)]
+    set whole [lmap current $alone {expr {$current - 150e-9}}]
+    list [measure::extra_draw_a $t $alone $t $whole $f0 100] \
+        [measure::extra_draw_a $t $whole $t $alone $f0 100]
+} -match within -result {150e-9 -150e-9 +- 2e-11}
+
+test extra_draw_a-1.2 {each run keeps its own grid and window} -body {
+    set t [column current.dat time]
+    set alone [column current.dat i(vstore)]
+    set whole [lmap current $alone {expr {$current - 150e-9}}]
+    set half [expr {[llength $t] / 2}]
+    set t_whole [lmap time [lrange $t $half end] {expr {$time + 1e-6}}]
+    measure::extra_draw_a $t $alone $t_whole [lrange $whole $half end] $f0 40
+} -match within -result {150e-9 +- 2e-11}
+
+test extra_draw_a-2.1 {window longer than the whole-circuit run fails} -body {
+    set t [column current.dat time]
+    set alone [column current.dat i(vstore)]
+    set half [expr {[llength $t] / 2}]
+    measure::extra_draw_a $t $alone [lrange $t $half end] [lrange $alone $half end] $f0 100
+} -returnCodes error -match glob -result {*longer than the data*}
+
+test extra_draw_a-2.2 {garbled current fails} -body {
+    measure::extra_draw_a {0 1e-10 2e-10} {1 2 3} {0 1e-10 2e-10} {1 x 3} $f0 1
+} -returnCodes error -match glob -result {current in the whole circuit is not a finite number*}
+
 # Picking results
 
 test worst-1.1 {smaller of two, both orders} -body {

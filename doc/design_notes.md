@@ -26,6 +26,18 @@ At ss_cold the third front end still falls at every code (best -0.52 mV/us at co
 
 **Parameter names.** `ln` is ngspice's natural logarithm, so a subcircuit parameter of that name broke the expression parser. Parameters use other names.
 
+**Sensitivity bench too slow for CI.** The `sense` bench ran the whole circuit at the best code and at both neighbours, about 1600 s a corner in the sign-off run, and extraction of the core would have taken it past the 30 minute CI limit. It now runs the whole circuit at the best code only. The front end alone is run again at all three codes from their settled VMID, over the same 300 ns and started from an operating point as the whole circuit is, and the difference in net current into the 1 nF at the best code is the draw of the reference, detector, comparator and logic buffers. That extra draw is taken off the neighbours' front-end currents. At tt it was 134.3 nA, and the neighbours came out within 3.6 nA (0.004 mV/us) of their own whole-circuit runs from the old bench on the same front end, code 4 on the optimistic side. The extra draw was 92.6 nA at ss_cold and 307.9 nA at ff_hot (neighbours not checked against whole-circuit runs there). `signoff sim signoff/boxtide.toml sense --corner tt` took 743 s against 950 s for the old bench, both run on the same front end with the two runs side by side. Settling VMID (about 340 s) is now the largest part.
+
+**Logic leakage from the Liberty.** The Liberty of the kit's cells covers 1.08 V to 1.35 V, and its only hot view is the slow process at 125 C, so the ff_hot estimate took a hotter temperature with a slower process. The bench now maps `rtl/calibration.sv` with Yosys onto the kit cells (348 cells), turns the gate-level Verilog into a subcircuit of the kit's cell netlists (`benches/logic.tcl`) and runs it at the corner with a 1.0 V supply. The inputs are held as they are in the sensitivity run (BIASOK and READY high, the best code loaded by one CLK pulse, then CLK and CODE_LOAD low). The figure is the mean supply current over 5 us to 10 us of the transient, and the two halves of that window must agree within 0.5 nA. Yosys's own `write_spice` takes the pin order from the Liberty and leaves out the supplies, so it does not match the kit's subcircuits (output first, VDD and VSS last). The conversion therefore reads the Verilog's named pins and orders them by the kit's `.subckt` lines, and it stops on an unmapped cell, an undriven net or a net with two drivers.
+
+| Corner | Simulated at 1.0 V | Liberty estimate |
+|---|---|---|
+| tt | 27.6 nA | 47.8 nA (typical view at 1.2 V) |
+| ss_cold | 5.0 nA | 47.8 nA (typical view at 1.2 V) |
+| ff_hot | 1018 nA | 295 nA (slow view at 1.35 V, 125 C) |
+
+Each simulated figure was printed by `signoff sim signoff/boxtide.toml sense` at its corner, which gave a sensitivity of +0.559 mV/us at tt (code 4 worst), -0.634 mV/us at ss_cold (code 2) and -1.372 mV/us at ff_hot (code 9) on the front end of this tree. At ff_hot the idle logic alone draws about as much as the 1 Mohm load, so the sensitivity row cannot pass there with this logic on the kit's standard cells. Fewer flip-flops, a power-gated logic domain or cells with a higher threshold would be needed.
+
 ## Reference and detector
 
 **VREF took about 50 us to settle.** A 26 Mohm resistor in the VREF branch has about 0.2 pF to substrate, and READY released early, at 0.69 V. The VREF branch now runs at four units with 10.9 Mohm, and BIASOK is taken from a mirror of the VREF diode so that it waits for VREF.
