@@ -12,7 +12,6 @@ set size {
     couple_cap {w 10 l 10}
     bias_res  {w 0.5 l 40}
 }
-set bits {1 2 4 8}
 
 set root [pwd]
 set out [file join $root build layout]
@@ -135,19 +134,21 @@ proc bounds {rects} {
 # Even strips are drains, odd ones sources. Large devices use the generator's
 # own source and drain straps. Small ones get pads of our own kept clear of
 # the gate straps, which the generator draws too close on a narrow finger.
-proc mos {device spec x y mirror gate_side drain_reach source_reach} {
-    set w [dict get $spec w]
-    set l [dict get $spec l]
+proc mos_cell {device spec} {
     set fingers [dict get $spec ng]
-    set finger [expr {double($w) / $fingers}]
-    set small [expr {$finger < 1.5}]
-    set parameters [list w $finger l $l nf $fingers guard 1 conn_gates 1 topc 1 botc 1 viagate 100]
-    if {$small} {
+    set finger [expr {double([dict get $spec w]) / $fingers}]
+    set parameters [list w $finger l [dict get $spec l] nf $fingers guard 1 conn_gates 1 topc 1 botc 1 viagate 100]
+    if {$finger < 1.5} {
         lappend parameters viasrc 0 viadrn 0
     } else {
         lappend parameters viasrc 100 viadrn 100
     }
-    lassign [generate $device $parameters] cell shapes
+    return [generate $device $parameters]
+}
+
+proc mos {device spec x y mirror gate_side drain_reach source_reach} {
+    set small [expr {double([dict get $spec w]) / [dict get $spec ng] < 1.5}]
+    lassign [mos_cell $device $spec] cell shapes
     place $cell $x $y $mirror
 
     set strips {}
@@ -265,8 +266,7 @@ load harvester_core
 # is x = 0, and every half below is drawn once for each side.
 set device_x 3.2
 set trunk_x 6.6
-set trunk_width 4.0
-set column_width 2.2
+set trunk_width 3.0
 set plate_x 8.0
 set edge_x 21.0
 proc half_height {spec} {
@@ -328,14 +328,10 @@ proc drop {device rail_y} {
     wire metal3 0.4 $x $y $x $rail_y
 }
 
-# SECP and SECN trunks: TopMetal2 from the bottom edge, TopMetal1 columns
-# from above the reservoir
-set trunk_low [lindex $mid_plate 1]
-set column_low [expr {$vss_low + 1.0}]
-
 # Stage 1 between VSS and VMID, outputs on the trunks
 set stage1_base [expr {$vss_low + 3.0 + 0.6}]
 lassign [stage $stage1_base $trunk_x {3 7} {1 1}] stage1_top stage1
+set spine_low $stage1_base
 set vmid_low [expr {$stage1_top + 0.8}]
 rect metal3 -5.0 $vmid_low 5.0 [expr {$vmid_low + 2.5}]
 foreach side {-1 1} {
@@ -357,14 +353,15 @@ foreach side {-1 1} {
     drop $p [expr {$vstore_low + 1.25}]
 }
 
-# Coupling capacitors beside stage 2, top plates onto the SECP and SECN columns
+# Coupling capacitors beside stage 2, top plates onto the SECP and SECN spines
 set couple_half [expr {[dict get $size couple_cap w] / 2.0 + 0.6}]
 set couple_y [expr {($stage2_base + $stage2_top) / 2.0}]
 foreach side {-1 1} {
     set cx [expr {$side * ($plate_x + 1.4 + $couple_half)}]
     lassign [mim [dict get $size couple_cap] $cx $couple_y] plate top_half
     rect metal5 [expr {$side * ($plate_x + 1.4)}] [lindex $plate 1] [expr {$side * ($plate_x - 0.4)}] [lindex $plate 3]
-    rect metal6 [expr {$cx - $side * $top_half}] [expr {$couple_y - $top_half}] [expr {$side * ($trunk_x - $column_width / 2.0)}] [expr {$couple_y + $top_half}]
+    rect metal6 [expr {$cx - $side * $top_half}] [expr {$couple_y - 1.1}] [expr {$side * $trunk_x}] [expr {$couple_y + 1.1}]
+    via 6 [expr {$side * $trunk_x}] $couple_y
 }
 
 # Plate bias drivers in a row on VSTORE, VSS rail above them. Each output
@@ -406,39 +403,63 @@ for {set bit 0} {$bit < 4} {incr bit} {
     set code_low($bit) $fan_y
 }
 
-# Bank: one unit a row, switch on the axis, capacitors on either side.
-# Rows from the bottom: bit 0, bit 1, bit 2, bit 3.
-set switch_spec [dict get $size switch]
-set row_pitch [expr {2 * [half_height $switch_spec] + 1.0}]
+# Bank: a row of unit capacitors on each side for every switch, switches
+# stacked on the axis. Each row's switch is one device as wide as its units
+# in parallel, which LVS merges back into the units' switches. Rows from the
+# bottom: bit 3 (two rows), bit 2, bit 1, bit 0.
+set bank_rows {{3 4} {3 4} {2 4} {1 2} {0 1}}
+set unit_switch [dict get $size switch]
+proc row_switch {units} {
+    global unit_switch
+    return [dict create w [expr {[dict get $unit_switch w] * $units}] l [dict get $unit_switch l] ng [expr {[dict get $unit_switch ng] * $units}]]
+}
+set widest [lindex [lsort -integer [lmap entry $bank_rows {lindex $entry 1}]] end]
+lassign [mos_cell sg13_lv_nmos [row_switch $widest]] - shapes
+lassign [bounds [concat [layers $shapes psubdiffcont] [layers $shapes nsubdiffcont]]] - ring_low switch_half ring_high
+set switch_reach [expr {$switch_half + 0.5}]
+set row_pitch [snap [expr {$ring_high - $ring_low + 1.3}]]
 set unit_half [expr {[dict get $size unit_cap w] / 2.0 + 0.6}]
+set cap_pitch [expr {2 * $unit_half + 0.6}]
+set cap_first [expr {$switch_reach + 0.6 + $unit_half}]
 set row 0
-for {set bit 0} {$bit < 4} {incr bit} {
-    set first($bit) $row
-    for {set unit 0} {$unit < [lindex $bits $bit]} {incr unit} {
-        set y [expr {$bank_low + [half_height $switch_spec] + $row * $row_pitch}]
-        set switch [mos sg13_lv_nmos $switch_spec 0 $y 1 up -3.4 3.4]
-        lassign [dict get $switch gate] gx gy
-        stack $gx $gy 2 3
-        wire metal3 0.3 $gx $gy [lindex $code_x $bit] $gy
-        via 3 [lindex $code_x $bit] $gy
-        foreach side {-1 1} terminal {drain source} {
-            set tap_y [lindex [dict get $switch $terminal] 1]
-            stack [expr {$side * 3.4}] $tap_y 3 5
-            rect metal5 [expr {$side * 3.1}] [expr {$tap_y - 0.3}] [expr {$side * ($trunk_x - $unit_half + 0.1)}] [expr {$tap_y + 0.3}]
-            mim [dict get $size unit_cap] [expr {$side * $trunk_x}] $y
+foreach entry $bank_rows {
+    lassign $entry bit units
+    set y [expr {$bank_low + $row_pitch / 2.0 + $row * $row_pitch}]
+    set switch [mos sg13_lv_nmos [row_switch $units] 0 $y 1 up [expr {-$switch_reach}] $switch_reach]
+    lassign [dict get $switch gate] gx gy
+    stack $gx $gy 2 3
+    wire metal3 0.3 $gx $gy [lindex $code_x $bit] $gy
+    via 3 [lindex $code_x $bit] $gy
+    set outer [expr {$cap_first + ($units - 1) * $cap_pitch + $unit_half}]
+    foreach side {-1 1} terminal {drain source} {
+        set tap_y [lindex [dict get $switch $terminal] 1]
+        stack [expr {$side * $switch_reach}] $tap_y 3 5
+        rect metal5 [expr {$side * ($switch_reach - 0.3)}] [expr {$tap_y - 0.3}] [expr {$side * ($cap_first - $unit_half + 0.1)}] [expr {$tap_y + 0.3}]
+        for {set unit 0} {$unit < $units} {incr unit} {
+            set cx [expr {$side * ($cap_first + $unit * $cap_pitch)}]
+            mim [dict get $size unit_cap] $cx $y
+            via 6 $cx $y
         }
-        set row_y($row) $y
-        incr row
+        rect metal5 [expr {$side * ($cap_first - $unit_half)}] [expr {$y - $unit_half}] [expr {$side * $outer}] [expr {$y + $unit_half}]
     }
-    set last($bit) [expr {$row - 1}]
+    if {![info exists first($bit)]} {
+        set first($bit) $row
+        set plate_outer($bit) $outer
+    }
+    set last($bit) $row
+    set row_y($row) $y
+    set row_outer($row) $outer
+    incr row
 }
 set bank_high [expr {$bank_low + $row * $row_pitch}]
+set bank_outer [lindex [lsort -real [lmap {key value} [array get row_outer] {set value}]] end]
 
-# Bit plates: one metal 5 strip down each bit's capacitors
+# A bit over two rows joins its plates at the outer edge
 foreach side {-1 1} {
     for {set bit 0} {$bit < 4} {incr bit} {
-        rect metal5 [expr {$side * ($trunk_x - $unit_half)}] [expr {$row_y($first($bit)) - $unit_half}] \
-            [expr {$side * ($trunk_x + $unit_half)}] [expr {$row_y($last($bit)) + $unit_half}]
+        if {$first($bit) != $last($bit)} {
+            rect metal5 [expr {$side * ($plate_outer($bit) - 0.8)}] $row_y($first($bit)) [expr {$side * $plate_outer($bit)}] $row_y($last($bit))
+        }
     }
 }
 
@@ -451,10 +472,11 @@ for {set bit 0} {$bit < 4} {incr bit} {
 # bottom down to the bias lines. Plates reach their resistor on metal 4 tracks.
 set res_spec [dict get $size bias_res]
 set res_y [expr {($bank_low + $bank_high) / 2.0}]
+set res_first [expr {$bank_outer + 4.8}]
 foreach side {-1 1} {
     for {set bit 0} {$bit < 4} {incr bit} {
-        set rx [expr {$side * (12.6 + 2.6 * $bit)}]
-        set track [expr {$side * (9.4 + 0.8 * $bit)}]
+        set rx [expr {$side * ($res_first + 2.6 * $bit)}]
+        set track [expr {$side * ($bank_outer + 0.8 + 0.8 * $bit)}]
         lassign [generate rhigh [list w [dict get $res_spec w] l [dict get $res_spec l] bar 0 guard 1]] cell shapes
         place $cell $rx $res_y
         set ends [lsort -real -index 1 [dict get $shapes polycont]]
@@ -467,29 +489,31 @@ foreach side {-1 1} {
         via 2 $rx $top_y
         wire metal3 0.3 $rx $top_y $track $top_y
         via 3 $track $top_y
-        set plate_y [expr {($row_y($first($bit)) + $row_y($last($bit))) / 2.0 + ($first($bit) == $last($bit) ? 0.0 : $row_pitch / 2.0)}]
+        set plate_y [expr {($row_y($first($bit)) + $row_y($last($bit))) / 2.0}]
         wire metal4 0.3 $track $top_y $track $plate_y
         via 4 $track $plate_y
-        rect metal5 [expr {$side * ($trunk_x + $unit_half - 0.1)}] [expr {$plate_y - 0.3}] [expr {$track + $side * 0.3}] [expr {$plate_y + 0.3}]
+        rect metal5 [expr {$side * ($plate_outer($bit) - 0.1)}] [expr {$plate_y - 0.3}] [expr {$track + $side * 0.3}] [expr {$plate_y + 0.3}]
 
         wire metal2 0.3 $rx $low_end $rx $bias_y($bit)
         via 2 $rx $bias_y($bit)
     }
 }
 for {set bit 0} {$bit < 4} {incr bit} {
-    set reach [expr {12.6 + 2.6 * $bit}]
+    set reach [expr {$res_first + 2.6 * $bit}]
     wire metal3 0.3 [expr {-$reach}] $bias_y($bit) $reach $bias_y($bit)
 }
 
-# Trunks: TopMetal2 from the bottom edge, TopMetal1 over the outputs and
-# capacitor top plates, joined between the bank rows
-set trunk_high [expr {$bank_high + 0.5}]
+# SECP and SECN: TopMetal2 spines from the stage-1 outputs to the bank,
+# and a TopMetal2 plate over each side's capacitor rows. The stage-1 via
+# pads sit closer than TM1.b allows, so a short TopMetal1 strip joins them.
 foreach side {-1 1} {
     set x [expr {$side * $trunk_x}]
-    rect metal7 [expr {$x - $trunk_width / 2.0}] $trunk_low [expr {$x + $trunk_width / 2.0}] $trunk_high
-    rect metal6 [expr {$x - $column_width / 2.0}] $column_low [expr {$x + $column_width / 2.0}] $trunk_high
+    rect metal7 [expr {$x - $trunk_width / 2.0}] $spine_low [expr {$x + $trunk_width / 2.0}] [expr {$row_y(0) + 1.0}]
+    rect metal6 [expr {$x - 1.0}] $spine_low [expr {$x + 1.0}] $stage1_top
     for {set r 0} {$r < $row} {incr r} {
-        via 6 $x [expr {$row_y($r) + $row_pitch / 2.0}]
+        set low [expr {$r == 0 ? $row_y($r) - 1.0 : $row_y($r) - $row_pitch / 2.0}]
+        set high [expr {$r == $row - 1 ? $row_y($r) + 1.0 : $row_y($r) + $row_pitch / 2.0}]
+        rect metal7 [expr {$side * ($cap_first - 1.0)}] $low [expr {$side * ($row_outer($r) - $unit_half + 1.0)}] $high
     }
 }
 
@@ -507,8 +531,8 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-pin SECP metal7 [expr {-$trunk_x - 1.0}] $trunk_low [expr {-$trunk_x + 1.0}] [expr {$trunk_low + 2.0}]
-pin SECN metal7 [expr {$trunk_x - 1.0}] $trunk_low [expr {$trunk_x + 1.0}] [expr {$trunk_low + 2.0}]
+pin SECP metal7 [expr {-$trunk_x - 1.0}] $spine_low [expr {-$trunk_x + 1.0}] [expr {$spine_low + 2.0}]
+pin SECN metal7 [expr {$trunk_x - 1.0}] $spine_low [expr {$trunk_x + 1.0}] [expr {$spine_low + 2.0}]
 for {set bit 0} {$bit < 4} {incr bit} {
     set x [lindex $code_x $bit]
     pin CODE$bit metal4 [expr {$x - 0.15}] $bank_high [expr {$x + 0.15}] [expr {$bank_high + 1.0}]

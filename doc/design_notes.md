@@ -96,24 +96,42 @@ In attempt 1 n3 lags VREF by the resistor's RC, so BIASOK came late and VREF had
 
 ## Layout
 
-The core is drawn by `layout/harvester_core.tcl`, which places the kit's Magic device generators and wires them. `make layout` runs it in batch Magic and writes `build/layout/harvester_core.gds`. The axis between SECP (left) and SECN (right) is vertical, and every half is drawn once for each side with the generator cells mirrored. From the bottom edge up, the core contains the 1.35 pF VMID capacitor on the axis, the lower VSS rail, stage 1 (an NMOS under a PMOS on each side, gates joined between them), the VMID rail, stage 2 with its 150 fF coupling capacitors beside it, the VSTORE rail, the four plate bias drivers, the upper VSS rail, the four bias lines and the bank. The bank has one unit a row (bit 0 at the bottom, bit 3 at the top), with the switch on the axis and a capacitor on each side. The bias resistors stand beside the bank, four on each side.
+The core is drawn by `layout/harvester_core.tcl`, which places the kit's Magic device generators and wires them. `make layout` runs it in batch Magic and writes `build/layout/harvester_core.gds`. The axis between SECP (left) and SECN (right) is vertical, and every half is drawn once for each side with the generator cells mirrored. From the bottom edge up, the core contains the 1.35 pF VMID capacitor on the axis, the lower VSS rail, stage 1 (an NMOS under a PMOS on each side, gates joined between them), the VMID rail, stage 2 with its 150 fF coupling capacitors beside it, the VSTORE rail, the four plate bias drivers, the upper VSS rail, the four bias lines and the bank. The bias resistors stand beside the bank, four on each side.
 
-SECP and SECN run the full height as TopMetal2 trunks (4 um wide) from the bottom edge, over TopMetal1 columns that join the stage-1 outputs, the coupling capacitors' top plates and the bank's top plates. Each stage's cross-coupling is a metal 4 strap from the other side's output to the joined gates. The two straps of a stage have equal length and layer and sit 1.4 um apart in height, because they cross on the axis. The bank switch is a single two-finger device on the axis, so its drain reaches the SECP-side plate on the upper strap and its source reaches the SECN-side plate on the lower one.
+The bank has five rows (bit 3 in the bottom two, then bits 2, 1 and 0). Each row has one switch on the axis and its unit capacitors on either side, four to a row at most, with the capacitors of a row on one metal 5 bottom plate. A row's switch is a single device as wide as the row's units in parallel (two fingers of 3 um for each unit), which LVS merges back into the schematic's unit switches. Its drain bar reaches the SECP-side plate and its source bar the SECN-side plate. The two bit-3 plates of a side are joined at their outer edge, where the bias resistor's track also lands.
+
+SECP and SECN are TopMetal2 spines (3 um wide, 6.6 um either side of the axis) from stage 1 up to the bank, where each widens into a TopMetal2 plate over its side's capacitor rows with a TopVia2 on every top plate. A short TopMetal1 strip joins the stage-1 output stacks, and the coupling capacitors' top plates reach the spines on 2.2 um TopMetal1 links. Each stage's cross-coupling is a metal 4 strap from the other side's output to the joined gates. The two straps of a stage have equal length and layer and sit 1.4 um apart in height, because they cross on the axis.
 
 | Port | Layer | Where |
 |---|---|---|
-| SECP, SECN | TopMetal2 | bottom edge, 6.6 um either side of the axis |
+| SECP, SECN | TopMetal2 | bottom of the spines at stage 1, 6.6 um either side of the axis |
 | CODE0 to CODE3 | Metal4 | top edge, on the axis |
 | VSTORE | Metal3 | rail above stage 2 |
 | VSS | Metal3 | lower rail, also carried up both edges to the upper rail; the substrate |
 
-Every device size is taken from the `size` table at the top of the script, in the same units as the schematics (`w`, `l` and `ng` for transistors, `w` and `l` for capacitors and resistors). A change to `spice/tuning_bank.spice` or `spice/rectifier.spice` is a one-line edit there, for instance `stage_n {w 4 l 0.13 ng 2}`. Rows, rails and device spacing follow the generated sizes. The capacitors' positions follow their widths, and the bias resistors stay centred beside the bank, so a much longer resistor than the bank's height would need its own place.
+Every device size is taken from the `size` table at the top of the script, in the same units as the schematics (`w`, `l` and `ng` for transistors, `w` and `l` for capacitors and resistors). A change to `spice/tuning_bank.spice` or `spice/rectifier.spice` is a one-line edit there, for instance `stage_n {w 4 l 0.13 ng 2}`. Rows, rails and device spacing follow the generated sizes. The capacitors' positions follow their widths, the row pitch follows the widest row switch, and the bias resistors stay centred beside the bank. The resistors (42 um) are already taller than the bank (28 um) and reach about 7 um below it, over the bias lines, so a longer resistor would need its own place.
 
 ![Harvester core layout](layout.png)
 
 The figure was rendered by `$PYTHON_EXE doc/layout_png.py` (KLayout) from the GDS that `make layout` wrote from this tree.
 
 DRC (`signoff run signoff/harvester_core.toml --only drc`) is clean in the kit's KLayout deck, and LVS (`--only lvs`) matches. The extracted core has not yet been simulated in the harvest bench (see the last note below).
+
+### Wiring capacitance
+
+The table gives the wiring capacitance of each net in `build/extracted/harvester_core.spice` (written by `signoff extract signoff/harvester_core.toml harvester_core`): the sum of every extracted capacitor that touches the net, with the cap_cmim devices left out, and in brackets the part of it to VSS. The first column is the layout before the bank was folded into rows (one unit a row, 15 rows, trunks from the bottom edge).
+
+| Net | One unit a row (fF) | Five rows (fF) |
+|---|---|---|
+| SECP | 53.4 (26.9) | 26.6 (13.6) |
+| SECN | 53.4 (27.0) | 26.6 (13.6) |
+| xbank_b0p, b0n | 15.8, 14.8 | 7.5, 6.5 |
+| xbank_b1p, b1n | 21.8, 19.8 | 12.1, 11.1 |
+| xbank_b2p, b2n | 26.8, 22.7 | 18.9, 17.9 |
+| xbank_b3p, b3n | 41.2, 32.9 | 29.9, 27.8 |
+| CODE0 to CODE3 | 24.9, 36.5, 40.0, 37.4 | 11.7, 15.5, 17.9, 20.9 |
+
+SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of each is to VSS, mostly along the spine, which is 54 um long because the drivers, the upper VSS rail and the bias lines lie between stage 2 and the bank. Placing the bank directly above the VSTORE rail, with the drivers above it, would shorten each spine by about 25 um. The next largest parts are 4.0 fF to xrect_vmid, 2.5 fF to the bit-3 plate under the TopMetal2 plate, 1.8 fF between SECP and SECN and 1.7 fF to the stage-2 plate. Of the bit-3 plates' 29.9 fF, 14.0 fF is between b3p and b3n inside the row switches, whose interleaved source and drain straps couple across each finger. That part sits in series with the off capacitors rather than on SECP.
 
 **Resistors missing from LVS.** Magic wrote the eight rhigh resistors without EXTBlock (111/0) and nSD (7/0), so the extraction found no resistors and every bias net was open. The script now adds both layers to each rhigh cell of the GDS through KLayout's Python module. Growing only the poly heads by 0.18 um left the body uncovered and failed Rhi.a and Rhi.f, so the script copies the kit's own rhigh cell: poly heads and body grown by 0.18 um, plus the salicide block.
 
@@ -124,3 +142,7 @@ DRC (`signoff run signoff/harvester_core.toml --only drc`) is clean in the kit's
 **Bit 0 plate open.** Bit 0 has a single row, and its resistor tab was placed half a row pitch above that row, off the plate. LVS showed the bit's plate and its resistor end as separate nets. A single-row bit now has its tab at the row's height.
 
 **Harvest bench on the extracted core.** `signoff sim signoff/harvester_core.toml harvest --corner tt` stopped in the first ngspice run with ".ic syntax error". The flat extraction names the rectifier's inner nets `xrect_vmid`, `xrect_ap` and `xrect_an`, while `benches/harvester.tcl` sets initial conditions and writes data on `xfe.xcore.xrect.vmid` and `xfe.xcore.xrect.ap`. The bench has to name those nets in the extracted form before an extracted efficiency exists.
+
+**TopMetal1 pads too close at stage 1.** Without the TopMetal1 columns, the TopVia2 pads of the stage-1 output and cross-coupling stacks stood 1.4 um apart, and DRC reported three TM1.b errors at x = +-6.6 um. A 2 um TopMetal1 strip over the stage-1 height now joins them.
+
+**Stale GDS after a trial run.** A trial copy of the script run by hand wrote `build/layout/harvester_core.gds`, and `make layout` then found the GDS newer than the script and kept it, so DRC (TM2.b) and LVS both ran on the trial layout. Touching `layout/harvester_core.tcl` (or removing `build/layout`) before `make layout` rebuilds it.
