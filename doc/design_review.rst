@@ -101,7 +101,7 @@ Second review
    * - SR3
      - The sensitivity figure leaves out the logic's leakage and clocked current, and nothing stops the clock after DONE.
      - serious
-     - ``sense`` subtracts the logic's leakage from the Liberty views, and the RTL gates CLK after DONE.
+     - ``sense`` subtracts the logic's leakage, now from an idle transient of its mapped kit-cell netlist at the corner, and the RTL gates CLK after DONE.
      - ``sense``; the model's clocked load is not built yet and is listed
    * - SR4
      - A reference that starts in 20 us passes its row but holds the load off while the node climbs past 1.3 V.
@@ -113,3 +113,73 @@ Second review
      - serious
      - READY low clears the search state, the dwell and the last direction asynchronously, but not the base code.
      - the RTL; ``logic_bench`` with CLK stopped by READY is not built yet and is listed
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as netlists and benches and probed with a few extra runs. Rows R6 to R8 belong to the harvester model and the search, which are not built yet, and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The coil's capacitances belonged to no coil. The secondary's self-capacitance had been lowered to 8 fF for bank range, and there was no capacitance to substrate or between the windings, so the front end looked better than any drawn coil allows.
+     - serious
+     - ``spice/transformer.spice`` states one coil (six interleaved TopMetal2 rings, 5 um wide at 6 um spacing, 122 um outer ring radius) and works out its substrate, interwinding and self-capacitance from the kit's extraction rules and layer table, with the arithmetic beside each element. LS, LP and k come from coaxial-loop formulas of the same rings. The front end was re-centred on it.
+     - ``coil``, ``harvest`` and ``sense`` at every corner, extracted core
+   * - R2
+     - Off bank bits conducted at the negative peaks. The bottom plates of an off bit swung to -0.44 V at 0 dBm while the switch's gate and body sat at VSS.
+     - serious
+     - Each bit's plates are biased through rhigh from its inverted code, so an off bit sits at VSTORE, its switch sees a gate at least VSTORE below and its junctions stay reverse-biased. The lowest off-plate voltages at ss_cold and ff_hot are in ``doc/design_notes.md``.
+     - ``harvest`` at every corner; the plate probe in the design notes
+   * - R3
+     - Sensitivity failed at ss_cold and ff_hot, and every earlier attempt was at tt.
+     - serious
+     - Attempts at each corner are recorded in ``doc/design_notes.md``, with the analysis of what bounds the row. It stays unmet: an honest coil of Q 12 gives about 0.48 V of differential swing at -12 dBm, from which two stages cannot hold 1.0 V, and the logic's simulated leakage at ff_hot is about 1 uA.
+     - ``sense`` at every corner, extracted core; listed in ``signoff/pending``
+   * - R4
+     - The bank was off centre. The best code at 0 dBm was 4, 1 and 8 over the corners, so LP and LS at +8% at ss_cold put it below code 0.
+     - serious
+     - The bank, Cser and the coil were sized from the tank budget so that the swept best code sits in the middle of the bank on the extracted core.
+     - rows ``best_code_0dbm`` and ``best_code_12dbm`` at every corner; the LP and LS sweeps in ``doc/tank_budget.md``
+   * - R5
+     - On a 0.2 V/us cold start BIASOK rose at 1.25 V (tt) and 1.30 V (ss_cold), and release took 1.7 us to 2 us after the threshold.
+     - serious
+     - Three attempts at the reference are recorded in ``doc/design_notes.md``. The rows stay unmet, and the release delay now has a row of its own.
+     - ``cold_start_bias``, ``cold_start_release``, ``cold_start_release_delay``; listed in ``signoff/pending``
+   * - R6
+     - The comparator's offset with mismatch is about 11 mV in either SWAP state, five times its input pair's own.
+     - moderate
+     - Not built yet: the search on the model and the comparator's mending come with the harvester model.
+     - ``comparator_offset``, ``comparator_offset_swapped``; listed in ``signoff/pending``
+   * - R7
+     - ``top`` holds CODE_LOAD high through its 300 ns, so the loop of comparator, logic and bank never closes on transistors.
+     - moderate
+     - Not built yet: the recorded whole-circuit run through one search decision comes with the harvester model.
+     - listed in ``signoff/pending``
+   * - R8
+     - The search stops at the reset code, because settling ends on the first tie of a 4-cycle dwell and a short dwell always ties.
+     - serious
+     - Not built yet: the dwell rule is changed together with the model's search rows.
+     - ``search``, ``search_mismatch``, ``logic_bench``; listed in ``signoff/pending``
+   * - R9
+     - An honest coil leaves no room in the tank. A 7.2 nH secondary with its real substrate and interwinding capacitance leaves less room than the rectifier and wiring take.
+     - serious
+     - ``doc/tank_budget.md`` sets the coil's shares, the extracted wiring, the rectifier and the bank against the capacitance the network needs at each corner and at LP and LS +-8%. LS came down to 3.93 nH.
+     - ``doc/tank_budget.md``; ``coil``, ``harvest``
+   * - R10
+     - The bank's span was too small for LP and LS +-8% and the corners.
+     - serious
+     - 15 unit cells of 3.7 fF a step, 55 fF of span (23.7 fF to 79.1 fF at tt).
+     - ``harvest`` and ``sense`` best codes; ``doc/tank_budget.md``
+   * - R11
+     - ``sense`` would break the 30 minute CI once the core is extracted.
+     - serious
+     - ``sense`` runs the whole circuit once, at the best code, and applies its extra draw over the front end alone to the neighbours.
+     - the sign-off wall time that ``.ci/run`` prints

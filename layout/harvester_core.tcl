@@ -4,10 +4,10 @@
 set size {
     stage_n   {w 3   l 0.13 ng 2}
     stage_p   {w 4.5 l 0.13 ng 3}
-    switch    {w 6   l 0.13 ng 2}
+    switch    {w 7   l 0.13 ng 2}
     driver_n  {w 0.5 l 0.13 ng 1}
     driver_p  {w 1   l 0.13 ng 1}
-    unit_cap  {w 2.6 l 2.6}
+    unit_cap  {w 2.9 l 2.9}
     mid_cap   {w 30  l 30}
     couple_cap {w 10 l 10}
     bias_res  {w 0.5 l 40}

@@ -13,8 +13,8 @@ XIN1 BIAS1 CODE1 VSTORE VSS tuning_inv
 XIN2 BIAS2 CODE2 VSTORE VSS tuning_inv
 XIN3 BIAS3 CODE3 VSTORE VSS tuning_inv
 
-* 109 kohm against 360 ohm of bit 3's plate capacitance at 5.8 GHz, and an
-* 8 ns time constant for a code change
+* 109 kohm against 260 ohm of bit 3's plate capacitance at 5.8 GHz, and an
+* 11 ns time constant for a code change
 XRB0P b0p BIAS0 VSS rhigh w=0.5u l=40u
 XRB0N b0n BIAS0 VSS rhigh w=0.5u l=40u
 XRB1P b1p BIAS1 VSS rhigh w=0.5u l=40u
@@ -48,11 +48,11 @@ XU3G SECP SECN b3p b3n CODE3 VSS tuning_unit
 XU3H SECP SECN b3p b3n CODE3 VSS tuning_unit
 .ends tuning_bank
 
-* One LSB: 3.6 fF differential between on and off
+* One LSB: 4.6 fF differential between on and off
 .subckt tuning_unit SECP SECN BP BN GATE VSS
-XCP SECP BP cap_cmim w=2.6u l=2.6u
-XCN SECN BN cap_cmim w=2.6u l=2.6u
-XM BP GATE BN VSS sg13_lv_nmos w=6u l=0.13u ng=2    ; 170 ohm on at tt, Q near 45 with the pair
+XCP SECP BP cap_cmim w=2.9u l=2.9u
+XCN SECN BN cap_cmim w=2.9u l=2.9u
+XM BP GATE BN VSS sg13_lv_nmos w=7u l=0.13u ng=2    ; 145 ohm on at tt, Q near 40 with the pair
 .ends tuning_unit
 
 * Plate bias driver, minimum size

@@ -38,6 +38,14 @@ At ss_cold the third front end still falls at every code (best -0.52 mV/us at co
 
 Each simulated figure was printed by `signoff sim signoff/boxtide.toml sense` at its corner, which gave a sensitivity of +0.559 mV/us at tt (code 4 worst), -0.634 mV/us at ss_cold (code 2) and -1.372 mV/us at ff_hot (code 9) on the front end of this tree. At ff_hot the idle logic alone draws about as much as the 1 Mohm load, so the sensitivity row cannot pass there with this logic on the kit's standard cells. Fewer flip-flops, a power-gated logic domain or cells with a higher threshold would be needed.
 
+**Coil capacitances that belonged to no coil.** The first transformer model carried 50 fF and 8 fF of self-capacitance and nothing to substrate or between the windings, and the secondary's 8 fF had been lowered to gain bank range. `spice/transformer.spice` now states one coil (six interleaved TopMetal2 rings, S P S S P S from the outside, 5 um wide at 6 um spacing, outer ring centred on 130 um) and works out every capacitance from it with the kit's own extraction rules for TopMetal2 (3.233 aF/um2 and 31.175 aF/um to substrate, which matches 3.23 aF/um2 for er 4.1 over the 11.2 um of the process specification's layer table, and a sidewall of 227.323/(s + 1.893) aF/um): 131.8 fF from the secondary to substrate, 45.8 fF from the primary, 74.2 fF between the windings and about 2 fF of self-capacitance. LS, LP and k (4.42 nH, 1.39 nH, 0.756) come from Grover's coaxial-loop formulas summed over the rings. QP is 10, which is what the primary's metal gives, and QS is held at the 11.8 that the first model used, below the secondary metal's 16. Both coil rows stay met (`signoff sim signoff/boxtide.toml coil`: Q max 10.6 at ss_cold, self-resonance 1.89 times 5.8 GHz).
+
+**No room in the tank for the bank.** With the honest capacitances, a first coil of 140 um outer radius (LS 5.3 nH) had its 0 dBm optimum with an ideal differential capacitor in place of the bank below 20 fF at every Cser from 150 fF to 400 fF (front-end runs of 100 ns at tt from 1.0 V, rectifier on transistors). The coil's own capacitance, the rectifier's and the wiring already filled the tank. Smaller coils move the optimum up by about 13 fF for every 5 um of radius. The 130 um coil at Cser 250 fF put it near 43 fF, which with the schematic core's estimated wiring gave a best code of 5 at tt (`signoff sim signoff/boxtide.toml harvest --corner tt`, 27.8%, return loss 23 dB). The budget is kept in `doc/tank_budget.md`.
+
+**Off bank bits conducting.** The first bank held its off bottom plates at VSS through rhigh, so at 0 dBm they swung about 0.45 V below VSS, where the off switch (gate at VSS) turned on and its junctions were forward-biased. Each bit's plates are now biased through rhigh from the inverted code bit, so an off bit's plates sit at VSTORE and its switch sees a gate at least VSTORE below them. The bank is also built from 15 unit cells (two 2.6 um MIM plates and a 6 um switch each), 3.7 fF a step, 23.7 fF to 79.1 fF at tt (an AC run of the bank alone with its gates at 1.0 V, by `doc/tank_budget.tcl`).
+
+**Extracted wiring put the best code at 0.** The first drawn core ran SECP and SECN on 190 um trunks past a one-column bank, and its extraction gave each 53 fF (27 fF of it to VSS). On that core the harvest bench's best code at tt fell to 0 (`signoff sim signoff/harvester_core.toml harvest --corner tt`, efficiency falling from 23.5% at code 0 to 6.2% at code 15). The bank was redrawn as five rows beside the rectifier, which halved the wiring to 26.6 fF a side, and the coil went to 125 um (LS 4.11 nH, LP 1.30 nH, k 0.751) to give the bank back its range.
+
 ## Reference and detector
 
 **VREF took about 50 us to settle.** A 26 Mohm resistor in the VREF branch has about 0.2 pF to substrate, and READY released early, at 0.69 V. The VREF branch now runs at four units with 10.9 Mohm, and BIASOK is taken from a mirror of the VREF diode so that it waits for VREF.
