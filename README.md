@@ -57,18 +57,18 @@ Both plots were made by `doc/plots.tcl` from the code sweeps of the same run (fr
 
 ## Use
 
-`make harvest` runs the whole circuit at the typical corner and prints its efficiency (bench `top`). `make test` runs the tcltest suite of the measurement procedures. `make signoff` runs the project's sign-off, which CI runs through `.ci/run`.
+`make harvest` runs the whole circuit at the typical corner and prints its efficiency (bench `top`). `make test` runs the tcltest suite of the measurement procedures. `make layout` draws the harvester core into `build/layout/harvester_core.gds`. `make signoff` runs the project's sign-off, which CI runs through `.ci/run` on both configurations, `signoff/boxtide.toml` (kind models, the whole IP) and `signoff/harvester_core.toml` (kind analog, the drawn core with DRC, LVS and its extracted efficiency). `make crossings` and `make coldstart` run the longer records outside CI.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends with `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends with `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
 | Block | File | What it does |
 |---|---|---|
-| transformer | `spice/transformer.spice` | Lumped 1:2 model: LP 1.8 nH, LS 7.2 nH, k 0.8, QP and QS 11.8 at 0 C with 3.9e-3/K metal loss, 50 fF and 8 fF self-capacitance, `lp_scale` and `ls_scale` |
-| front_end | `spice/front_end.spice` | Cser of 185 fF (cap_cmim) in series with the primary, the transformer and the core |
-| harvester_core | `spice/harvester_core.spice` | tuning_bank and rectifier on the floating secondary |
-| tuning_bank | `spice/tuning_bank.spice` | Four binary cap_cmim pairs with NMOS switches, 14.6 fF to 46.1 fF differential, Q 35 to 74 at 5.8 GHz (from a one-off AC run of the bank alone at tt with its gates at 1.0 V, not a bench). No device sits on VSTORE, so it has no VSTORE port |
+| transformer | `spice/transformer.spice` | Lumped 1:2 model of a stated coil: six interleaved TopMetal2 rings (four secondary, two primary turns), 5 um wide at 6 um spacing, about 245 um across. LP 1.21 nH, LS 3.81 nH and k 0.746 from coaxial-loop formulas, QP 9.5 and QS 11.8 at 0 C with 3.9e-3/K metal loss, and its substrate (118.9 fF and 41.3 fF), interwinding (67.0 fF) and self-capacitances worked out from the kit's extraction rules, with `lp_scale` and `ls_scale` |
+| front_end | `spice/front_end.spice` | Cser of 220 fF (cap_cmim) in series with the primary, the transformer and the core |
+| harvester_core | `spice/harvester_core.spice`, `layout/harvester_core.tcl` | tuning_bank and rectifier on the floating secondary, drawn in Magic from the kit's device generators and simulated extracted |
+| tuning_bank | `spice/tuning_bank.spice` | 15 unit cells (two 2.9 um cap_cmim plates and a 7 um NMOS switch each) in binary groups, 27.8 fF to 98.0 fF differential at tt, 4.7 fF a step. Each bit's plates are biased from its inverted code through rhigh, so an off bit sits at VSTORE |
 | rectifier | `spice/rectifier.spice` | Two cross-coupled differential-drive stages, stage 1 DC-coupled, stage 2 on VMID through 150 fF |
 | reference | `spice/reference.spice` | Beta multiplier in weak inversion with start-up, BIASOK, VREF near 0.43 V and IBIAS near 5 nA at tt (scratch operating points, not a bench) |
 | detector | `spice/detector.spice` | rhigh divider with a 5-bit trim, hysteresis by a shorted top segment while READY is high, READY gated by BIASOK, PMOS load switch |
