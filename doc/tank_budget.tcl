@@ -31,7 +31,11 @@ proc spice {name text} {
     set handle [open $deck w]
     puts $handle $text
     close $handle
-    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit [file join $work .spiceinit]
+    set init [slurp $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
+    set handle [open [file join $work .spiceinit] w]
+    puts $handle "$init\nset num_threads=1"
+    close $handle
+    set ::env(PDK) ihp-sg13g2
     set output [exec ngspice -b $deck 2>@1]
     if {[regexp -line {^.*([Ee]rror|failed).*$} $output line]} {
         error "ngspice: $line in $deck"
@@ -109,7 +113,7 @@ proc need {corner scale} {
     append text ".include $root/spice/transformer.spice\n"
     append text "RSRC rfin 0 50\n[lindex $front 0]\n"
     append text "XX pri 0 secp secn transformer lp_scale=$scale ls_scale=$scale\n"
-    append text "IAC secn secp dc 0 ac 1\n.control\nac lin 1 $f0 $f0\n"
+    append text "IAC secn secp dc 0 ac 1\nRDCP secp 0 1e9\nRDCN secn 0 1e9\n.control\nac lin 1 $f0 $f0\n"
     append text "let y = 1 / (v(secp) - v(secn))\nlet c = -imag(y) / (2 * $pi * $f0) * 1e15\necho \"need = \$&c\"\n.endc\n.end\n"
     if {![regexp {need = ([-0-9.eE+]+)} [spice need_${corner}_$scale $text] -> value]} {
         error "no need figure at $corner, scale $scale"
