@@ -2,7 +2,7 @@
 
 CONFIG := signoff/boxtide.toml
 
-.PHONY: all test harvest signoff clean
+.PHONY: all test harvest signoff crossings coldstart clean
 
 all: build/calibration.vvp
 
@@ -19,6 +19,28 @@ harvest: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Runs outside CI, each rewriting its record in doc/. The record is written
+# even when a run fails, and the target then fails.
+CROSSING_BENCHES := coil harvest reference detector quiescent comparator calibration
+CROSSING_CORNERS := ff_hot_low ff_wcs_hot ss_bcs_cold
+COLDSTART_CORNERS := tt
+
+build/crossings.toml build/coldstart.toml: build/%.toml: $(CONFIG) signoff/boxtide.limits.toml extra/config.tcl
+	tclsh extra/config.tcl $* $@
+
+crossings: all build/crossings.toml
+	tclsh extra/runs.tcl build/crossings.toml build/crossings "$(CROSSING_BENCHES)" "$(CROSSING_CORNERS)"; \
+	status=$$?; \
+	tclsh extra/crossings_record.tcl build/crossings.toml build/crossings doc/crossings.md || exit 1; \
+	exit $$status
+
+coldstart: all build/coldstart.toml
+	tclsh extra/edges.test
+	tclsh extra/runs.tcl build/coldstart.toml build/coldstart coldstart "$(COLDSTART_CORNERS)"; \
+	status=$$?; \
+	tclsh extra/coldstart_record.tcl build/coldstart doc/coldstart.md "$(COLDSTART_CORNERS)" || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build
