@@ -69,12 +69,12 @@ set missing {}
 foreach {name signal} [list biasok $biasok ready $ready] {
     set rise [edges::last_rise $t $signal $vstore]
     if {$rise eq ""} {
-        lappend missing $name
+        lappend missing [string toupper $name]
         continue
     }
     puts "${name}_us = [expr {$rise * 1e6}]"
     puts "${name}_vstore_v = [edges::at $t $vstore $rise]"
 }
 if {[llength $missing] > 0} {
-    harvester::fail "[join $missing { and }] not high at the end of the $stop s run"
+    harvester::fail "[join $missing { and }] not high at the end of the [expr {$stop * 1e6}] us run"
 }

@@ -29,8 +29,8 @@ append text "The front end then charges VSTORE at the reset code 8, BIASOK rises
 append text "There is no overvoltage shunt yet, so nothing stops VSTORE at 1.3 V: it is expected to pass the top of its range, and the peak below shows by how much.\n\n"
 
 append text "## Testbench\n\n"
-append text "The bench `extra/coldstart.tcl` builds one deck from the procedures of `benches/harvester.tcl` and runs it through `signoff sim build/coldstart.toml coldstart --corner CORNER`, "
-append text "so the corner's models, temperature and cells come from signoff. `build/coldstart.toml` is `signoff/boxtide.toml` with this bench added, written by `extra/config.tcl`.\n\n"
+append text "The bench `extra/coldstart.tcl` builds one deck from the procedures of `benches/harvester.tcl` and is run by `signoff sim` as the command bench `coldstart`, "
+append text "so the corner's models, temperature and cells come from signoff. Its configuration, `build/coldstart.toml`, is `signoff/boxtide.toml` with this bench added, written by `extra/config.tcl`.\n\n"
 append text "| Part | In the deck |\n|---|---|\n"
 append text "| Source | 0 dBm at 5.8 GHz behind 50 ohm into RFIN |\n"
 append text "| Front end | `front_end` (Cser, transformer, harvester core) at code 8: CODE3 high, CODE0 to CODE2 low, each through a kit `sg13g2_buf_1` on VSTORE |\n"
@@ -53,22 +53,46 @@ set rising {}
 foreach corner {tt ss_cold ff_hot} {
     set run [logs::run $dir coldstart $corner]
     set state [dict get $run state]
+
+    # A failed run still shows what the bench printed before it stopped
+    set kept [file join $dir coldstart.$corner.command.log]
+    if {$state eq "failed" && [file exists $kept]} {
+        foreach {- name value} [regexp -all -inline -line {^([a-z_]+) = (\S+)$} [logs::slurp $kept]] {
+            dict set run figures $name $value
+        }
+    }
+
     if {$state eq "passed"} {
         append text "| $corner | [figure $run stop_us %.1f] | [figure $run vstore_peak_v] | [figure $run vstore_peak_us %.2f] "
         append text "| [figure $run biasok_us %.2f] | [figure $run biasok_vstore_v] | [figure $run ready_us %.2f] | [figure $run ready_vstore_v] "
         append text "| [figure $run vstore_end_v] | [figure $run vstore_end_slope_mv_per_us %.1f] | [figure $run cpu_s %.0f] "
         append text "| [format %.0f [expr {[dict get $run figures cpu_s] / [dict get $run figures stop_us]}]] |\n"
-        if {[dict get $run figures vstore_peak_v] > $limit} {
-            lappend over $corner
-        }
-        if {[dict get $run figures vstore_end_slope_mv_per_us] > 0} {
-            lappend rising $corner
+    } elseif {[dict exists $run figures stop_us]} {
+        append text "| $corner | **failed** after [figure $run stop_us %.1f] | [figure $run vstore_peak_v] | [figure $run vstore_peak_us %.2f] "
+        append text "| [figure $run biasok_us %.2f] | [figure $run biasok_vstore_v] | [figure $run ready_us %.2f] | [figure $run ready_vstore_v] "
+        append text "| [figure $run vstore_end_v] | [figure $run vstore_end_slope_mv_per_us %.1f] | [figure $run cpu_s %.0f] | - |\n"
+        if {$corner in $asked} {
+            lappend failures [list $corner [join [dict get $run reasons] "; "]]
         }
     } else {
         append text "| $corner | **$state** |[string repeat " - |" 10]\n"
         if {$corner in $asked} {
-            lappend failures [list $corner [dict get $run reason]]
+            lappend failures [list $corner [join [dict get $run reasons] "; "]]
         }
+    }
+    if {[dict exists $run figures vstore_peak_v] && [dict get $run figures vstore_peak_v] > $limit} {
+        lappend over $corner
+    }
+    if {[dict exists $run figures vstore_end_slope_mv_per_us] && [dict get $run figures vstore_end_slope_mv_per_us] > 0} {
+        lappend rising $corner
+    }
+}
+
+append text "\nThe runs were made by these commands:\n\n"
+foreach corner {tt ss_cold ff_hot} {
+    set run [logs::run $dir coldstart $corner]
+    if {[dict get $run command] ne ""} {
+        append text "- $corner: `[dict get $run command]`\n"
     }
 }
 

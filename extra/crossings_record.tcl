@@ -64,7 +64,7 @@ foreach {bench block} $blocks {
         set run [logs::run $dir $bench $corner]
         dict set runs $bench $corner $run
         if {[dict get $run state] ne "passed"} {
-            lappend failures [list $bench $corner [dict get $run reason]]
+            lappend failures [list $bench $corner [join [dict get $run reasons] "; "]]
         }
         foreach row [dict keys [dict get $run rows]] {
             if {$row ni $row_order} {
@@ -105,7 +105,10 @@ append text "The HBT setting follows the devices, although no HBT is used yet.\n
 append text "## Runs\n\n"
 append text "Each run is `signoff sim build/crossings.toml BENCH --corner CORNER`, one at a time, on schematic transistors with estimated wire loads. "
 append text "`build/crossings.toml` is `signoff/boxtide.toml` with the crossing corners added, written by `extra/config.tcl`. "
-append text "Wall seconds are on a shared machine and only show the order of each run's length.\n\n"
+append text "Wall seconds are on a shared machine and only show the order of each run's length. "
+append text "A bench that exits with a missed row has still run. A run fails when a simulation stops, a figure or a mismatch sample is missing, or signoff sim exits non-zero with no row missed.\n\n"
+append text "The `coil`, `harvest` and `detector` benches set their own node voltages and never use the corner's supply. "
+append text "ff_hot_low differs from ff_hot only in its supply, so these three benches repeat their ff_hot figures there.\n\n"
 append text "| Bench | Block |"
 foreach corner $crossings {
     append text " $corner |"
@@ -115,14 +118,27 @@ foreach {bench block} $blocks {
     append text "| `$bench` | $block |"
     foreach corner $crossings {
         set run [dict get $runs $bench $corner]
-        switch [dict get $run state] {
-            passed {
-                append text " ran, [format %.0f [dict get $run seconds]] s |"
-            }
-            default {
-                append text " **[dict get $run state]** |"
+        set missed 0
+        dict for {row judged} [dict get $run rows] {
+            if {[dict get $judged state] eq "missed"} {
+                incr missed
             }
         }
+        switch [dict get $run state] {
+            passed {
+                append text " ran, [format %.0f [dict get $run seconds]] s"
+            }
+            failed {
+                append text " **failed**, [format %.0f [dict get $run seconds]] s"
+            }
+            default {
+                append text " **[dict get $run state]**"
+            }
+        }
+        if {$missed > 0} {
+            append text ", $missed missed"
+        }
+        append text " |"
     }
     append text "\n"
 }
@@ -163,7 +179,8 @@ if {[llength $failures] == 0} {
 }
 
 append text "\n## Rows\n\n"
-append text "Each row as `signoff sim` judged it against the locked limit. A row that the sign-off holds at tt alone is still judged here, and a row whose run failed reads \"failed\".\n\n"
+append text "Each row as `signoff sim` judged it against the locked limit. A row that the sign-off holds at tt alone is still judged here. "
+append text "A row that could not be measured reads \"not measured\", and one whose run was not made reads \"not run\".\n\n"
 append text "| Row | Limit |"
 foreach corner $crossings {
     append text " $corner |"
@@ -184,8 +201,9 @@ foreach row $row_order {
         set judged [dict get $run rows]
         if {[dict exists $judged $row]} {
             set value [cell [dict get $judged $row value]]
-            if {[dict get $judged $row state] eq "missed"} {
-                set value "**$value, missed**"
+            switch [dict get $judged $row state] {
+                missed {set value "**$value, missed**"}
+                failed {set value "**[dict get $judged $row verdict]**"}
             }
         } elseif {[dict get $run state] ne "passed"} {
             set value [dict get $run state]
@@ -230,6 +248,18 @@ foreach {bench block} $blocks {
             }
         }
         append text "\n"
+    }
+}
+
+append text "\n## Mismatch\n\n"
+append text "`signoff sim` also runs the mismatch samples of the rows that have them, with fixed seeds, at the corner asked for. Each line below is the range over the samples that finished.\n\n"
+append text "| Bench | Corner | Ranges over the samples |\n|---|---|---|\n"
+foreach {bench block} $blocks {
+    foreach corner $crossings {
+        set summary [dict get $runs $bench $corner mismatch]
+        if {$summary ne ""} {
+            append text "| `$bench` | $corner | [cell $summary] |\n"
+        }
     }
 }
 

@@ -9,67 +9,97 @@ proc logs::slurp {path} {
     return $text
 }
 
-# One run as a dict: state (passed, failed or not run), exit, seconds,
-# reason, figures (name to value, in printed order) and rows (row to a dict
-# of verdict, value, limit and state met, missed or reported)
+# One run as a dict: state (passed, failed or not run), exit, seconds, command,
+# reasons (why it failed), figures (name to value, in printed order),
+# mismatch (the printed ranges over the samples) and rows (row to a dict of
+# verdict, value, limit and state met, missed, reported or failed)
 proc logs::run {dir bench corner} {
-    set result [dict create state "not run" exit "" seconds "" reason "no log; the run was not made" \
-        figures {} rows {}]
+    set result [dict create state "not run" exit "" seconds "" command "" reasons {"no log, the run was not made"} \
+        figures {} mismatch "" rows {}]
     set log [file join $dir $bench.$corner.log]
     set status [file join $dir $bench.$corner.status]
     if {![file exists $log] || ![file exists $status]} {
         return $result
     }
-    dict set result exit [dict get [slurp $status] exit]
+    set code [dict get [slurp $status] exit]
+    dict set result exit $code
     dict set result seconds [dict get [slurp $status] seconds]
+    if {[dict exists [slurp $status] command]} {
+        dict set result command [dict get [slurp $status] command]
+    }
     set text [slurp $log]
+    set reasons {}
 
-    # Figures line, or the line that says why there is none
-    set reason ""
+    # Nominal figures, the mismatch summary, or the line that says why neither came
     foreach line [split $text \n] {
-        if {![string match "$bench $corner: *" $line]} {
-            continue
-        }
-        set body [string range $line [string length "$bench $corner: "] end]
-        if {[regexp {^[A-Za-z_]\w*=} $body]} {
-            foreach item [split $body ,] {
-                if {[regexp {^\s*([A-Za-z_]\w*)=(\S+)\s*$} $item -> name value]} {
-                    dict set result figures $name $value
-                }
+        if {[string match "$bench $corner mismatch: *" $line]} {
+            set body [string range $line [string length "$bench $corner mismatch: "] end]
+            if {[regexp {^\d+ of \d+ runs failed} $body]} {
+                lappend reasons "mismatch: $body"
+            } else {
+                dict set result mismatch $body
             }
-        } else {
-            set reason $body
+        } elseif {[string match "$bench $corner: *" $line]} {
+            set body [string range $line [string length "$bench $corner: "] end]
+            if {[regexp {^[A-Za-z_]\w*=} $body]} {
+                foreach item [split $body ,] {
+                    if {[regexp {^\s*([A-Za-z_]\w*)=(\S+)\s*$} $item -> name value]} {
+                        dict set result figures $name $value
+                    }
+                }
+            } else {
+                lappend reasons $body
+            }
         }
     }
 
     # Judged rows
-    foreach {- name verdict value} [regexp -all -inline -line {^row (\S+), ([^:]+): (.*) at \S+$} $text] {
+    set missed 0
+    set unmeasured {}
+    foreach {- name verdict detail} [regexp -all -inline -line {^row (\S+), ([^:]+): (.*)$} $text] {
         set limit ""
-        regexp {\(([^)]*)\)\s*$} $value -> limit
-        regsub {\s*\([^)]*\)\s*$} $value {} value
-        if {[string match "met*" $verdict]} {
-            set state met
-        } elseif {[regexp -nocase {stretch|reported|no limit} "$verdict $limit"]} {
-            set state reported
-        } else {
-            set state missed
+        set value $detail
+        switch -glob -- $verdict {
+            "met*" {set state met}
+            "missed*" {set state missed; incr missed}
+            "measured*" {set state reported}
+            default {set state failed}
         }
-        dict set result rows $name [dict create verdict $verdict value $value limit $limit state $state]
+        if {$state eq "failed"} {
+            lappend unmeasured [list $name $verdict $detail]
+        } else {
+            regexp {\(([^)]*)\)} $detail -> limit
+            regsub {\s*\([^)]*\)} $value {} value
+            regsub " at $corner sample (\\d+)" $value { in sample \1} value
+            regsub " at $corner\\M" $value {} value
+        }
+        dict set result rows $name [dict create verdict $verdict value [string trim $value] limit $limit state $state]
+    }
+    foreach item $unmeasured {
+        lassign $item name verdict detail
+        if {[llength $reasons] == 0} {
+            lappend reasons "row $name $verdict: $detail"
+        } else {
+            lappend reasons "row $name $verdict"
+        }
     }
 
-    if {[dict get $result exit] == 0 && [dict size [dict get $result figures]] > 0} {
-        dict set result state passed
-        dict set result reason ""
-    } else {
-        dict set result state failed
-        if {$reason eq ""} {
-            set lines [lsearch -all -inline -regexp [split [string trim $text] \n] {\S}]
-            set reason [lindex $lines end]
-            if {$reason eq ""} {
-                set reason "signoff sim printed nothing"
-            }
-        }
-        dict set result reason "exit [dict get $result exit]: $reason"
+    # Point at the copies of the logs, since the run folders are reused
+    set reasons [lmap reason $reasons {
+        regsub -all {see build/signoff/[^ ]*/spec/[^/ ]+/([^/ ]+)/([^/ ]+)} $reason "see $dir/$bench.\\1.\\2"
+    }]
+
+    if {[dict size [dict get $result figures]] == 0 && [llength $reasons] == 0} {
+        lappend reasons "no figures printed"
     }
+    if {$code != 0 && $missed == 0 && [llength $reasons] == 0} {
+        lappend reasons "signoff sim exited $code with no row missed"
+    }
+    if {[llength $reasons] > 0} {
+        dict set result state failed
+    } else {
+        dict set result state passed
+    }
+    dict set result reasons $reasons
     return $result
 }

@@ -3,8 +3,9 @@
 #     tclsh extra/runs.tcl CONFIG OUTPUT_DIR "BENCH ..." "CORNER ..."
 #
 # Every run leaves BENCH.CORNER.log (what signoff sim printed) and
-# BENCH.CORNER.status (exit code and wall seconds) for the record scripts.
-# Exits non-zero when any run fails.
+# BENCH.CORNER.status (exit code, wall seconds and command) for the record scripts,
+# which tell missed rows from failed runs. Exits non-zero when a run printed
+# no figures.
 
 if {$argc != 4} {
     puts stderr "usage: tclsh extra/runs.tcl CONFIG OUTPUT_DIR \"BENCH ...\" \"CORNER ...\""
@@ -19,7 +20,7 @@ foreach bench $benches {
     foreach corner $corners {
         set log [file join $output $bench.$corner.log]
         set status [file join $output $bench.$corner.status]
-        file delete -force $log $status
+        file delete -force $log $status {*}[glob -nocomplain -directory $output $bench.$corner.*.log $bench.${corner}_sample_*.log]
         puts "runs: $bench at $corner"
 
         set start [clock milliseconds]
@@ -33,31 +34,35 @@ foreach bench $benches {
         }
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
-        # signoff sim can exit 0 and still print no figures, which is a failure too
+        set handle [open $status w]
+        puts $handle [list exit $code seconds $seconds command "signoff sim $config $bench --corner $corner"]
+        close $handle
+
+        # signoff sim exits 1 on a missed row as well as on a failed run
         set handle [open $log]
         set text [read $handle]
         close $handle
-        if {$code == 0 && ![regexp -line "^$bench $corner: \[A-Za-z_\]\\w*=" $text]} {
-            set code 1
+        if {![regexp -line "^$bench $corner: \[A-Za-z_\]\\w*=" $text]} {
+            puts stderr "runs: $bench at $corner printed no figures (exit $code), see $log"
+            incr failed
+        } elseif {$code != 0} {
+            puts stderr "runs: $bench at $corner exited $code, see $log"
         }
 
-        set handle [open $status w]
-        puts $handle [list exit $code seconds $seconds]
-        close $handle
-        # The run folder is emptied by the next run of the bench, so a failed
-        # run's logs are kept beside its record
+        # The run folders are emptied by the next run of the bench, so the logs
+        # of a run that exited non-zero are kept beside its record
         if {$code != 0} {
-            set folder [file join build signoff $name.sim.$bench spec $bench $corner]
-            foreach path [glob -nocomplain -directory $folder *.log] {
-                file copy -force $path [file join $output $bench.$corner.[file tail $path]]
+            set runs [file join build signoff $name.sim.$bench spec $bench]
+            foreach folder [glob -nocomplain -types d -directory $runs $corner ${corner}_sample_*] {
+                foreach path [glob -nocomplain -directory $folder *.log] {
+                    file copy -force $path [file join $output $bench.[file tail $folder].[file tail $path]]
+                }
             }
-            puts stderr "runs: $bench at $corner failed (exit $code), see $log"
-            incr failed
         }
     }
 }
 
 if {$failed > 0} {
-    puts stderr "runs: $failed of [expr {[llength $benches] * [llength $corners]}] runs failed"
+    puts stderr "runs: $failed of [expr {[llength $benches] * [llength $corners]}] runs printed no figures"
     exit 1
 }
