@@ -15,7 +15,6 @@ set blocks {
     comparator  comparator
     calibration calibration
 }
-set crossings {ff_hot_low ff_wcs_hot ss_bcs_cold}
 
 if {$argc != 3} {
     puts stderr "usage: tclsh extra/crossings_record.tcl CONFIG RUN_DIR OUTPUT"
@@ -23,24 +22,29 @@ if {$argc != 3} {
 }
 lassign $argv config dir output
 
-# Corner settings from the generated configuration and the locked file it includes
+# Corner settings. The crossings are the corners that the generated
+# configuration adds to those of the locked file it includes.
+proc corners_of {toml} {
+    set corners {}
+    foreach {- body} [regexp -all -inline {\[\[corner\]\]\n((?:[a-z_]+ = [^\n]*\n)+)} $toml] {
+        set settings {}
+        foreach {- key value} [regexp -all -inline -line {^([a-z_]+) = "?([^"\n]*)"?$} $body] {
+            dict set settings $key $value
+        }
+        dict set corners [dict get $settings name] $settings
+    }
+    return $corners
+}
+
 set toml [logs::slurp $config]
+set corners [corners_of $toml]
+set crossings [dict keys $corners]
 foreach {- included} [regexp -all -inline -line {^include = "([^"]+)"$} $toml] {
-    append toml \n[logs::slurp $included]
+    set corners [dict merge [corners_of [logs::slurp $included]] $corners]
 }
-set corners {}
-foreach {- body} [regexp -all -inline {\[\[corner\]\]\n((?:[a-z_]+ = [^\n]*\n)+)} $toml] {
-    set settings {}
-    foreach {- key value} [regexp -all -inline -line {^([a-z_]+) = "?([^"\n]*)"?$} $body] {
-        dict set settings $key $value
-    }
-    dict set corners [dict get $settings name] $settings
-}
-foreach corner $crossings {
-    if {![dict exists $corners $corner]} {
-        puts stderr "crossings record: corner $corner missing from $config"
-        exit 1
-    }
+if {[llength $crossings] == 0} {
+    puts stderr "crossings record: no crossing corners in $config"
+    exit 1
 }
 
 proc cell {text} {
@@ -84,10 +88,7 @@ append text "Slow and cold needs no new corner, because ss_cold already is one.\
 
 append text "## Corners\n\n"
 append text "| Corner | Devices | VSTORE (V) | Temperature (C) | Resistors | Capacitors | HBT |\n|---|---|---|---|---|---|---|\n"
-foreach corner [concat {tt ss_cold ff_hot} $crossings] {
-    if {![dict exists $corners $corner]} {
-        continue
-    }
+foreach corner [dict keys $corners] {
     set name $corner
     if {$corner in $crossings} {
         set name "$corner (crossing)"
@@ -98,8 +99,8 @@ foreach corner [concat {tt ss_cold ff_hot} $crossings] {
 append text "\nff_hot_low is fast and hot at the lowest supply, the corner where leakage and the least headroom meet. "
 append text "The two passive crossings keep the supply and temperature of the locked corner whose devices they share, and swap only the passives. "
 append text "That way a figure that moves against ff_hot or ss_cold moves because of the resistors and capacitors, and the devices stay at their own worst: "
-append text "ff_wcs_hot has the leakiest devices at the highest supply against the largest rhigh and cap_cmim values (the slowest reference start-up and the most tank capacitance), "
-append text "and ss_bcs_cold has the weakest devices at the least headroom against the smallest passives (the most bias current through rhigh and the least tank capacitance). "
+append text "ff_wcs_hot has the leakiest devices at the highest supply against the largest rhigh and cap_cmim values (the least bias current and the most tank capacitance), "
+append text "and ss_bcs_cold has the weakest devices at the least headroom against the smallest passives (the most bias current and the least tank capacitance). "
 append text "The HBT setting follows the devices, although no HBT is used yet.\n\n"
 
 append text "## Runs\n\n"
