@@ -44,8 +44,8 @@ append text "The run length is fixed for each corner, because ngspice drops the 
 
 append text "## Results\n\n"
 append text "Schematic transistors with estimated wire loads. Times count from the start of the source. CPU time is ngspice's own analysis time for the run.\n\n"
-append text "| Corner | Run (us) | Peak VSTORE (V) | Peak at (us) | BIASOK (us) | VSTORE at BIASOK (V) | READY (us) | VSTORE at READY (V) | VSTORE at the end (V) | Slope at the end (mV/us) | CPU (s) | CPU per us of run (s) |\n"
-append text "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+append text "| Corner | Run (us) | Peak VSTORE (V) | Peak at (us) | BIASOK (us) | VSTORE at BIASOK (V) | READY (us) | VSTORE at READY (V) | VSTORE at the end (V) | Slope at the end (mV/us) | VLOAD at the end (V) | CPU (s) | CPU per us of run (s) |\n"
+append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
 
 set failures {}
 set over {}
@@ -65,17 +65,17 @@ foreach corner {tt ss_cold ff_hot} {
     if {$state eq "passed"} {
         append text "| $corner | [figure $run stop_us %.1f] | [figure $run vstore_peak_v] | [figure $run vstore_peak_us %.2f] "
         append text "| [figure $run biasok_us %.2f] | [figure $run biasok_vstore_v] | [figure $run ready_us %.2f] | [figure $run ready_vstore_v] "
-        append text "| [figure $run vstore_end_v] | [figure $run vstore_end_slope_mv_per_us %.1f] | [figure $run cpu_s %.0f] "
+        append text "| [figure $run vstore_end_v] | [figure $run vstore_end_slope_mv_per_us %.1f] | [figure $run vload_end_v] | [figure $run cpu_s %.0f] "
         append text "| [format %.0f [expr {[dict get $run figures cpu_s] / [dict get $run figures stop_us]}]] |\n"
     } elseif {[dict exists $run figures stop_us]} {
         append text "| $corner | **failed** after [figure $run stop_us %.1f] | [figure $run vstore_peak_v] | [figure $run vstore_peak_us %.2f] "
         append text "| [figure $run biasok_us %.2f] | [figure $run biasok_vstore_v] | [figure $run ready_us %.2f] | [figure $run ready_vstore_v] "
-        append text "| [figure $run vstore_end_v] | [figure $run vstore_end_slope_mv_per_us %.1f] | [figure $run cpu_s %.0f] | - |\n"
+        append text "| [figure $run vstore_end_v] | [figure $run vstore_end_slope_mv_per_us %.1f] | [figure $run vload_end_v] | [figure $run cpu_s %.0f] | - |\n"
         if {$corner in $asked} {
             lappend failures [list $corner [join [dict get $run reasons] "; "]]
         }
     } else {
-        append text "| $corner | **$state** |[string repeat " - |" 10]\n"
+        append text "| $corner | **$state** |[string repeat " - |" 11]\n"
         if {$corner in $asked} {
             lappend failures [list $corner [join [dict get $run reasons] "; "]]
         }
@@ -91,18 +91,31 @@ foreach corner {tt ss_cold ff_hot} {
 append text "\nThe runs were made by these commands:\n\n"
 foreach corner {tt ss_cold ff_hot} {
     set run [logs::run $dir coldstart $corner]
-    if {[dict get $run command] ne ""} {
-        append text "- $corner: `[dict get $run command]`\n"
+    set command [dict get $run command]
+    if {$command eq ""} {
+        continue
     }
+    append text "- $corner: `$command`"
+
+    # A copy of the configuration under another name lets two corners run side by side
+    set used [lindex $command 2]
+    if {$used ne "build/coldstart.toml" && [file exists $used] && [file exists build/coldstart.toml]} {
+        if {[logs::slurp $used] eq [logs::slurp build/coldstart.toml]} {
+            append text " (`$used` is a copy of `build/coldstart.toml` under another name, so that this run did not share a run folder with another corner)"
+        } else {
+            append text " (`$used` differs from `build/coldstart.toml`)"
+        }
+    }
+    append text "\n"
 }
 
 if {[llength $over] > 0} {
-    append text "\nVSTORE passes 1.3 V at [join $over {, }]. This is the open overvoltage, which stays listed in `signoff/pending` until the shunt exists. "
+    append text "\nVSTORE passes 1.3 V at [join $over { and }]. This is the open overvoltage, which stays listed in `signoff/pending` until the shunt exists. "
 } else {
     append text "\nVSTORE stays under 1.3 V in every run that finished. "
 }
 if {[llength $rising] > 0} {
-    append text "At [join $rising {, }] VSTORE was still rising at the end of the run, so the peak in the table is only the highest value within the run and the settled node will be higher.\n"
+    append text "At [join $rising { and }], VSTORE was still rising at the end of the run, so the peak in the table is only the highest value within the run and the settled node will be higher.\n"
 } else {
     append text "\n"
 }
