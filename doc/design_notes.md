@@ -40,11 +40,25 @@ Each simulated figure was printed by `signoff sim signoff/boxtide.toml sense` at
 
 **Coil capacitances that belonged to no coil.** The first transformer model carried 50 fF and 8 fF of self-capacitance and nothing to substrate or between the windings, and the secondary's 8 fF had been lowered to gain bank range. `spice/transformer.spice` now states one coil (six interleaved TopMetal2 rings, S P S S P S from the outside, 5 um wide at 6 um spacing, outer ring centred on 130 um) and works out every capacitance from it with the kit's own extraction rules for TopMetal2 (3.233 aF/um2 and 31.175 aF/um to substrate, which matches 3.23 aF/um2 for er 4.1 over the 11.2 um of the process specification's layer table, and a sidewall of 227.323/(s + 1.893) aF/um): 131.8 fF from the secondary to substrate, 45.8 fF from the primary, 74.2 fF between the windings and about 2 fF of self-capacitance. LS, LP and k (4.42 nH, 1.39 nH, 0.756) come from Grover's coaxial-loop formulas summed over the rings. QP is 10, which is what the primary's metal gives, and QS is held at the 11.8 that the first model used, below the secondary metal's 16. Both coil rows stay met (`signoff sim signoff/boxtide.toml coil`: Q max 10.6 at ss_cold, self-resonance 1.89 times 5.8 GHz).
 
-**No room in the tank for the bank.** With the honest capacitances, a first coil of 140 um outer radius (LS 5.3 nH) had its 0 dBm optimum with an ideal differential capacitor in place of the bank below 20 fF at every Cser from 150 fF to 400 fF (front-end runs of 100 ns at tt from 1.0 V, rectifier on transistors). The coil's own capacitance, the rectifier's and the wiring already filled the tank. Smaller coils move the optimum up by about 13 fF for every 5 um of radius. The 130 um coil at Cser 250 fF put it near 43 fF, which with the schematic core's estimated wiring gave a best code of 5 at tt (`signoff sim signoff/boxtide.toml harvest --corner tt`, 27.8%, return loss 23 dB). The budget is kept in `doc/tank_budget.md`.
+**No room in the tank for the bank.** With the honest capacitances, a first coil of 140 um outer ring radius (LS 5.3 nH) had its 0 dBm optimum with an ideal differential capacitor in place of the bank below 20 fF at every Cser from 150 fF to 400 fF (front-end runs of 100 ns at tt from 1.0 V, rectifier on transistors, outside the benches). The coil's own capacitance, the rectifier's and the wiring already filled the tank. Every 5 um off the coil's radius moves the network's need by about 15 fF, so the coil came down step by step as the bank and the drawn wiring were settled: 130 um (LS 4.42 nH) with the schematic core, then 120 um (LS 3.81 nH, LP 1.21 nH, k 0.746) with the extracted core and Cser at 220 fF. The budget at each corner and at LP and LS +-8% is in `doc/tank_budget.md`.
 
-**Off bank bits conducting.** The first bank held its off bottom plates at VSS through rhigh, so at 0 dBm they swung about 0.45 V below VSS, where the off switch (gate at VSS) turned on and its junctions were forward-biased. Each bit's plates are now biased through rhigh from the inverted code bit, so an off bit's plates sit at VSTORE and its switch sees a gate at least VSTORE below them. The bank is also built from 15 unit cells (two 2.6 um MIM plates and a 6 um switch each), 3.7 fF a step, 23.7 fF to 79.1 fF at tt (an AC run of the bank alone with its gates at 1.0 V, by `doc/tank_budget.tcl`).
+**Off bank bits conducting.** The first bank held its off bottom plates at VSS through rhigh, so at 0 dBm they swung about 0.45 V below VSS, where the off switch (gate at VSS) turned on and its junctions were forward-biased. Each bit's plates are now biased through rhigh from the inverted code bit, so an off bit's plates sit at VSTORE and its switch sees a gate well below them. At 0 dBm into 5 kohm with the extracted core, started at 1.15 V (150 ns front-end runs outside the benches, plates probed over the last 100 ns), the off plates stay between 0.56 V and 1.58 V at ss_cold (code 5, bits 1 and 3 off) and between 0.79 V and 1.50 V at ff_hot (code 9, bits 1 and 2 off). Their switches therefore see at least 0.56 V of reverse gate bias and reverse-biased junctions. The top of the swing puts up to 1.58 V from drain to gate, under the 1.65 V that the thin oxide allows. The on plates swing within 65 mV of VSS.
 
-**Extracted wiring put the best code at 0.** The first drawn core ran SECP and SECN on 190 um trunks past a one-column bank, and its extraction gave each 53 fF (27 fF of it to VSS). On that core the harvest bench's best code at tt fell to 0 (`signoff sim signoff/harvester_core.toml harvest --corner tt`, efficiency falling from 23.5% at code 0 to 6.2% at code 15). The bank was redrawn as five rows beside the rectifier, which halved the wiring to 26.6 fF a side, and the coil went to 125 um (LS 4.11 nH, LP 1.30 nH, k 0.751) to give the bank back its range.
+**Bank step too small for the spread.** With 2.6 um unit plates and 6 um switches (3.7 fF a step) the swept best code on the extracted core ran from 2 (ss_cold, LP and LS +8%) to 15 (ff_hot, -8%), 13 codes, more than the 11 between codes 2 and 13 (100 ns sweeps of every code at each corner and shift, outside the benches). The unit plates went to 2.9 um and the switches to 7 um, 4.7 fF a step and 27.8 fF to 98.0 fF at tt. The spread then ran from 3 to 15 with the best codes at nominal LP and LS at 8 (tt), 6 (ss_cold) and 10 (ff_hot), and the coil's last 1 um (119 um to 120 um) put the nominal codes at 7, 5 and 9 (`signoff sim signoff/boxtide.toml harvest --corner tt,ss_cold,ff_hot`). LP and LS at -8% still want the top of the bank at ff_hot. The bank's all-on Q is 34 at tt and 15 at ss_cold, where the switches see only 0.8 V of gate drive, against the 40 planned; the best codes keep most bits off, so little of that loss is seen.
+
+**Extracted wiring put the best code at 0.** The first drawn core ran SECP and SECN on 190 um trunks past a one-column bank, and its extraction gave each 53 fF (27 fF of it to VSS). On that core the harvest bench's best code at tt fell to 0 (`signoff sim signoff/harvester_core.toml harvest --corner tt`, efficiency falling from 23.5% at code 0 to 6.2% at code 15). The bank was redrawn as five rows beside the rectifier, which halved the wiring to 26.6 fF a side.
+
+**Efficiency lower with the honest coil.** The same rectifier that gave 27.8% at tt on the first honest coil with the schematic core gives 20.8% (tt), 21.7% (ss_cold) and 17.8% (ff_hot) on the 120 um coil with the extracted core (`signoff sim signoff/boxtide.toml harvest --corner tt,ss_cold,ff_hot`). The smaller LS, the coil's QP of 9.5 and the drawn wiring take it. The 15% row is met at every corner, and the 25% stretch row at tt is missed.
+
+**Sensitivity out of reach with an honest coil.** At -12 dBm the secondary's swing is set by the coil's loss, since the rectifier's input resistance is far above it. The largest differential peak is about sqrt(2 P Q w LS), 0.45 V for LS 3.81 nH at Q 11.8, and the runs gave 0.42 V to 0.49 V across the coils tried. Two cross-coupled stages give at most about twice the peak less their drops, some 0.6 V to 0.7 V, so a node at 1.0 V falls at every code at every corner. The larger LS that would give more swing leaves no room in the tank (see above). Attempts on the front end alone at -12 dBm into 1 Mohm from 1.0 V (300 ns runs with VMID started near 0.45 V, codes 5, 7 and 9 and at tt also 3 and 11, on the 130 um coil, outside the benches), best rise at each corner:
+
+| Attempt | Rectifier | tt | ss_cold | ff_hot | Efficiency at 0 dBm, tt |
+|---|---|---|---|---|---|
+| 1 | as built, every channel 0.13 um | -1.19 mV/us | -1.02 mV/us | -3.82 mV/us | 27.6% |
+| 2 | every channel 0.3 um | -0.98 mV/us | -0.95 mV/us | -1.68 mV/us | 21.1% |
+| 3 | every channel 0.5 um | -0.94 mV/us | -0.94 mV/us | -1.10 mV/us | 13.6% |
+
+Longer channels lower the threshold (reverse short-channel effect) and cut the reverse leakage that drains the node at ff_hot, but they add gate capacitance and on-resistance, and the 0.5 um rectifier misses the 15% efficiency row. None comes near a rise, since about 1 uA of the 1 Mohm load is already more than the rectifier gives from under 0.5 V of swing. The logic's simulated idle leakage at ff_hot (about 1 uA, see below) would need as much again. The as-built 0.13 um rectifier is kept for its 0 dBm efficiency, and the row stays open.
 
 ## Reference and detector
 
