@@ -82,6 +82,15 @@ Pre-charging VREF through a PMOS from VSTORE overshot to 0.8 V and took 3 us to 
 
 In attempt 1 n3 lags VREF by the resistor's RC, so BIASOK came late and VREF had already reached 0.78 V at tt. In attempt 2 switching the copy's mirror out kicked pg by 20 mV, the core current fell by about 40%, and VREF dropped from 0.43 V to 0.38 V just as BIASOK rose, so READY came early at ff_hot. Attempt 3 charges VREF four times faster for 20 nA more (63 nA in the reference at tt and 1.0 V), but the hot core on the ramp takes VREF to 0.62 V at tt. A capacitor from pg to VSTORE of 37 fF to 96 fF held VREF under 0.46 V at tt, but it let READY rise at 0.55 V at ff_hot and moved BIASOK at tt to between 0.95 V and 1.06 V. We expect the fix to need all of attempt 3, a core whose copies do not see the ramp (pg driven from a low impedance, or the mirrors fed from a node that follows VSTORE), and a b1 stage with more current than XCB's coupling. The ss_cold corner also needs the PMOS copies to conduct earlier, since at 0 C they only start at about 0.55 V.
 
+Adding 10 fF from pg to ground raised the core's VSG on the ramp by 8 mV at tt (about 25% more current), so the charging of pg's own ground capacitance is the larger part of the hot core. Attempts 4 and 5 therefore cancel it. A cap_cmim from a PMOS diode to ground draws C times the ramp rate through the diode, and a unit copy of that diode sources the same current into pg, so XMP2 no longer supplies it. Once the ramp stops, the copy's current decays to leakage over some microseconds. Both attempts were run through the detector bench with the trial netlist in place of `spice/reference.spice` (`signoff sim signoff/boxtide.toml detector --corner CORNER --samples 0`), and neither went into the tree.
+
+| Attempt | Change | BIASOK at (tt, ss_cold, ff_hot) | READY at | Release delay |
+|---|---|---|---|---|
+| 4 | Attempt 3 with a 13.5 fF cancelling copy on pg | 0.909, 1.275, 0.488 V | 0.910, 1.275, 1.156 V | 0.04, 3.03, 1.25 us |
+| 5 | VREF branch at twelve units with a third of XR2 (3.6 Mohm) and a diode of three times the width, a 6 fF cancelling copy, the rest as attempt 4 | 0.765, 1.066, 0.411 V | 1.253, 1.239, 1.236 V | 2.43, 2.16, 2.06 us |
+
+Every other detector figure of these runs stayed inside its row (thresholds 0.901 V to 0.917 V, hysteresis 112.8 mV to 139.9 mV). The bench's cold-start deck was also run by hand with the internal nodes saved. It shows that no single size of the cancelling capacitor suits all three corners. At 13.5 fF the core's VSG stays within 9 mV of its settled value at tt, but at ss_cold it sits 20 mV under (VREF 0.32 V at VSTORE 1.0 V, against 0.48 V settled), and at ff_hot VREF still reaches 0.465 V against 0.415 V settled. At 6 fF with twelve units, VREF at ss_cold reaches 94% of its settled value by VSTORE 0.8 V, while tt and ff_hot overshoot to 0.55 V and 0.53 V. Why BIASOK and READY still came late at ss_cold in attempt 5, with VREF already up, was not found. A third attempt of this round was not run. The cancellation would have to scale with the corner, for instance by taking its capacitance from a copy of XMN2C's own drain, and the VREF branch still needs about twelve units to charge in time at ss_cold, some 60 nA in that branch alone at tt.
+
 **Draw at 1.0 V.** The quiescent bench also holds a second reference and detector at 1.0 V, the node voltage of the sensitivity bench, and prints their draw as `iq_1v0_na`: 134.4 nA at tt, 96.8 nA at ss_cold and 262.4 nA at ff_hot (70 C), from `signoff sim signoff/boxtide.toml quiescent --corner CORNER`. At ff_hot and 1.3 V the reference takes 90 nA, the divider 101 nA and the comparator with the load switch 127 nA. The reference and the comparator scale with the PTAT bias at the bcs resistor corner. No change to the draw was made, since none of the attempts above kept every row.
 
 ## Comparator and logic
