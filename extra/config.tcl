@@ -53,7 +53,7 @@ switch $kind {
         append text "\n# Cold start at 0 dBm, run by make coldstart\n"
         append text "\[\[bench\]\]\nname = \"coldstart\"\n"
         append text "command = \"tclsh extra/coldstart.tcl\"\n"
-        append text "cell = \[\"transformer\", \"tuning_bank\", \"rectifier\", \"reference\", \"detector\"\]\n"
+        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\"\]\n"
         append text "minutes = 240\n"
     }
 }
