@@ -323,7 +323,7 @@ proc harvester::sweep_codes {dbm rload} {
     for {set code 0} {$code < 16} {incr code} {
         lappend cases [list sweep$code $code 1.0]
     }
-    set tables [front_end_runs sweep $cases $dbm $rload 100e-9]
+    set tables [front_end_runs sweep $cases $dbm $rload 60e-9]
     set efficiencies {}
     set guesses {}
     for {set code 0} {$code < 16} {incr code} {

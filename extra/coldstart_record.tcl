@@ -43,7 +43,7 @@ append text "\nBIASOK and READY are taken as high above half of VSTORE. Each tim
 append text "The run length is fixed for each corner, because ngspice drops the interpolated vectors of a transient that is paused on a condition.\n\n"
 
 append text "## Results\n\n"
-append text "Schematic transistors with estimated wire loads. Times count from the start of the source. CPU time is ngspice's own analysis time for the run.\n\n"
+append text "The harvester core is simulated extracted from its layout, the other blocks as schematic transistors. Times count from the start of the source. CPU time is ngspice's own analysis time for the run.\n\n"
 append text "| Corner | Run (us) | Peak VSTORE (V) | Peak at (us) | BIASOK (us) | VSTORE at BIASOK (V) | READY (us) | VSTORE at READY (V) | VSTORE at the end (V) | Slope at the end (mV/us) | VLOAD at the end (V) | CPU (s) | CPU per us of run (s) |\n"
 append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
 
@@ -142,12 +142,5 @@ append text "\n## Rerunning\n\n"
 append text "`make coldstart` runs tt alone, and `make coldstart COLDSTART_CORNERS=\"tt ss_cold ff_hot\"` runs all three one after the other. "
 append text "It exits non-zero when a run fails.\n"
 
-set handle [open $output w]
-puts -nonewline $handle $text
-close $handle
-
-if {[llength $failures] > 0} {
-    puts stderr "coldstart record: [llength $failures] runs failed; written to $output"
-    exit 1
-}
+logs::finish $output $text $failures coldstart
 puts "coldstart record: written to $output"

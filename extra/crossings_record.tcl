@@ -104,7 +104,7 @@ append text "and ss_bcs_cold has the weakest devices at the least headroom again
 append text "The HBT setting follows the devices, although no HBT is used yet.\n\n"
 
 append text "## Runs\n\n"
-append text "Each run is `signoff sim build/crossings.toml BENCH --corner CORNER`, one at a time, on schematic transistors with estimated wire loads. "
+append text "Each run is `signoff sim build/crossings.toml BENCH --corner CORNER`, one at a time, with the harvester core extracted from its layout and the other blocks as schematic transistors. "
 append text "`build/crossings.toml` is `signoff/boxtide.toml` with the crossing corners added, written by `extra/config.tcl`. "
 append text "Wall seconds are on a shared machine and only show the order of each run's length. "
 append text "A bench that exits with a missed row has still run. A run fails when a simulation stops, a figure or a mismatch sample is missing, or signoff sim exits non-zero with no row missed.\n\n"
@@ -277,12 +277,5 @@ dict for {bench by_corner} $runs {
 }
 append text "The runs above took [format %.0f [expr {$total / 60.0}]] minutes of wall time in all.\n"
 
-set handle [open $output w]
-puts -nonewline $handle $text
-close $handle
-
-if {[llength $failures] > 0} {
-    puts stderr "crossings record: [llength $failures] runs failed or were not made; written to $output"
-    exit 1
-}
+logs::finish $output $text $failures crossings
 puts "crossings record: [llength $misses] row misses; written to $output"

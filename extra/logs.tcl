@@ -103,3 +103,14 @@ proc logs::run {dir bench corner} {
     dict set result reasons $reasons
     return $result
 }
+
+# Write a record, then fail when any of its runs failed
+proc logs::finish {output text failures what} {
+    set handle [open $output w]
+    puts -nonewline $handle $text
+    close $handle
+    if {[llength $failures] > 0} {
+        puts stderr "$what record: [llength $failures] runs failed or were not made; written to $output"
+        exit 1
+    }
+}

@@ -60,6 +60,10 @@ Each simulated figure was printed by `signoff sim signoff/boxtide.toml sense` at
 
 Longer channels lower the threshold (reverse short-channel effect) and cut the reverse leakage that drains the node at ff_hot, but they add gate capacitance and on-resistance, and the 0.5 um rectifier misses the 15% efficiency row. None comes near a rise, since about 1 uA of the 1 Mohm load is already more than the rectifier gives from under 0.5 V of swing. The logic's simulated idle leakage at ff_hot (about 1 uA, see below) would need as much again. The as-built 0.13 um rectifier is kept for its 0 dBm efficiency, and the row stays open.
 
+**Code sweeps too slow on the extracted core.** The extracted core roughly doubled the time of a front-end run, and the three benches that sweep all 16 codes (`harvest` in both configurations, `top`, `sense`) made the sign-off longer than the 30 minute aim. The sweeps now run 60 ns a code instead of 100 ns. The sweep only ranks the codes and gives each a first guess of its settled node, and the figures still come from the 300 ns runs at the settled node. At tt the 60 ns sweep picked the same best codes as the 100 ns one (7 at 0 dBm, `signoff sim signoff/boxtide.toml harvest --corner tt`, 20.80% against 20.75%; 15 at -12 dBm, `sense`).
+
+**Best code at -12 dBm where nothing rises.** With the node falling at every code, the sweep at -12 dBm ranks codes by how slowly the node falls, and the slowest is code 15 at tt (-1.010 mV/us against -1.44 mV/us at code 6), where the detuned secondary's small swing lets the rectifier leak least back from VSTORE. The code of largest swing is 7 (0.46 V peak, a 300 ns front-end run outside the benches). The search on transistors would go the same way, since it also follows the node, so the bench keeps its rule and the best-code row at -12 dBm stays open with the sensitivity row. VMID also falls at every code, so its settling takes all three 1.5 us passes, and the `sense` bench runs about 45 minutes a corner (the bench's limit is 90 minutes).
+
 ## Reference and detector
 
 **VREF took about 50 us to settle.** A 26 Mohm resistor in the VREF branch has about 0.2 pF to substrate, and READY released early, at 0.69 V. The VREF branch now runs at four units with 10.9 Mohm, and BIASOK is taken from a mirror of the VREF diode so that it waits for VREF.
