@@ -46,7 +46,7 @@ crossings: all layout build/crossings.toml
 	exit $$status
 
 coldstart: all layout build/coldstart.toml
-	tclsh extra/edges.test
+	tclsh tests/edges.test
 	tclsh extra/runs.tcl build/coldstart.toml build/coldstart coldstart "$(COLDSTART_CORNERS)"; \
 	status=$$?; \
 	tclsh extra/coldstart_record.tcl build/coldstart doc/coldstart.md "$(COLDSTART_CORNERS)" || exit 1; \

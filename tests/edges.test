@@ -1,9 +1,9 @@
-# Tests of extra/edges.tcl
+# Tests of extra/edges.tcl, the edge and peak measures of the cold-start record
 
 package require tcltest 2.5
 namespace import ::tcltest::test
 
-source [file join [file dirname [info script]] edges.tcl]
+source [file join [file dirname [info script]] .. extra edges.tcl]
 
 # Peak
 test peak-known "largest value and its time" -body {
@@ -69,8 +69,9 @@ test missing-run "an empty run fails" -body {
     edges::peak {} {}
 } -returnCodes error -match glob -result {peak: fewer than two samples}
 
+# Run alone (make coldstart), a failure must stop the target
 set failed $::tcltest::numTests(Failed)
 tcltest::cleanupTests
-if {$failed > 0} {
+if {$failed > 0 && [file normalize [info script]] eq [file normalize $::argv0]} {
     exit 1
 }

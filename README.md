@@ -81,12 +81,12 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | Bench | Runs | Figures |
 |---|---|---|
 | coil | AC of the transformer, each winding driven with the other open | largest Q at 5.8 GHz, lower self-resonance over 5.8 GHz |
-| harvest | front end at 0 dBm behind 50 ohm into 1 nF and 5 kohm, every code for 100 ns, then the best code and its neighbours for 300 ns from their settled node | worst efficiency of the three, return loss at the best code |
-| sense | front end at -12 dBm into 1 Mohm, node at 1.0 V, every code, VMID settled over 1.5 us at the best code and its neighbours, then the whole circuit at those codes | worst net current into the 1 nF over the last 100 cycles over 1 nF, less the logic's Liberty leakage (an estimate) |
+| harvest | front end (extracted core) at 0 dBm behind 50 ohm into 1 nF and 5 kohm, every code for 60 ns, then the best code and its neighbours for 300 ns from their settled node | worst efficiency of the three, return loss at the best code, best code |
+| sense | front end at -12 dBm into 1 Mohm, node at 1.0 V, every code for 60 ns, VMID settled over 1.5 us passes at the best code and its neighbours, the front end alone for 300 ns at those codes, then the whole circuit at the best code, whose extra draw over the front end alone is applied to the neighbours | worst net current into the 1 nF over the last 100 cycles over 1 nF, less the logic leakage from an idle transient of the mapped kit-cell netlist at the corner, best code |
 | top | the harvest sweep and settle at the best code, then the whole circuit released by initial conditions with the code on CODE_IN and CLK at 10 MHz | efficiency over 200 ns to 300 ns from the load behind the switch and the 1 nF's change of energy, READY, switch drop |
-| detector | trim search at 25 C, slow ramps at the corner's temperature, a 0.2 V/us cold start from 0 V | rising threshold (trimmed and untrimmed), hysteresis, VSTORE at BIASOK and at release |
+| detector | trim search at 25 C, slow ramps at the corner's temperature, a 0.2 V/us cold start from 0 V | rising threshold (trimmed and untrimmed), hysteresis, VSTORE at BIASOK and at release, release delay after the threshold |
 | reference | a 1 us edge and a 1 ms ramp of VSTORE through 1 kohm | start-up, the worse of the edge (from its start) and the ramp (from its end, as the reference runs before the ramp ends) |
-| quiescent | reference and detector idle at the corner's supply | mean supply current over 150 us to 200 us of a transient |
+| quiescent | reference and detector idle at the corner's supply, and a second copy at 1.0 V | mean supply current over 150 us to 200 us of a transient, and the draw at 1.0 V |
 | comparator | the comparator alone, bisecting VSTORE steps after a sample, and a 2 s hold | offset in each SWAP state, droop of the held sample |
 | calibration | logic through `d_cosim` driving the comparator, CLK at 10 MHz, VSTORE rising then falling | first code, both firing pairs, doubled dwell |
 
