@@ -90,4 +90,4 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | comparator | the comparator alone, bisecting VSTORE steps after a sample, and a 2 s hold | offset in each SWAP state, droop of the held sample |
 | calibration | logic through `d_cosim` driving the comparator, CLK at 10 MHz, VSTORE rising then falling | first code, both firing pairs, doubled dwell |
 
-The benches are in `benches/`, the measurement procedures in `measure/` and their tests in `tests/`. Design failures met while building are kept in `doc/design_notes.md`, and the review of the plan in `doc/design_review.rst`.
+The benches are in `benches/`, the measurement procedures in `measure/` and their tests in `tests/`. Design failures met while building are kept in `doc/design_notes.md`, and the review of the plan and of the first circuit in `doc/design_review.rst`. `doc/tank_budget.md` sets the secondary's capacitances against what the network needs at each corner and at LP and LS +-8% (made by `doc/tank_budget.tcl`), `doc/crossings.md` records the blocks' shortest benches at the crossings of process, supply, temperature and passives (`make crossings`), and `doc/coldstart.md` records a cold start from 0 V at 0 dBm (`make coldstart`).
