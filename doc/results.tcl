@@ -1,16 +1,31 @@
 # Results table for README.md from a sign-off run's spec/values.csv and the rows' limits
-# Usage: tclsh doc/results.tcl ?RUN_FOLDER?   (default build/signoff/boxtide)
+# Usage: tclsh doc/results.tcl ?NAME?   (boxtide or harvester_core; reads build/signoff/NAME)
 
-set run [expr {$argc > 0 ? [lindex $argv 0] : "build/signoff/boxtide"}]
+set name [expr {$argc > 0 ? [lindex $argv 0] : "boxtide"}]
+set run build/signoff/$name
+
+# Benches that simulate the drawn core, whose rows come from its extraction
+set drawn {}
+set handle [open signoff/$name.toml]
+set text [read $handle]
+close $handle
+foreach block [lrange [split [regsub -all {\[\[bench\]\]} $text "\x01"] "\x01"] 1 end] {
+    if {[regexp {name = "(\w+)"} $block -> bench] && [regexp {cell = \[[^\]]*"harvester_core"} $block]} {
+        lappend drawn $bench
+    }
+}
 
 # Limits of every [[spec]] row in the configuration and the locked file
 set limits {}
-foreach config {signoff/boxtide.limits.toml signoff/boxtide.toml} {
+set benches {}
+foreach config [list signoff/$name.limits.toml signoff/$name.toml] {
     set handle [open $config]
     set text [read $handle]
     close $handle
     foreach block [lrange [split [regsub -all {\[\[spec\]\]} $text "\x01"] "\x01"] 1 end] {
-        regexp {name = "(\w+)"} $block -> name
+        regexp {name = "(\w+)"} $block -> row
+        regexp {figure = "(\w+)\.} $block -> bench
+        dict set benches $row $bench
         set bound {}
         if {[regexp -line {^min = (\S+)} $block -> low]} {
             lappend bound ">= $low"
@@ -21,7 +36,7 @@ foreach config {signoff/boxtide.limits.toml signoff/boxtide.toml} {
         if {[regexp -line {^stretch = true} $block]} {
             lappend bound "(stretch)"
         }
-        dict set limits $name [join $bound ", "]
+        dict set limits $row [join $bound ", "]
     }
 }
 
@@ -72,5 +87,9 @@ foreach row $order {
         lappend columns "-"
     }
     set limit [expr {[dict exists $limits $row] ? [dict get $limits $row] : ""}]
-    puts "| $row | $limit | [join $columns { | }] | [dict get $units $row] | [dict get $netlists $row] |"
+    set from [dict get $netlists $row]
+    if {[dict exists $benches $row] && [dict get $benches $row] in $drawn} {
+        set from "extracted core"
+    }
+    puts "| $row | $limit | [join $columns { | }] | [dict get $units $row] | $from |"
 }
