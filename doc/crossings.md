@@ -19,25 +19,28 @@ ff_hot_low is fast and hot at the lowest supply, the corner where leakage and th
 
 ## Runs
 
-Each run is `signoff sim build/crossings.toml BENCH --corner CORNER`, one at a time, on schematic transistors with estimated wire loads. `build/crossings.toml` is `signoff/boxtide.toml` with the crossing corners added, written by `extra/config.tcl`. Wall seconds are on a shared machine and only show the order of each run's length. A bench that exits with a missed row has still run. A run fails when a simulation stops, a figure or a mismatch sample is missing, or signoff sim exits non-zero with no row missed.
+Each run is `signoff sim build/crossings.toml BENCH --corner CORNER`, one at a time, with the harvester core extracted from its layout and the other blocks as schematic transistors. `build/crossings.toml` is `signoff/boxtide.toml` with the crossing corners added, written by `extra/config.tcl`. Wall seconds are on a shared machine and only show the order of each run's length. A bench that exits with a missed row has still run. A run fails when a simulation stops, a figure or a mismatch sample is missing, or signoff sim exits non-zero with no row missed.
 
 The `coil`, `harvest` and `detector` benches set their own node voltages and never use the corner's supply. ff_hot_low differs from ff_hot only in its supply, so these three benches repeat their ff_hot figures there.
 
 | Bench | Block | ff_hot_low | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|---|
 | `coil` | transformer | ran, 1 s | ran, 1 s | ran, 1 s |
-| `harvest` | front end and harvester core | ran, 353 s | ran, 486 s | ran, 443 s, 1 missed |
+| `harvest` | front end and harvester core | ran, 516 s, 2 missed | ran, 514 s, 1 missed | ran, 793 s, 1 missed |
 | `reference` | reference | ran, 3 s | ran, 3 s | ran, 3 s |
-| `detector` | detector | ran, 12 s, 1 missed | ran, 12 s, 3 missed | **failed**, 10 s, 2 missed |
+| `detector` | detector | ran, 14 s, 1 missed | ran, 13 s, 3 missed | **failed**, 15 s, 2 missed |
 | `quiescent` | reference and detector | ran, 1 s | ran, 1 s, 1 missed | ran, 1 s |
-| `comparator` | comparator | **failed**, 54 s, 1 missed | ran, 59 s, 3 missed | ran, 54 s, 3 missed |
-| `calibration` | calibration | ran, 35 s, 1 missed | ran, 43 s, 1 missed | ran, 35 s |
+| `comparator` | comparator | **failed**, 72 s, 1 missed | ran, 62 s, 3 missed | ran, 55 s, 3 missed |
+| `calibration` | calibration | ran, 35 s, 1 missed | ran, 45 s, 1 missed | ran, 35 s |
 
 ## Rows missed at a crossing
 
 Each of these rows of `signoff/boxtide.toml` misses its locked limit at the crossing named:
 
-- `efficiency_stretch` (at least 25) reads 24.91743 % at ss_bcs_cold (bench `harvest`).
+- `efficiency_stretch` (at least 25) reads 17.84941 % at ff_hot_low (bench `harvest`).
+- `efficiency_stretch` (at least 25) reads 22.85679 % at ff_wcs_hot (bench `harvest`).
+- `efficiency_stretch` (at least 25) reads 15.46795 % at ss_bcs_cold (bench `harvest`).
+- `return_loss` (at least 10) reads 9.198252 dB at ff_hot_low (bench `harvest`).
 - `detector_threshold` (at least 0.87, at most 0.93) reads 0.936231 V at ff_wcs_hot (bench `detector`).
 - `detector_threshold_mismatch` (at least 0.87, at most 0.93) reads 0.9440759 V in sample 5; 5 values from 0.9084 to 0.94408, 2 outside at ff_wcs_hot (bench `detector`).
 - `cold_start_bias` (at most 0.9) reads 1.290652 V at ss_bcs_cold (bench `detector`).
@@ -70,11 +73,12 @@ Each row as `signoff sim` judged it against the locked limit. A row that the sig
 
 | Row | Limit | ff_hot_low | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|---|
-| `coil_q` | at most 12 | 8.33208 | 8.33208 | 10.612 |
-| `coil_srf` | at least 1.5 | 1.88711 | 1.88711 | 1.88794 |
-| `efficiency` | at least 15 | 26.03472 % | 28.05647 % | 24.91743 % |
-| `efficiency_stretch` | at least 25 | 26.03472 % | 28.05647 % | **24.91743 %, missed** |
-| `return_loss` | at least 10 | 15.06375 dB | 22.85868 dB | 17.18191 dB |
+| `coil_q` | at most 12 | 7.84401 | 7.84401 | 9.9898 |
+| `coil_srf` | at least 1.5 | 2.13843 | 2.13843 | 2.13922 |
+| `efficiency` | at least 15 | 17.84941 % | 22.85679 % | 15.46795 % |
+| `efficiency_stretch` | at least 25 | **17.84941 %, missed** | **22.85679 %, missed** | **15.46795 %, missed** |
+| `return_loss` | at least 10 | **9.198252 dB, missed** | 14.16806 dB | 11.23715 dB |
+| `best_code_0dbm` | at least 2, at most 13 | 9 | 4 | 10 |
 | `reference_startup` | at most 50 | 3.56058 us | 4.03496 us | 11.6426 us |
 | `detector_threshold` | at least 0.87, at most 0.93 | 0.9139346 V | **0.936231 V, missed** | 0.9043235 V |
 | `detector_threshold_mismatch` | at least 0.87, at most 0.93 | 0.9210356 V in sample 5; 5 values from 0.89674 to 0.92104 | **0.9440759 V in sample 5; 5 values from 0.9084 to 0.94408, 2 outside, missed** | **not measured** |
@@ -100,20 +104,20 @@ Every figure that each bench printed, from the same runs.
 
 | Figure | ff_hot_low | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|
-| qp | 8.3321 | 8.3321 | 10.612 |
-| qs | 6.8009 | 6.8009 | 8.6725 |
-| q_max | 8.3321 | 8.3321 | 10.612 |
-| srf_p | 1.0991e+10 | 1.0991e+10 | 1.0978e+10 |
-| srf_s | 1.0945e+10 | 1.0945e+10 | 1.095e+10 |
-| srf_ratio | 1.8871 | 1.8871 | 1.8879 |
+| qp | 7.844 | 7.844 | 9.9898 |
+| qs | 7.3472 | 7.3472 | 9.3649 |
+| q_max | 7.844 | 7.844 | 9.9898 |
+| srf_p | 1.2443e+10 | 1.2443e+10 | 1.2432e+10 |
+| srf_s | 1.2403e+10 | 1.2403e+10 | 1.2407e+10 |
+| srf_ratio | 2.1384 | 2.1384 | 2.1392 |
 
 ### harvest
 
 | Figure | ff_hot_low | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|
-| eff_pct | 26.035 | 28.056 | 24.917 |
-| return_loss_db | 15.064 | 22.859 | 17.182 |
-| best_code | 7 | 3 | 7 |
+| eff_pct | 17.849 | 22.857 | 15.468 |
+| return_loss_db | 9.1983 | 14.168 | 11.237 |
+| best_code | 9 | 4 | 10 |
 
 ### reference
 
@@ -215,4 +219,4 @@ Every figure that each bench printed, from the same runs.
 
 ## Rerunning
 
-`make crossings` regenerates the configuration, reruns every bench at every crossing and rewrites this file. It exits non-zero when any run fails or is missing. The runs above took 27 minutes of wall time in all.
+`make crossings` regenerates the configuration, reruns every bench at every crossing and rewrites this file. It exits non-zero when any run fails or is missing. The runs above took 36 minutes of wall time in all.
