@@ -55,10 +55,10 @@ set series {}
 foreach corner $corners {
     lappend series $corner [sweep $run harvest $corner {^sweep code +(\d+): ([-0-9.]+) %}]
 }
-plot efficiency_by_code "Front end at 0 dBm into 5 kohm, 100 ns runs from 1.0 V" "efficiency (%)" $series
+plot efficiency_by_code "Front end with the extracted core at 0 dBm into 5 kohm, 60 ns runs from 1.0 V" "efficiency (%)" $series
 
 set series {}
 foreach corner $corners {
     lappend series $corner [sweep $run sense $corner {^sweep code +(\d+): ([-+0-9.]+) mV/us}]
 }
-plot rise_by_code "Front end at -12 dBm into 1 Mohm, node at 1.0 V, VMID from 0.56 V, 100 ns runs" "node rise (mV/us)" $series
+plot rise_by_code "Front end with the extracted core at -12 dBm into 1 Mohm, node at 1.0 V, VMID from 0.56 V, 60 ns runs" "node rise (mV/us)" $series

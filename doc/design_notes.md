@@ -62,7 +62,7 @@ Longer channels lower the threshold (reverse short-channel effect) and cut the r
 
 **Code sweeps too slow on the extracted core.** The extracted core roughly doubled the time of a front-end run, and the three benches that sweep all 16 codes (`harvest` in both configurations, `top`, `sense`) made the sign-off longer than the 30 minute aim. The sweeps now run 60 ns a code instead of 100 ns. The sweep only ranks the codes and gives each a first guess of its settled node, and the figures still come from the 300 ns runs at the settled node. At tt the 60 ns sweep picked the same best codes as the 100 ns one (7 at 0 dBm, `signoff sim signoff/boxtide.toml harvest --corner tt`, 20.80% against 20.75%; 15 at -12 dBm, `sense`).
 
-**Best code at -12 dBm where nothing rises.** With the node falling at every code, the sweep at -12 dBm ranks codes by how slowly the node falls, and the slowest is code 15 at tt (-1.010 mV/us against -1.44 mV/us at code 6), where the detuned secondary's small swing lets the rectifier leak least back from VSTORE. The code of largest swing is 7 (0.46 V peak, a 300 ns front-end run outside the benches). The search on transistors would go the same way, since it also follows the node, so the bench keeps its rule and the best-code row at -12 dBm stays open with the sensitivity row. VMID also falls at every code, so its settling takes all three 1.5 us passes, and the `sense` bench runs about 45 minutes a corner (the bench's limit is 90 minutes).
+**Best code at -12 dBm where nothing rises.** With the node falling at every code, the sweep at -12 dBm ranks codes by how slowly the node falls, and the slowest is code 15 at tt (-1.010 mV/us against -1.44 mV/us at code 6), where the detuned secondary's small swing lets the rectifier leak least back from VSTORE. The code of largest swing is 7 (0.46 V peak, a 300 ns front-end run outside the benches). The search on transistors would go the same way, since it also follows the node, so the bench keeps its rule and the best-code row at -12 dBm stays open with the sensitivity row. At code 15 VMID does not settle at all within the bench's three 1.5 us passes (`signoff sim signoff/boxtide.toml sense --corner tt`, about 40 minutes, VMID ending each pass 25 mV/us above where it began its last 600 cycles). A trial that carried the stage-2 inputs and the secondary's mean from one pass to the next, outside the benches, showed why: the cross-coupled stage-2 pair sits latched with one input near VSTORE (0.97 V) and the other near VMID (0.16 V), and VMID falls from 0.12 V to 0.03 V over the next microsecond. The bench therefore stops with its error at such a corner, and both rows of the bench stay open.
 
 ## Reference and detector
 
