@@ -18,26 +18,27 @@ Boxtide is a 5.8 GHz RF energy-harvesting front end on IHP SG13G2. It takes the 
 
 ## Results
 
-Every figure below comes from schematic transistors (kit devices with estimated wire loads, no extraction yet) in the sign-off run of `.ci/run` on a fresh clone of this tree on 2026-12-21 (`signoff run signoff/boxtide.toml`, 1348 s on 8 cores, verdict SIGNOFF OPEN). The table was made by `doc/results.tcl` from that run's `spec/values.csv`. Nothing here comes from the model or from an extracted layout, since neither exists yet.
+Every figure below comes from the sign-off run of `.ci/run` on a fresh clone of this tree on 2026-12-22 (`signoff run signoff/boxtide.toml` and `signoff run signoff/harvester_core.toml` side by side, 2485 s on 8 cores). `harvester_core` ends SIGNOFF PASS and `boxtide` SIGNOFF OPEN. Rows marked "extracted core" come from benches that simulate the drawn harvester core as Magic extracted it, with the transformer model and the other blocks as schematic transistors. Rows marked "schematic" come from schematic transistors (and the transformer model for the coil rows). The tables were made by `doc/results.tcl` from each run's `spec/values.csv`. Nothing here comes from the harvester model, which does not exist yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
-| sensitivity | >= 0 | 0.535 | -0.6777 | -0.6372 | - | mV/us | schematic |
-| efficiency | >= 15 | 30.61 | 33.84 | 26.2 | - | % | schematic |
-| efficiency_stretch | >= 25, (stretch) | 30.61 | - | - | - | % | schematic |
-| return_loss | >= 10 | 11.48 | - | - | - | dB | schematic |
-| coil_q | <= 12 | 10.58 | 11.62 | 9.121 | - |  | schematic |
-| coil_srf | >= 1.5 | 2.373 | 2.373 | 2.373 | - |  | schematic |
+| efficiency | >= 15 | 20.8 | 21.81 | 17.82 | - | % | extracted core |
+| efficiency_stretch | >= 25, (stretch) | 20.8 | - | - | - | % | extracted core |
+| return_loss | >= 10 | 13.15 | - | - | - | dB | extracted core |
+| coil_q | <= 12 | 9.101 | 9.99 | 7.844 | - |  | schematic |
+| coil_srf | >= 1.5 | 2.139 | 2.139 | 2.138 | - |  | schematic |
 | detector_threshold | >= 0.87, <= 0.93 | 0.9034 | 0.9039 | 0.9139 | - | V | schematic |
 | detector_threshold_mismatch | >= 0.87, <= 0.93 | - | - | - | 0.8969 to 0.904 (5) | V | schematic |
 | detector_threshold_untrimmed | (stretch) | 0.9034 | 0.9957 | 0.8282 | - | V | schematic |
 | detector_hysteresis | >= 80 | 125.1 | 138.8 | 112.8 | - | mV | schematic |
 | reference_startup | <= 50 | 5.772 | 17.7 | 4.116 | - | us | schematic |
 | quiescent | <= 200 | 134.4 | - | - | - | nA | schematic |
-| function_typical | >= 15 | 31.07 | - | - | - | % | schematic |
-| function | >= 15 | 31.07 | 34.09 | 27.46 | - | % | schematic |
+| function_typical | >= 15 | 21.03 | - | - | - | % | extracted core |
+| function | >= 15 | 21.03 | 22.02 | 17.84 | - | % | extracted core |
+| best_code_0dbm | >= 2, <= 13 | 7 | 5 | 9 | - |  | extracted core |
 | cold_start_bias | <= 0.9 | 1.249 | 1.296 | 0.6824 | - | V | schematic |
 | cold_start_release | <= 1.3 | 1.251 | 1.298 | 1.246 | - | V | schematic |
+| cold_start_release_delay | <= 1 | 2.4 | 6.968 | 2.252 | - | us | schematic |
 | comparator_offset | >= -1, <= 1 | - | - | - | -4.739 to 11.36 (3) | mV | schematic |
 | comparator_offset_swapped | >= -1, <= 1 | - | - | - | -10.17 to 11.01 (3) | mV | schematic |
 | calibration_code | >= 7, <= 7 | 7 | - | - | - |  | schematic |
@@ -45,15 +46,23 @@ Every figure below comes from schematic transistors (kit devices with estimated 
 | calibration_fell | <= 0 | 0 | - | - | - |  | schematic |
 | calibration_dwell | >= 8.5, <= 9.5 | 8.998 | - | - | - | cycles | schematic |
 
-The whole circuit (`top`, every analog block on transistors and the logic through `d_cosim`) delivers 31.1% at tt into 5 kohm behind the load switch, with READY held and 4.7 mV across the switch. Note that at ss_cold the front end settles at 1.31 V, just above the node's 1.3 V range, because it is more efficient than the 0 dBm and 5 kohm pairing assumed.
+The drawn core on its own (`signoff/harvester_core.toml`, kind analog) passes the kit's DRC with no error, matches its schematic in LVS, fails LVS as it must with the planted dropped via, and delivers the efficiency below extracted.
 
-Sensitivity is unmet at ss_cold and ff_hot. At tt the whole circuit rises by 0.54 mV/us to 0.69 mV/us at codes 4 to 6 after 48 nA of estimated logic leakage is taken off, at ss_cold it falls by 0.61 mV/us at its best code, and at ff_hot by 0.43 mV/us after an estimated 295 nA of logic leakage (the 125 C Liberty view, which overstates 70 C). The three front-end attempts are in `doc/design_notes.md`. The comparator's offset with mismatch (about 11 mV) and its held sample's drift (6 mV over 2 s at tt) are far over their 1 mV, and BIASOK rises late on a cold start. These rows stand in `signoff/pending` with the parts not built yet: the model, the logic bench, the flow, the layout and three of the four planned faults.
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
+|---|---|---|---|---|---|---|---|
+| efficiency | >= 15 | 20.8 | 21.81 | 17.82 | - | % | extracted core |
+
+The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 21.0% at tt into 5 kohm behind the load switch, with READY held. The honest coil costs efficiency against the first build: its smaller LS (3.81 nH), a primary Q of 9.5 and the drawn wiring bring tt from 30.6% to 20.8%, so the 25% stretch row is missed while every binding efficiency row holds. Return loss at tt is 13.1 dB, and the best code at 0 dBm sits at 7, 5 and 9 over the corners.
+
+Sensitivity is not met. At ss_cold the node falls by 1.10 mV/us and at ff_hot by 2.49 mV/us at the sweep's best code (after 2.7 nA and 1024 nA of simulated logic leakage, printed by the `sense` bench), and at tt the bench stops because VMID does not settle at code 15, so the row reads not measured there. An honest coil of Q 11.8 gives about 0.45 V of differential swing at -12 dBm, from which two rectifier stages cannot hold 1.0 V. With the node falling at every code, the sweep's best code is the one that falls slowest, 15 at every corner, so the best-code row at -12 dBm is open too. The comparator's offset with mismatch (about 11 mV) and its held sample's drift (-6.2 mV at tt, +2.0 mV at ff_hot and -161 mV at ss_cold over 2 s) are far over their 1 mV, BIASOK rises late on a cold start (1.25 V at tt, 1.30 V at ss_cold) and READY comes 2.3 us to 7.0 us after the threshold. These rows stand in `signoff/pending` with the parts not built yet: the model, the logic bench, the flow and two of the four planned faults.
 
 ![Efficiency against code](doc/efficiency_by_code.png)
 
 ![Node rise against code at -12 dBm](doc/rise_by_code.png)
 
-Both plots were made by `doc/plots.tcl` from the code sweeps of the same run (front end alone, 100 ns a code).
+![Harvester core layout](doc/layout.png)
+
+The two plots were made by `doc/plots.tcl` from the code sweeps of the same run (front end with the extracted core, 60 ns a code), and the layout by `doc/layout_png.py`.
 
 ## Use
 

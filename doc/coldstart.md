@@ -22,13 +22,13 @@ BIASOK and READY are taken as high above half of VSTORE. Each time is that of th
 
 ## Results
 
-Schematic transistors with estimated wire loads. Times count from the start of the source. CPU time is ngspice's own analysis time for the run.
+The harvester core is simulated extracted from its layout, the other blocks as schematic transistors. Times count from the start of the source. CPU time is ngspice's own analysis time for the run.
 
 | Corner | Run (us) | Peak VSTORE (V) | Peak at (us) | BIASOK (us) | VSTORE at BIASOK (V) | READY (us) | VSTORE at READY (V) | VSTORE at the end (V) | Slope at the end (mV/us) | VLOAD at the end (V) | CPU (s) | CPU per us of run (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 12.0 | 2.214 | 12.00 | 6.59 | 1.516 | 6.59 | 1.519 | 2.214 | 74.2 | 2.214 | 2866 | 239 |
+| tt | 12.0 | 2.023 | 12.00 | 7.46 | 1.391 | 7.46 | 1.393 | 2.023 | 99.9 | 2.023 | 3946 | 329 |
 | ss_cold | **not run** | - | - | - | - | - | - | - | - | - | - | - |
-| ff_hot | 10.0 | 1.972 | 10.00 | 3.27 | 0.760 | 5.45 | 1.270 | 1.972 | 101.8 | 1.972 | 2453 | 245 |
+| ff_hot | 10.0 | 1.630 | 10.00 | 3.92 | 0.613 | 7.19 | 1.222 | 1.630 | 124.5 | 1.630 | 3164 | 316 |
 
 The runs were made by these commands:
 
