@@ -302,6 +302,19 @@ proc harvester::settle_vmid {deck codes dbm rload vstart stop} {
     return $settled
 }
 
+# Code that reached the bank at the end of a run, read from the kit buffers
+# outputs against half the node
+proc harvester::bank_code {table} {
+    set vstore [lindex [column $table v(vstore)] end]
+    set code 0
+    for {set bit 0} {$bit < 4} {incr bit} {
+        if {[lindex [column $table v(code$bit)] end] > $vstore / 2} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
+}
+
 # Rising edges of a logic net on VSTORE
 proc harvester::rising_edges {t levels supply} {
     set edges 0

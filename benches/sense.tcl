@@ -58,12 +58,7 @@ set vstore [harvester::column $whole v(vstore)]
 if {[lindex [harvester::column $whole v(ready)] end] <= [lindex $vstore end] / 2} {
     harvester::fail "READY is low in the whole circuit at code $best"
 }
-set bank 0
-for {set bit 0} {$bit < 4} {incr bit} {
-    if {[lindex [harvester::column $whole v(code$bit)] end] > [lindex $vstore end] / 2} {
-        incr bank [expr {1 << $bit}]
-    }
-}
+set bank [harvester::bank_code $whole]
 if {$bank != $best} {
     harvester::fail "the bank got code $bank in the whole circuit, not the loaded code $best"
 }

@@ -45,12 +45,7 @@ foreach level [harvester::column $table v(ready)] node $vstore {
 }
 
 # The code that reached the bank
-set code 0
-for {set bit 0} {$bit < 4} {incr bit} {
-    if {[lindex [harvester::column $table v(code$bit)] end] > [lindex $vstore end] / 2} {
-        incr code [expr {1 << $bit}]
-    }
-}
+set code [harvester::bank_code $table]
 if {$code != $best} {
     harvester::fail "the bank got code $code, not the loaded code $best"
 }

@@ -52,7 +52,7 @@ XU3H SECP SECN b3p b3n CODE3 VSS tuning_unit
 .subckt tuning_unit SECP SECN BP BN GATE VSS
 XCP SECP BP cap_cmim w=2.9u l=2.9u
 XCN SECN BN cap_cmim w=2.9u l=2.9u
-XM BP GATE BN VSS sg13_lv_nmos w=7u l=0.13u ng=2    ; 145 ohm on at tt, Q near 40 with the pair
+XM BP GATE BN VSS sg13_lv_nmos w=7u l=0.13u ng=2    ; bank Q 34 all on at tt (doc/tank_budget.md), 43 at code 7
 .ends tuning_unit
 
 * Plate bias driver, minimum size

@@ -40,7 +40,7 @@ Each simulated figure was printed by `signoff sim signoff/boxtide.toml sense` at
 
 **Coil capacitances that belonged to no coil.** The first transformer model carried 50 fF and 8 fF of self-capacitance and nothing to substrate or between the windings, and the secondary's 8 fF had been lowered to gain bank range. `spice/transformer.spice` now states one coil (six interleaved TopMetal2 rings, S P S S P S from the outside, 5 um wide at 6 um spacing, outer ring centred on 130 um) and works out every capacitance from it with the kit's own extraction rules for TopMetal2 (3.233 aF/um2 and 31.175 aF/um to substrate, which matches 3.23 aF/um2 for er 4.1 over the 11.2 um of the process specification's layer table, and a sidewall of 227.323/(s + 1.893) aF/um): 131.8 fF from the secondary to substrate, 45.8 fF from the primary, 74.2 fF between the windings and about 2 fF of self-capacitance. LS, LP and k (4.42 nH, 1.39 nH, 0.756) come from Grover's coaxial-loop formulas summed over the rings. QP is 10, which is what the primary's metal gives, and QS is held at the 11.8 that the first model used, below the secondary metal's 16. Both coil rows stay met (`signoff sim signoff/boxtide.toml coil`: Q max 10.6 at ss_cold, self-resonance 1.89 times 5.8 GHz).
 
-**No room in the tank for the bank.** With the honest capacitances, a first coil of 140 um outer ring radius (LS 5.3 nH) had its 0 dBm optimum with an ideal differential capacitor in place of the bank below 20 fF at every Cser from 150 fF to 400 fF (front-end runs of 100 ns at tt from 1.0 V, rectifier on transistors, outside the benches). The coil's own capacitance, the rectifier's and the wiring already filled the tank. Every 5 um off the coil's radius moves the network's need by about 15 fF, so the coil came down step by step as the bank and the drawn wiring were settled: 130 um (LS 4.42 nH) with the schematic core, then 120 um (LS 3.81 nH, LP 1.21 nH, k 0.746) with the extracted core and Cser at 220 fF. The budget at each corner and at LP and LS +-8% is in `doc/tank_budget.md`.
+**No room in the tank for the bank.** With the honest capacitances, a first coil of 140 um outer ring radius (LS 5.3 nH) had its 0 dBm optimum with an ideal differential capacitor in place of the bank below 20 fF at every Cser from 150 fF to 400 fF (front-end runs of 100 ns at tt from 1.0 V, rectifier on transistors, outside the benches). The coil's own capacitance, the rectifier's and the wiring already filled the tank. Every 5 um off the coil's radius moves the network's need by about 17 fF (AC runs of the network alone), so the coil came down step by step as the bank and the drawn wiring were settled: 130 um (LS 4.42 nH) with the schematic core, then 120 um (LS 3.81 nH, LP 1.21 nH, k 0.746) with the extracted core and Cser at 220 fF. The budget at each corner and at LP and LS +-8% is in `doc/tank_budget.md`.
 
 **Off bank bits conducting.** The first bank held its off bottom plates at VSS through rhigh, so at 0 dBm they swung about 0.45 V below VSS, where the off switch (gate at VSS) turned on and its junctions were forward-biased. Each bit's plates are now biased through rhigh from the inverted code bit, so an off bit's plates sit at VSTORE and its switch sees a gate well below them. At 0 dBm into 5 kohm with the extracted core, started at 1.15 V (150 ns front-end runs outside the benches, plates probed over the last 100 ns), the off plates stay between 0.56 V and 1.58 V at ss_cold (code 5, bits 1 and 3 off) and between 0.79 V and 1.50 V at ff_hot (code 9, bits 1 and 2 off). Their switches therefore see at least 0.56 V of reverse gate bias and reverse-biased junctions. The top of the swing puts up to 1.58 V from drain to gate, under the 1.65 V that the thin oxide allows. The on plates swing within 65 mV of VSS.
 
