@@ -2,7 +2,7 @@
 
 CONFIG := signoff/boxtide.toml
 
-.PHONY: all test harvest layout signoff crossings coldstart clean
+.PHONY: all test harvest layout signoff flow crossings coldstart clean
 
 all: build/calibration.vvp
 
@@ -29,6 +29,11 @@ layout:
 signoff: all layout
 	signoff run $(CONFIG)
 	signoff run signoff/harvester_core.toml
+
+# Calibration logic through the stock ORFS flow, outside signoff
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow tclsh flow/flow.tcl
 
 # Runs outside CI, each rewriting its record in doc/. The record is written
 # even when a run fails, and the target then fails.
