@@ -264,16 +264,19 @@ proc harvester::whole_circuit_runs {deck cases dbm rload trim stop save_from clo
     return $tables
 }
 
-# Settle VMID with the node held near VSTART. Each pass runs long enough for
-# VMID to get most of the way (about 1.5 us), and the next pass starts from
-# its last cycle. VMID has settled once its drift over the last 600 carrier
-# cycles would move it by less than 5 mV in a microsecond. CODES is a dict of
-# code to first guess; returns a dict of code to VMID.
-proc harvester::settle_vmid {deck codes dbm rload vstart stop} {
+# Settle VMID with the node held near VSTART. VMID sits on 1.35 pF fed by a
+# few nanoamps at -12 dBm, so rather than wait out its time constant, each
+# pass runs briefly and the next starts where the drift over the last 600
+# carrier cycles of the last two passes extrapolates to zero (the secant).
+# VMID has settled once that drift would move it by less than 5 mV in a
+# microsecond. CODES is a dict of code to first guess; returns a dict of code
+# to VMID.
+proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 5}} {
     variable f0
     set settled {}
+    set previous {}
     set cycle [expr {1.0 / $f0}]
-    for {set pass 0} {$pass < 3 && [dict size $codes] > 0} {incr pass} {
+    for {set pass 0} {$pass < $passes && [dict size $codes] > 0} {incr pass} {
         set cases {}
         dict for {code vmid} $codes {
             lappend cases [list ${deck}_${code}_$pass $code $vstart $vmid]
@@ -288,16 +291,26 @@ proc harvester::settle_vmid {deck codes dbm rload vstart stop} {
             set first [measure::mean $t $v $start [expr {$start + $cycle}]]
             set last [measure::mean $t $v [expr {$end - $cycle}] $end]
             set drift [expr {($last - $first) / ($end - $start - $cycle)}]
+            puts [format "settle code %2d pass %d: VMID %.4f V from %.4f V, drift %+.3f mV/us" \
+                $code $pass $last $vmid [expr {$drift * 1e-3}]]
             if {abs($drift) * 1e-6 < 0.005} {
                 dict set settled $code $last
                 dict unset codes $code
-            } else {
-                dict set codes $code $last
+                continue
             }
+            set next $last
+            if {[dict exists $previous $code]} {
+                lassign [dict get $previous $code] vlast dlast
+                if {$drift != $dlast} {
+                    set next [expr {$last - $drift * ($last - $vlast) / ($drift - $dlast)}]
+                }
+            }
+            dict set previous $code [list $last $drift]
+            dict set codes $code [expr {min(max($next, 0.0), $vstart)}]
         }
     }
     if {[dict size $codes] > 0} {
-        fail "VMID did not settle for codes [dict keys $codes] within three runs"
+        fail "VMID did not settle for codes [dict keys $codes] within $passes runs"
     }
     return $settled
 }

@@ -34,7 +34,7 @@ foreach code [list [expr {$best - 1}] $best [expr {$best + 1}]] {
         dict set codes $code $vmid_guess
     }
 }
-set vmids [harvester::settle_vmid settle $codes $dbm $rload $vstart 1.5e-6]
+set vmids [harvester::settle_vmid settle $codes $dbm $rload $vstart 300e-9]
 
 # Front end alone from the settled VMID, started from an operating point and
 # saved over the same window as the whole circuit
