@@ -1,0 +1,446 @@
+# Harvester model: tables from block runs at the corner, then the calibration
+# logic on the model in Icarus, and the model against the transistors
+
+source [file join [file dirname [info script]] harvester.tcl]
+source [file join [file dirname [info script]] logic.tcl]
+
+namespace eval model {
+    variable root $harvester::root
+    variable dir $harvester::dir
+    variable vdd $::env(SIGNOFF_VDD)
+    variable rect_amplitudes {0.3 0.5 0.8 1.2 1.6 2.0 2.4}
+    variable rect_nodes {0.85 1.25}
+    variable own_nodes {0.7 0.9 1.1 1.3}
+    variable unsettled 0
+}
+
+# ngspice prints "name = value" for print and meas
+proc model::value {output name} {
+    regsub -all {[][\\.()*+?{}^$|]} $name {\\&} pattern
+    if {![regexp -line "^$pattern\\s*=\\s*(\\S+)" $output -> number]} {
+        harvester::fail "$name not printed"
+    }
+    return $number
+}
+
+# Transformer and Cser as drawn in the front end at the corner. The winding
+# resistances come from a DC operating point, where the windings are shorts and
+# every capacitor open, so their temperature coefficient is applied by ngspice.
+proc model::passives {} {
+    set text [harvester::head "Boxtide model passives"]
+    append text "XFE rfin 0 0 0 0 0 vstore 0 front_end\nVST vstore 0 1.0\nVIN rfin 0 0\n"
+    append text "XT p 0 s 0 transformer\nIP 0 p dc 1m\nIS 0 s dc 1m\n"
+    append text ".control\nop\n"
+    set queries {@l.xt.lp[inductance] @l.xt.ls[inductance] @k.xt.kps[k]
+        @c.xt.cp[capacitance] @c.xt.cpsub[capacitance] @c.xt.cs[capacitance]
+        @c.xt.cssubp[capacitance] @c.xt.cwd[capacitance] @c.xt.cwu[capacitance]
+        @c.xfe.xcser.c1[capacitance] @c.xfe.xwpri.c1[capacitance]}
+    append text "print v(p) v(s)\n"
+    foreach query $queries {
+        append text "print $query\n"
+    }
+    append text ".endc\n.end\n"
+    set output [harvester::run passives $text]
+    set p [dict create]
+    dict set p rp [expr {[value $output v(p)] / 1e-3}]
+    dict set p rs [expr {[value $output v(s)] / 1e-3}]
+    dict set p lp [value $output {@l.xt.lp[inductance]}]
+    dict set p ls [value $output {@l.xt.ls[inductance]}]
+    dict set p mutual [value $output {@k.xt.kps[k]}]
+    dict set p cser [value $output {@c.xfe.xcser.c1[capacitance]}]
+    dict set p cpri [expr {[value $output {@c.xfe.xwpri.c1[capacitance]}] + [value $output {@c.xt.cp[capacitance]}] \
+        + [value $output {@c.xt.cpsub[capacitance]}]}]
+    dict set p cs [value $output {@c.xt.cs[capacitance]}]
+    dict set p cssub [value $output {@c.xt.cssubp[capacitance]}]
+    dict set p cwd [value $output {@c.xt.cwd[capacitance]}]
+    dict set p cwu [value $output {@c.xt.cwu[capacitance]}]
+    return $p
+}
+
+# Core between SECP and SECN driven differentially, the common mode held near
+# ground through 1 Gohm, VSTORE from an ideal source
+proc model::core_deck {title vstore} {
+    variable vdd
+    set text [harvester::head $title]
+    append text "VP secp cm dc 0 ac 0.5\n"
+    append text "VN cm secn dc 0 ac 0.5\nRCM cm 0 1g\n"
+    append text "XCORE secp secn code0 code1 code2 code3 vstore 0 harvester_core\n"
+    append text "VST vstore 0 $vstore\n"
+    append text [harvester::code_straps]
+    return $text
+}
+
+# Bank: the core's small-signal admittance at each code, from an AC run at
+# the carrier with the rectifier at rest
+proc model::bank {} {
+    variable vdd
+    set text [core_deck "Boxtide model bank" 1.0]
+    append text ".control\n"
+    for {set code 0} {$code < 16} {incr code} {
+        append text "alterparam code=$code\nreset\nac lin 1 $harvester::f0 $harvester::f0\n"
+        append text "let y$code = -i(vp)\nprint real(y$code) imag(y$code)\n"
+    }
+    append text ".endc\n.end\n"
+    set output [harvester::run bank $text]
+    set omega [expr {2 * acos(-1) * $harvester::f0}]
+    set rows {}
+    for {set code 0} {$code < 16} {incr code} {
+        set g [value $output real(y$code)]
+        set c [expr {[value $output imag(y$code)] / $omega}]
+        lappend rows [list $code $g $c]
+    }
+    return $rows
+}
+
+# The rectifier's part of the core: in the extracted core every device and
+# wire of the bank carries a net named xbank_*, so the rest is the rectifier
+# with its own wiring. The schematic keeps the rectifier as its own cell.
+proc model::rectifier_part {} {
+    variable dir
+    set handle [open $::env(SIGNOFF_NETLIST)]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^\.subckt rectifier SECP SECN VSTORE VSS} $text]} {
+        return [list "XRP secp secn vstore 0 rectifier\n" xrp.]
+    }
+    regsub -all {\n\+} $text " " text
+    if {![regexp {\n\.subckt harvester_core ([^\n]*)\n(.*?)\n\.ends} $text -> ports body]} {
+        harvester::fail "no harvester_core in the netlist"
+    }
+    set kept {}
+    foreach line [split $body \n] {
+        if {![regexp {\mxbank_} $line]} {
+            lappend kept $line
+        }
+    }
+    if {![regexp {xrect_vmid} [join $kept]]} {
+        harvester::fail "the core's rectifier nets are not named xrect_*"
+    }
+    set path [file join $dir rectifier_part.spice]
+    set handle [open $path w]
+    puts $handle ".subckt rectifier_part $ports\n[join $kept \n]\n.ends rectifier_part"
+    close $handle
+    return [list ".include $path\nXRP secp secn 0 0 0 0 vstore 0 rectifier_part\n" xrp.xrect_]
+}
+
+# Rectifier over amplitude and VSTORE with an ideal differential drive, its
+# common mode free. Returns, for each point, the fundamental admittance in
+# excess of the same part's small-signal one, the DC current into VSTORE and
+# VMID. VMID sits on 1.35 pF fed by nanoamps at small amplitudes, so each
+# point is settled as in the sensitivity bench: short passes whose start
+# follows the secant of VMID's drift to zero.
+proc model::rectifier {} {
+    variable rect_amplitudes
+    variable rect_nodes
+    variable dir
+    lassign [rectifier_part] instance prefix
+    set f0 $harvester::f0
+    set omega [expr {2 * acos(-1) * $f0}]
+    set stop 120e-9
+    set cycles 300
+    set cycle [expr {1.0 / $f0}]
+
+    # Small-signal admittance of the part at rest
+    set text [harvester::head "Boxtide model rectifier at rest"]
+    append text "VP secp cm dc 0 ac 0.5\nVN cm secn dc 0 ac 0.5\nRCM cm 0 1g\nVST vstore 0 1.0\n$instance"
+    append text ".control\nac lin 1 $f0 $f0\nlet y = -i(vp)\nprint real(y) imag(y)\n.endc\n.end\n"
+    set output [harvester::run rect_rest $text]
+    set g_rest [value $output real(y)]
+    set c_rest [expr {[value $output imag(y)] / $omega}]
+
+    set points {}
+    foreach amplitude $rect_amplitudes {
+        foreach node $rect_nodes {
+            dict set points [list $amplitude $node] [expr {min(max(0.7 * $amplitude - 0.1, 0.05), $node)}]
+        }
+    }
+    set previous {}
+    set results {}
+    set passes 3
+    for {set pass 0} {$pass < $passes && [dict size $points] > 0} {incr pass} {
+        set text [harvester::head "Boxtide model rectifier, pass $pass"]
+        append text ".param amp=1 vst=1 vmid=0.5\n"
+        append text "VP secp cm sin(0 {amp / 2} $f0)\nVN cm secn sin(0 {amp / 2} $f0)\nRCM cm 0 1g\n"
+        append text "VST vstore 0 {vst}\n$instance"
+        append text ".ic v(${prefix}vmid)={vmid}\n"
+        append text ".ic v(${prefix}ap)={(vmid + vst) / 2} v(${prefix}an)={(vmid + vst) / 2}\n"
+        append text ".tran 1p $stop [expr {$stop - ($cycles + 2) * $cycle}] 5p uic\n"
+        append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+        set index 0
+        set names {}
+        dict for {point vmid} $points {
+            lassign $point amplitude node
+            set name rect_${pass}_$index
+            lappend names $name $point
+            append text "alterparam amp=$amplitude\nalterparam vst=$node\nalterparam vmid=$vmid\nreset\nrun\n"
+            append text "let vdiff = v(secp) - v(secn)\nlet idrive = -i(vp)\n"
+            append text "wrdata [file join $dir $name.dat] vdiff idrive i(vst) v(${prefix}vmid)\ndestroy all\n"
+            incr index
+        }
+        append text ".endc\n.end\n"
+        harvester::run rect_$pass $text
+
+        foreach {name point} $names {
+            set table [harvester::table $name]
+            set t [harvester::column $table time]
+            set v [harvester::column $table v(${prefix}vmid)]
+            lassign [measure::window $t $cycles $f0] start end
+            set first [measure::mean $t $v $start [expr {$start + $cycle}]]
+            set last [measure::mean $t $v [expr {$end - $cycle}] $end]
+            set drift [expr {($last - $first) / ($end - $start - $cycle)}]
+            puts [format "rectifier %.2f V at %.2f V pass %d: VMID %.4f V from %.4f V, drift %+.3f mV/us" \
+                {*}$point $pass $last [dict get $points $point] [expr {$drift * 1e-3}]]
+            # At small amplitudes the stage-2 pair can sit latched and VMID
+            # moves over microseconds, so the last pass stands, with its drift
+            # printed and counted
+            set settled [expr {abs($drift) * 1e-6 < 0.005}]
+            if {$settled || $pass == $passes - 1} {
+                if {!$settled} {
+                    incr model::unsettled
+                }
+                lassign [measure::impedance $t [harvester::column $table vdiff] \
+                    [harvester::column $table idrive] $f0 100] r x
+                set norm [expr {$r * $r + $x * $x}]
+                set current [measure::mean $t [harvester::column $table i(vst)] {*}[measure::window $t 100 $f0]]
+                dict set results $point [list [expr {$r / $norm - $g_rest}] \
+                    [expr {-$x / $norm / $omega - $c_rest}] $current $last]
+                dict unset points $point
+                continue
+            }
+            set next $last
+            if {[dict exists $previous $point]} {
+                lassign [dict get $previous $point] vlast dlast
+                if {$drift != $dlast} {
+                    set next [expr {$last - $drift * ($last - $vlast) / ($drift - $dlast)}]
+                }
+            }
+            dict set previous $point [list $last $drift]
+            dict set points $point [expr {min(max($next, 0.0), [lindex $point 1])}]
+        }
+    }
+    puts "rect_unsettled_points = $model::unsettled"
+    return $results
+}
+
+# IP's own draw against the node: reference, detector and comparator idle
+# with the load off, plus the logic's leakage at the reset code
+proc model::own_draw {} {
+    variable own_nodes
+    variable root
+    variable dir
+    set text [harvester::head "Boxtide model own draw"]
+    set index 0
+    foreach node $own_nodes {
+        append text "VS$index vs$index 0 $node\n"
+        append text "XREF$index vs$index 0 ibias$index vref$index biasok$index reference\n"
+        append text "XDET$index vs$index 0 ibias$index vref$index biasok$index 0 0 0 0 vs$index vload$index ready$index detector\n"
+        append text "RLOAD$index vload$index 0 1T\n"
+        append text "XCMP$index vs$index 0 0 0 0 rose$index comparator\n"
+        incr index
+    }
+    append text ".tran 0.1u 200u 0 1u\n.control\nrun\n"
+    for {set index 0} {$index < [llength $own_nodes]} {incr index} {
+        append text "meas tran iown$index avg i(vs$index) from=150u to=200u\n"
+    }
+    append text ".endc\n.end\n"
+    set output [harvester::run own $text]
+    # The logic's leakage is taken once, at 1.0 V with the reset code loaded
+    set leakage [logic::idle_current_a $root $dir 8 1.0]
+    set rows {}
+    set index 0
+    foreach node $own_nodes {
+        lappend rows [list $node [expr {-[value $output iown$index] + $leakage}]]
+        incr index
+    }
+    return $rows
+}
+
+# Detector at the middle trim code on ramps of 1 mV/us up and down, and the
+# node at which BIASOK falls
+proc model::detector {} {
+    set text [harvester::head "Boxtide model detector"]
+    append text "VS src 0 pwl(0 0.6 50u 0.6 650u 1.2 700u 1.2 1300u 0.4)\nRS src vstore 1k\nCSTORE vstore 0 1n\n"
+    append text "XREF vstore 0 ibias vref biasok reference\n"
+    append text "XDET vstore 0 ibias vref biasok 0 0 0 0 vstore vload ready detector\n"
+    append text "RLOAD vload 0 1Meg\nCLOAD vload 0 1p\n"
+    append text ".tran 0.1u 1300u 0 0.2u\n.control\nrun\n"
+    append text "let half = v(ready) - v(vstore) / 2\nlet bhalf = v(biasok) - v(vstore) / 2\n"
+    append text "meas tran trise when half=0 rise=1\nmeas tran tfall when half=0 fall=1\n"
+    append text "meas tran tbias when bhalf=0 fall=1 td=700u\n"
+    append text "meas tran vth_rise find v(vstore) at=trise\nmeas tran vth_fall find v(vstore) at=tfall\n"
+    append text "meas tran v_biasok find v(vstore) at=tbias\n"
+    append text ".endc\n.end\n"
+    set output [harvester::run detector $text]
+    return [list [value $output vth_rise] [value $output vth_fall] [value $output v_biasok]]
+}
+
+# Comparator firing threshold in each SWAP state, by bisection on the step of
+# the node after the sample, as in the comparator's own bench
+proc model::firing_threshold {swap} {
+    variable vdd
+    set low -0.03
+    set high 0.03
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set step [expr {($low + $high) / 2}]
+        set text [harvester::head "Boxtide model comparator"]
+        append text "VNODE node 0 pwl(0 $vdd 2.5u $vdd 2.6u [expr {$vdd + $step}])\nRNODE node vstore 100\nCSTORE vstore 0 1n\n"
+        append text "VSAMPLE sample_src 0 pwl(0 $vdd 2u $vdd 2.001u 0)\n"
+        append text "VSWAP swap_src 0 [expr {$swap * $vdd}]\n"
+        append text "VCLK clk_src 0 pwl(0 0 3.5u 0 3.501u $vdd 3.6u $vdd 3.601u 0)\n"
+        append text "XBSAMPLE sample sample_src vstore 0 sg13g2_buf_1\nXBSWAP swap swap_src vstore 0 sg13g2_buf_1\n"
+        append text "XBCLK cmp_clk clk_src vstore 0 sg13g2_buf_1\n"
+        append text "XDUT vstore 0 sample swap cmp_clk rose comparator\nXLOAD rose_load rose vstore 0 sg13g2_buf_1\n"
+        append text ".tran 2n 3.8u 0 20n\n.control\nrun\nmeas tran rose_level find v(rose) at=3.75u\n"
+        append text "meas tran node_level find v(vstore) at=3.75u\n.endc\n.end\n"
+        set output [harvester::run comparator_${swap}_$pass $text]
+        if {[value $output rose_level] > [value $output node_level] / 2} {
+            set high $step
+        } else {
+            set low $step
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# Model runs
+proc model::compile {} {
+    variable root
+    variable dir
+    set vvp [file join $dir search.vvp]
+    if {[catch {exec iverilog -g2012 -o $vvp $root/model/harvester.sv $root/model/search_tb.sv \
+            $root/rtl/calibration.sv 2>@1} message]} {
+        harvester::fail "iverilog: $message"
+    }
+    return $vvp
+}
+
+proc model::run {vvp tables name args} {
+    variable dir
+    set log [file join $dir $name.log]
+    if {[catch {exec vvp -n $vvp +tables=$tables {*}$args > $log 2>@1} message]} {
+        harvester::fail "the model stopped in $name: $message"
+    }
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    if {[regexp -line {^MODEL ERROR.*$} $output line]} {
+        harvester::fail "$name: $line"
+    }
+    return $output
+}
+
+# Tables
+set passives [model::passives]
+set bank [model::bank]
+set rectifier [model::rectifier]
+set own [model::own_draw]
+lassign [model::detector] vth_rise vth_fall v_biasok
+set fire_low [model::firing_threshold 0]
+set fire_high [model::firing_threshold 1]
+puts [format "fire_low_mv = %.3f" [expr {1e3 * $fire_low}]]
+puts [format "fire_high_mv = %.3f" [expr {1e3 * $fire_high}]]
+puts [format "detector: rising %.4f V, falling %.4f V, BIASOK falls at %.4f V" $vth_rise $vth_fall $v_biasok]
+
+set tables [file join $model::dir tables.txt]
+set handle [open $tables w]
+puts $handle "f0 $harvester::f0\nrsrc 50\ncstore $harvester::cstore"
+dict for {key value} $passives {
+    puts $handle "$key $value"
+}
+puts $handle "vth_rise $vth_rise\nvth_fall $vth_fall\nv_biasok $v_biasok"
+puts $handle "fire_low $fire_low\nfire_high $fire_high"
+foreach row $bank {
+    puts $handle "bank $row"
+}
+puts $handle "rect_grid [llength $model::rect_amplitudes] [llength $model::rect_nodes]"
+foreach amplitude $model::rect_amplitudes {
+    foreach node $model::rect_nodes {
+        lassign [dict get $rectifier [list $amplitude $node]] g c current vmid
+        puts $handle [format "%g %g %.6e %.6e %.6e" $amplitude $node $g $c $current]
+        puts [format "rectifier %.2f V at %.2f V: VMID %.3f V, %.3f mS, %.2f fF, %.3f uA" $amplitude $node \
+            $vmid [expr {1e3 * $g}] [expr {1e15 * $c}] [expr {1e6 * $current}]]
+    }
+}
+foreach row $own {
+    puts $handle "own $row"
+}
+close $handle
+
+# Search: from release to DONE at every shift, load and clock
+set vvp [model::compile]
+set worst {0 0 -12 0}
+set lowest_margin 1e9
+foreach {dbm rload metric} {0 5000 settled -12 1e6 rise} {
+    foreach scale {0.92 1 1.08} {
+        set lp_scale $scale
+        set ls_scale $scale
+        foreach clock {32768 10e6} {
+            set name search_${dbm}_${lp_scale}_${ls_scale}_$clock
+            set output [model::run $vvp $tables $name +dbm=$dbm +rload=$rload +lp_scale=$lp_scale \
+                +ls_scale=$ls_scale +clk_hz=$clock +metric=$metric]
+            if {![regexp -line {^best_code (\d+)} $output -> best]} {
+                harvester::fail "$name printed no best code"
+            }
+            if {![regexp -line {^search done (\d+) code (\d+) cycles (\d+) time_s (\S+) lowest_v (\S+)} \
+                    $output -> done code cycles seconds lowest]} {
+                harvester::fail "$name printed no search result"
+            }
+            # A search that never reaches DONE counts as 16 codes off
+            set error [expr {$done ? abs($code - $best) : 16}]
+            dict set worst $dbm [expr {max([dict get $worst $dbm], $error)}]
+            set lowest_margin [expr {min($lowest_margin, $lowest - $vth_fall)}]
+            puts [format "search %+3d dBm LP %.2f LS %.2f CLK %8.0f Hz: best %2d, DONE %d at code %2d after %d cycles (%.4f s), lowest node %.4f V" \
+                $dbm $lp_scale $ls_scale $clock $best $done $code $cycles $seconds $lowest]
+            if {$lp_scale == 1 && $ls_scale == 1 && $clock == 32768} {
+                foreach line [regexp -all -inline -line {^step code.*$} $output] {
+                    puts "$dbm dBm $line"
+                }
+            }
+        }
+    }
+}
+puts [format "lowest_margin_mv = %.3f" [expr {1e3 * $lowest_margin}]]
+
+puts "search_error_0dbm_codes = [dict get $worst 0]"
+puts "search_error_12dbm_codes = [dict get $worst -12]"
+puts "search_error_codes = [tcl::mathfunc::max {*}[dict values $worst]]"
+
+# Mismatch samples are run for the search alone
+if {$::env(SIGNOFF_SEED) ne ""} {
+    exit 0
+}
+
+# Agreement at 0 dBm: the model's node at the best code and two codes either
+# side, nominal and with LP and LS both 8% up, against the front end on
+# transistors started at that node. At the same node both efficiencies come
+# down to the rectifier's DC current there.
+set largest 0
+foreach scale {1 1.08} {
+    set output [model::run $vvp $tables agreement_$scale +dbm=0 +rload=5000 +lp_scale=$scale +ls_scale=$scale \
+        +clk_hz=10e6 +metric=settled +max_cycles=0]
+    regexp -line {^best_code (\d+)} $output -> best
+    set cases {}
+    set modelled {}
+    foreach code [list [expr {$best - 2}] [expr {$best - 1}] $best [expr {$best + 1}] [expr {$best + 2}]] {
+        if {$code < 0 || $code > 15} {
+            continue
+        }
+        if {![regexp -line "^sweep code $code settled_v (\\S+)" $output -> node]} {
+            harvester::fail "agreement_$scale printed no node for code $code"
+        }
+        set efficiency [expr {100 * $node * $node / 5000.0 / [measure::available_power_w 0]}]
+        dict set modelled $code [list $node $efficiency]
+        lappend cases [list agree_${scale}_$code $code $node]
+    }
+    set runs [harvester::front_end_runs agree_$scale $cases 0 5000.0 150e-9 102 $scale $scale]
+    dict for {code pair} $modelled {
+        lassign $pair node efficiency
+        set figures [harvester::figures [dict get $runs agree_${scale}_$code] 0 5000.0]
+        set error [expr {abs($efficiency - [dict get $figures eff])}]
+        set largest [expr {max($largest, $error)}]
+        puts [format "agreement LP and LS x%.2f code %2d at %.4f V: model %.2f %%, transistors %.2f %%" \
+            $scale $code $node $efficiency [dict get $figures eff]]
+    }
+}
+
+puts [format "eff_error_pts = %.3f" $largest]
