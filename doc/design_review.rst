@@ -166,8 +166,8 @@ The first whole circuit was read as netlists and benches and probed with a few e
    * - R8
      - The search stops at the reset code, because settling ends on the first tie of a 4-cycle dwell and a short dwell always ties.
      - serious
-     - Not built yet: the dwell rule is changed together with the model's search rows.
-     - ``search``, ``search_mismatch``, ``logic_bench``; listed in ``signoff/pending``
+     - The dwell doubles from 32 to 65536 cycles while the pairs tie, and a tie stops the search only at the longest. A step also needs a second pair, with c+1 held and c-1 compared, to read the opposite of the first, so a node still moving the same way at both codes grows the dwell instead of steering the search.
+     - ``calibration`` at tt (a tie, the doubled dwell, both pairs and the step); ``search``, ``search_mismatch`` and ``logic_bench`` are not built yet and are listed in ``signoff/pending``
    * - R9
      - An honest coil leaves no room in the tank. A 7.2 nH secondary with its real substrate and interwinding capacitance leaves less room than the rectifier and wiring take.
      - serious

@@ -1,14 +1,14 @@
 `timescale 1ns / 1ps
 
-// Hill-climbing search for the tuning code. Around the current code c it first
-// waits for the node to settle at c-1 (a sample, then a swapped pair of
-// comparator firings one dwell later that disagree, the dwell doubling from 4 to
-// 65536 CLK cycles until they do), then samples VSTORE, sets c+1, waits the same
-// dwell and fires the pair again. Two "rose" move c up, two "fell" move it down,
-// and a tie, a reversal or a range end stops with DONE high and the best code on
-// CODE. BIASOK low resets everything, READY low clears all but the base code.
+// Hill-climbing search for the tuning code. Around the current code c it tracks
+// VSTORE at c-1 for one dwell and compares c+1 against that sample after a
+// second dwell, firing the comparator twice with the inputs swapped, then does
+// the same with c+1 held and c-1 compared. The code steps only when the second
+// pair reads the opposite of the first, and a tie or a drift (both pairs alike)
+// doubles the dwell instead, from 32 up to 65536 CLK cycles. A tie or drift at
+// the longest dwell, a reversal or a range end raises DONE with the best code on
+// CODE, BIASOK low resets everything and READY low keeps only the code.
 module calibration #(
-  parameter int TRACK_CYCLES = 32,
   parameter int SWAP_SETTLE = 8
 ) (
   input  logic       CLK,
@@ -26,61 +26,73 @@ module calibration #(
 
   typedef enum logic [2:0] {
     IDLE,
-    SETTLE_TRACK,
-    SETTLE_DWELL,
-    SETTLE_FIRE,
-    MEASURE_TRACK,
-    MEASURE_DWELL,
-    MEASURE_FIRE,
+    TRACK,
+    DWELL,
+    FIRE,
     FINISHED
   } state_t;
 
-  localparam int MIN_DWELL_LOG = 2;
+  // Dwell range, as log2 of CLK cycles
+  // The logic cannot tell the CLK rate (32 kHz to 10 MHz), so it doubles the
+  // dwell until a verdict comes rather than settling on time. The longest
+  // covers five time constants of the slowest node (1 nF into 1 Mohm) at
+  // 10 MHz and is 2 s at 32 kHz.
+  localparam int MIN_DWELL_LOG = 5;
   localparam int MAX_DWELL_LOG = 16;
 
-  // Firing pair, in cycles from the start of a fire state
+  // Firing pair, in cycles from the start of FIRE
   localparam int FIRST_FIRE = 0;
   localparam int FIRST_READ = 2;
   localparam int SECOND_FIRE = FIRST_READ + SWAP_SETTLE;
   localparam int SECOND_READ = SECOND_FIRE + 2;
 
   wire        power_reset_n;
-  logic       search_reset_n;
+  wire        search_reset_n;
   logic       clock_enable;
   logic       clock_enable_latched;
   logic       gated_clk;
 
   logic [3:0] base;
   state_t     state;
-  logic [16:0] count;
+  logic [15:0] count;
   logic [4:0] dwell_log;
   logic       probe_low;
   logic       probe_high;
+  logic       reverse;
   logic       first_rose;
+  logic       forward_rose;
   logic       moved;
   logic       moved_up;
 
   logic [3:0] center;
-  logic [16:0] dwell_last;
+  logic [15:0] dwell_last;
+  logic       decided;
   logic       tie;
   logic       both_rose;
+  logic       verdict;
+  logic       reversed;
+  logic       at_end;
+  logic       longest;
 
   // Both resets pass through a gate, so a reset held low from time zero still
   // gives the flops an edge (x to 0) in simulation. A plain assign of a port
-  // is merged with it and gives none.
-  buf power_reset_buffer (power_reset_n, BIASOK);
-  assign search_reset_n = BIASOK & READY;
+  // is merged with it and gives none. The token delay puts that edge after
+  // time zero, once the flops wait for it, because a port that is low from its
+  // declaration gives the gate no event and the gate's own x to 0 can come
+  // first. Synthesis drops the delay.
+  buf #1 power_reset_buffer (power_reset_n, BIASOK);
+  and #1 search_reset_gate (search_reset_n, BIASOK, READY);
 
   // Clock gate
   // The enable is latched while CLK is low, so gated_clk carries only whole
-  // pulses. The latch is cleared with the search, because CLK may stop at
-  // either level during a brown-out.
-  assign clock_enable = !DONE || CODE_LOAD;
+  // pulses. The search reset clears it through D rather than through the
+  // latch enable. Yosys folds an if (!reset) branch into the enable, and a
+  // release with CLK stopped high then raced D against the closing latch,
+  // giving the flops an edge just out of reset.
+  assign clock_enable = (!DONE || CODE_LOAD) && search_reset_n;
 
   always_latch begin
-    if (!search_reset_n)
-      clock_enable_latched = 1'b0;
-    else if (!CLK)
+    if (!CLK)
       clock_enable_latched = clock_enable;
   end
 
@@ -91,20 +103,28 @@ module calibration #(
   assign center = (base == 4'd0) ? 4'd1 : (base == 4'd15) ? 4'd14 : base;
   assign CODE = probe_low ? center - 4'd1 : probe_high ? center + 4'd1 : base;
 
-  assign dwell_last = (17'd1 << dwell_log) - 17'd1;
+  // Verdict of the pairs
+  // The second pair compares c-1 against a held c+1, so it reads the opposite
+  // of the first when the codes decide. Both alike means the node was still
+  // moving the same way at either code, which a short dwell gives at -12 dBm.
+  assign dwell_last = 16'((17'd1 << dwell_log) - 17'd1);
+  assign decided = state == FIRE && count == 16'(SECOND_READ);
   assign tie = first_rose != ROSE;
   assign both_rose = first_rose && ROSE;
+  assign verdict = reverse && !tie && both_rose != forward_rose;
+  assign reversed = moved && moved_up != forward_rose;
+  assign at_end = forward_rose ? center == 4'd14 : center == 4'd1;
+  assign longest = dwell_log == 5'(MAX_DWELL_LOG);
 
   // Base code, kept through a brown-out
+  // At a range end the last step still lands on 0 or 15, the better end code.
   always_ff @(posedge gated_clk or negedge power_reset_n) begin
-    if (!power_reset_n) begin
+    if (!power_reset_n)
       base <= 4'd8;
-    end else if (CODE_LOAD) begin
+    else if (CODE_LOAD)
       base <= CODE_IN;
-    end else if (state == MEASURE_FIRE && count == SECOND_READ && !tie
-                 && !(moved && moved_up != both_rose)) begin
-      base <= both_rose ? center + 4'd1 : center - 4'd1;
-    end
+    else if (decided && verdict && !reversed)
+      base <= forward_rose ? center + 4'd1 : center - 4'd1;
   end
 
   // Search
@@ -115,7 +135,9 @@ module calibration #(
       dwell_log <= 5'(MIN_DWELL_LOG);
       probe_low <= 1'b0;
       probe_high <= 1'b0;
+      reverse <= 1'b0;
       first_rose <= 1'b0;
+      forward_rose <= 1'b0;
       moved <= 1'b0;
       moved_up <= 1'b0;
       SAMPLE <= 1'b0;
@@ -128,85 +150,81 @@ module calibration #(
       dwell_log <= 5'(MIN_DWELL_LOG);
       probe_low <= 1'b0;
       probe_high <= 1'b0;
+      reverse <= 1'b0;
       moved <= 1'b0;
       SAMPLE <= 1'b0;
       SWAP <= 1'b0;
       CMP_CLK <= 1'b0;
       DONE <= 1'b0;
     end else begin
-      count <= count + 17'd1;
+      count <= count + 16'd1;
 
       case (state)
         IDLE: begin
-          state <= SETTLE_TRACK;
+          state <= TRACK;
           count <= '0;
           probe_low <= 1'b1;
           SAMPLE <= 1'b1;
         end
 
-        SETTLE_TRACK, MEASURE_TRACK: begin
-          if (count == 17'(TRACK_CYCLES - 1)) begin
-            if (state == SETTLE_TRACK)
-              state <= SETTLE_DWELL;
-            else
-              state <= MEASURE_DWELL;
+        TRACK: begin
+          if (count == dwell_last) begin
+            state <= DWELL;
             count <= '0;
             SAMPLE <= 1'b0;
           end
         end
 
-        SETTLE_DWELL, MEASURE_DWELL: begin
-          // The measurement moves to c+1 one cycle after the sample is held
-          if (state == MEASURE_DWELL && count == 17'd0) begin
-            probe_low <= 1'b0;
-            probe_high <= 1'b1;
+        // The other code from one cycle after the hold, so the sample never
+        // sees it
+        DWELL: begin
+          if (count == 16'd0) begin
+            probe_low <= reverse;
+            probe_high <= !reverse;
           end
           if (count == dwell_last) begin
-            if (state == SETTLE_DWELL)
-              state <= SETTLE_FIRE;
-            else
-              state <= MEASURE_FIRE;
+            state <= FIRE;
             count <= '0;
           end
         end
 
-        SETTLE_FIRE, MEASURE_FIRE: begin
-          if (count == FIRST_FIRE || count == SECOND_FIRE)
+        FIRE: begin
+          if (count == 16'(FIRST_FIRE) || count == 16'(SECOND_FIRE))
             CMP_CLK <= 1'b1;
           else
             CMP_CLK <= 1'b0;
 
-          if (count == FIRST_READ) begin
+          if (count == 16'(FIRST_READ)) begin
             first_rose <= ROSE;
             SWAP <= 1'b1;
           end
 
-          if (count == SECOND_READ) begin
+          if (decided) begin
             SWAP <= 1'b0;
             count <= '0;
+            state <= TRACK;
+            SAMPLE <= 1'b1;
 
-            if (state == SETTLE_FIRE) begin
-              // Settled once the pair ties, or at the longest dwell
-              if (tie || dwell_log == 5'(MAX_DWELL_LOG)) begin
-                state <= MEASURE_TRACK;
-              end else begin
-                state <= SETTLE_TRACK;
-                dwell_log <= dwell_log + 5'd1;
-              end
-              SAMPLE <= 1'b1;
-            end else if (tie || (moved && moved_up != both_rose)
-                         || (both_rose && center == 4'd14)
-                         || (!both_rose && center == 4'd1)) begin
+            if (!reverse && !tie) begin
+              // c+1 stays, now tracked for the second pair
+              reverse <= 1'b1;
+              forward_rose <= both_rose;
+            end else if (verdict ? reversed || at_end : longest) begin
               state <= FINISHED;
+              SAMPLE <= 1'b0;
+              probe_low <= 1'b0;
               probe_high <= 1'b0;
               DONE <= 1'b1;
             end else begin
-              state <= SETTLE_TRACK;
+              reverse <= 1'b0;
               probe_low <= 1'b1;
               probe_high <= 1'b0;
-              moved <= 1'b1;
-              moved_up <= both_rose;
-              SAMPLE <= 1'b1;
+              if (verdict) begin
+                moved <= 1'b1;
+                moved_up <= forward_rose;
+              end else begin
+                dwell_log <= dwell_log + 5'd1;
+              end
             end
           end
         end
