@@ -9,7 +9,7 @@ namespace eval model {
     variable dir $harvester::dir
     variable vdd $::env(SIGNOFF_VDD)
     variable rect_amplitudes {0.3 0.5 0.8 1.2 1.6 2.0 2.4}
-    variable rect_nodes {0.85 1.25}
+    variable rect_nodes {0.4 0.85 1.25}
     variable own_nodes {0.7 0.9 1.1 1.3}
     variable unsettled 0
 }
@@ -408,6 +408,18 @@ puts "search_error_codes = [tcl::mathfunc::max {*}[dict values $worst]]"
 # Mismatch samples are run for the search alone
 if {$::env(SIGNOFF_SEED) ne ""} {
     exit 0
+}
+
+# Efficiency against the source power into 5 kohm at the best code of each
+# power, from the model alone
+for {set dbm -20} {$dbm <= 0} {incr dbm 2} {
+    set output [model::run $vvp $tables power_$dbm +dbm=$dbm +rload=5000 +clk_hz=10e6 +metric=settled +max_cycles=0]
+    if {![regexp -line {^best_code (\d+)} $output -> best] ||
+            ![regexp -line "^sweep code $best settled_v (\\S+)" $output -> node]} {
+        harvester::fail "power_$dbm printed no best code"
+    }
+    puts [format "power %+3d dBm: best code %2d, node %.4f V, efficiency %.2f %%" $dbm $best $node \
+        [expr {100 * $node * $node / 5000.0 / [measure::available_power_w $dbm]}]]
 }
 
 # Agreement at 0 dBm: the model's node at the best code and two codes either

@@ -26,8 +26,8 @@ module harvester_model (
   localparam int MAX_OWN = 16;
 
   // Node voltage grid of the charging curves
-  localparam int NV = 61;
-  localparam real V_LOW = 0.3;
+  localparam int NV = 81;
+  localparam real V_LOW = 0.0;
   localparam real V_STEP = 0.02;
 
   // Network, from the table file
@@ -53,8 +53,10 @@ module harvester_model (
   // Charging current into the 1 nF at each code, load off and on
   real charge_off[0:16*NV-1], charge_on[0:16*NV-1];
 
-  // State
+  // State. A testbench may add a draw on the node (A), calling advance()
+  // first so that the change starts at the present time.
   real v, v_held, t_last, v_lowest;
+  real extra_draw = 0;
   int  code_now;
   bit  ready_state;
 
@@ -73,9 +75,18 @@ module harvester_model (
     $fatal(1);
   endfunction
 
+  // A word whose first character is '#' starts a comment to the end of the line
+  function automatic bit is_comment(input logic [8*16-1:0] word);
+    int k;
+    for (k = 15; k >= 0; k--)
+      if (word[8*k +: 8] != 8'h00) return word[8*k +: 8] == "#";
+    return 0;
+  endfunction
+
   task automatic read_tables(input string path);
     int fd, got, i;
     logic [8*16-1:0] key;
+    logic [8*256-1:0] line;
     real a, b, c, d, e;
     fd = $fopen(path, "r");
     if (fd == 0) fail({"cannot open ", path});
@@ -86,6 +97,10 @@ module harvester_model (
     while (!$feof(fd)) begin
       got = $fscanf(fd, "%s", key);
       if (got != 1) break;
+      if (is_comment(key)) begin
+        void'($fgets(line, fd));
+        continue;
+      end
       case (key)
         "f0": got = $fscanf(fd, "%f", f0);
         "rsrc": got = $fscanf(fd, "%f", rsrc);
@@ -345,8 +360,8 @@ module harvester_model (
     if (k > NV - 2) k = NV - 2;
     f = position - k;
     if (load_on)
-      return (1 - f) * charge_on[code*NV+k] + f * charge_on[code*NV+k+1];
-    return (1 - f) * charge_off[code*NV+k] + f * charge_off[code*NV+k+1];
+      return (1 - f) * charge_on[code*NV+k] + f * charge_on[code*NV+k+1] - extra_draw;
+    return (1 - f) * charge_off[code*NV+k] + f * charge_off[code*NV+k+1] - extra_draw;
   endfunction
 
   // Node where the charging current vanishes with the load on, by bisection

@@ -73,6 +73,7 @@ module search_tb;
       $display("step code %0d %.4f mV", c, 1e3 * (model.settled_node(c + 1) - model.settled_node(c - 1)));
 
     // Search from release
+    wait (ready === 1'b1);
     cycles = 0;
     while (!done && cycles < max_cycles) begin
       @(posedge clk or posedge done);
