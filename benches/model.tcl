@@ -392,7 +392,7 @@ foreach {dbm rload metric} {0 5000 settled -12 1e6 rise} {
             puts [format "search %+3d dBm LP %.2f LS %.2f CLK %8.0f Hz: best %2d, DONE %d at code %2d after %d cycles (%.4f s), lowest node %.4f V" \
                 $dbm $lp_scale $ls_scale $clock $best $done $code $cycles $seconds $lowest]
             if {$lp_scale == 1 && $ls_scale == 1 && $clock == 32768} {
-                foreach line [regexp -all -inline -line {^step code.*$} $output] {
+                foreach line [regexp -all -inline -line {^(?:sweep|step) code.*$} $output] {
                     puts "$dbm dBm $line"
                 }
             }
