@@ -88,8 +88,16 @@ foreach row $order {
     }
     set limit [expr {[dict exists $limits $row] ? [dict get $limits $row] : ""}]
     set from [dict get $netlists $row]
-    if {[dict exists $benches $row] && [dict get $benches $row] in $drawn} {
-        set from "extracted core"
+    set bench [expr {[dict exists $benches $row] ? [dict get $benches $row] : ""}]
+    switch -- $bench {
+        model { set from "model, tables from the extracted core" }
+        logic { set from "RTL and mapped kit cells" }
+        flow { set from "routed logic" }
+        default {
+            if {$bench in $drawn} {
+                set from "extracted core"
+            }
+        }
     }
     puts "| $row | $limit | [join $columns { | }] | [dict get $units $row] | $from |"
 }
