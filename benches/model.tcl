@@ -14,6 +14,11 @@ namespace eval model {
     variable unsettled 0
 }
 
+# Deck head for the slow blocks, at the sign-off's own tolerances
+proc model::head {title} {
+    return "$title\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
+}
+
 # ngspice prints "name = value" for print and meas
 proc model::value {output name} {
     regsub -all {[][\\.()*+?{}^$|]} $name {\\&} pattern
@@ -228,7 +233,7 @@ proc model::own_draw {} {
     variable own_nodes
     variable root
     variable dir
-    set text [harvester::head "Boxtide model own draw"]
+    set text [head "Boxtide model own draw"]
     set index 0
     foreach node $own_nodes {
         append text "VS$index vs$index 0 $node\n"
@@ -258,12 +263,12 @@ proc model::own_draw {} {
 # Detector at the middle trim code on ramps of 1 mV/us up and down, and the
 # node at which BIASOK falls
 proc model::detector {} {
-    set text [harvester::head "Boxtide model detector"]
-    append text "VS src 0 pwl(0 0.6 50u 0.6 650u 1.2 700u 1.2 1300u 0.4)\nRS src vstore 1k\nCSTORE vstore 0 1n\n"
+    set text [head "Boxtide model detector"]
+    append text "VS src 0 pwl(0 0.6 50u 0.6 650u 1.2 700u 1.2 1500u 0.1)\nRS src vstore 1k\nCSTORE vstore 0 1n\n"
     append text "XREF vstore 0 ibias vref biasok reference\n"
     append text "XDET vstore 0 ibias vref biasok 0 0 0 0 vstore vload ready detector\n"
     append text "RLOAD vload 0 1Meg\nCLOAD vload 0 1p\n"
-    append text ".tran 0.1u 1300u 0 0.2u\n.control\nrun\n"
+    append text ".tran 0.1u 1500u 0 0.2u\n.control\nrun\n"
     append text "let half = v(ready) - v(vstore) / 2\nlet bhalf = v(biasok) - v(vstore) / 2\n"
     append text "meas tran trise when half=0 rise=1\nmeas tran tfall when half=0 fall=1\n"
     append text "meas tran tbias when bhalf=0 fall=1 td=700u\n"
@@ -282,7 +287,7 @@ proc model::firing_threshold {swap} {
     set high 0.03
     for {set pass 0} {$pass < 8} {incr pass} {
         set step [expr {($low + $high) / 2}]
-        set text [harvester::head "Boxtide model comparator"]
+        set text [head "Boxtide model comparator"]
         append text "VNODE node 0 pwl(0 $vdd 2.5u $vdd 2.6u [expr {$vdd + $step}])\nRNODE node vstore 100\nCSTORE vstore 0 1n\n"
         append text "VSAMPLE sample_src 0 pwl(0 $vdd 2u $vdd 2.001u 0)\n"
         append text "VSWAP swap_src 0 [expr {$swap * $vdd}]\n"
