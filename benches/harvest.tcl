@@ -1,19 +1,18 @@
-# Front end at 0 dBm into 5 kohm: code sweep, then the best code and its neighbours settled
+# Front end at 0 dBm into 5 kohm: code search, then the best code and its neighbours settled
 
 source [file join [file dirname [info script]] harvester.tcl]
 
 set dbm 0
 set rload 5000.0
 
-# Sweep every code in short runs
-lassign [harvester::sweep_codes $dbm $rload] efficiencies guesses
-set best [measure::best_index $efficiencies]
+# Code search in short runs
+lassign [harvester::sweep_codes $dbm $rload] best guesses
 
 # Best code and its neighbours, each started at its settled voltage
 set codes {}
 foreach code [list [expr {$best - 1}] $best [expr {$best + 1}]] {
     if {$code >= 0 && $code <= 15} {
-        dict set codes $code [lindex $guesses $code]
+        dict set codes $code [dict get $guesses $code]
     }
 }
 set results [harvester::settle settle $codes $dbm $rload 300e-9]

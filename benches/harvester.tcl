@@ -342,21 +342,36 @@ proc harvester::rising_edges {t levels supply} {
     return $edges
 }
 
-# Efficiency of every code in short front-end runs from 1.0 V, with each
-# code's first guess of its settled voltage
+# Best code at DBM into RLOAD in short front-end runs from 1.0 V. Efficiency
+# has one peak over the codes, so the even codes are run first and then the
+# two odd codes beside the best of them. Returns the best code and a dict of
+# each code run to its first guess of its settled voltage.
 proc harvester::sweep_codes {dbm rload} {
-    set cases {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend cases [list sweep$code $code 1.0]
-    }
-    set tables [front_end_runs sweep $cases $dbm $rload 60e-9]
     set efficiencies {}
     set guesses {}
-    for {set code 0} {$code < 16} {incr code} {
-        set figures [figures [dict get $tables sweep$code] $dbm $rload]
-        lappend efficiencies [dict get $figures eff]
-        lappend guesses [settled_guess $figures $rload]
-        puts [format "sweep code %2d: %.2f %%" $code [dict get $figures eff]]
+    foreach round {even odd} {
+        set cases {}
+        if {$round eq "even"} {
+            set codes {0 2 4 6 8 10 12 14}
+        } else {
+            set codes {}
+            foreach code [list [expr {$best - 1}] [expr {$best + 1}]] {
+                if {$code >= 0 && $code <= 15} {
+                    lappend codes $code
+                }
+            }
+        }
+        foreach code $codes {
+            lappend cases [list sweep$code $code 1.0]
+        }
+        set tables [front_end_runs sweep_$round $cases $dbm $rload 60e-9]
+        foreach code $codes {
+            set figures [figures [dict get $tables sweep$code] $dbm $rload]
+            dict set efficiencies $code [dict get $figures eff]
+            dict set guesses $code [settled_guess $figures $rload]
+            puts [format "sweep code %2d: %.2f %%" $code [dict get $figures eff]]
+        }
+        set best [lindex [lsort -stride 2 -index 1 -real -decreasing $efficiencies] 0]
     }
-    return [list $efficiencies $guesses]
+    return [list $best $guesses]
 }

@@ -1,4 +1,4 @@
-# Whole circuit at 0 dBm into 5 kohm behind the load switch: code sweep on the
+# Whole circuit at 0 dBm into 5 kohm behind the load switch: code search on the
 # front end, then the whole circuit released at the best code with CLK at 10 MHz
 
 source [file join [file dirname [info script]] harvester.tcl]
@@ -6,10 +6,9 @@ source [file join [file dirname [info script]] harvester.tcl]
 set dbm 0
 set rload 5000.0
 
-# Sweep every code on the front end
-lassign [harvester::sweep_codes $dbm $rload] efficiencies guesses
-set best [measure::best_index $efficiencies]
-set settled [dict get [harvester::settle settle [dict create $best [lindex $guesses $best]] $dbm $rload 300e-9] $best]
+# Code search on the front end
+lassign [harvester::sweep_codes $dbm $rload] best guesses
+set settled [dict get [harvester::settle settle [dict create $best [dict get $guesses $best]] $dbm $rload 300e-9] $best]
 
 # The whole circuit starts at the front end's settled node and VMID. The switch
 # drops about 5 mV, which moves the settled node by far less than 1%.
