@@ -5,9 +5,10 @@
 // second dwell, firing the comparator twice with the inputs swapped, then does
 // the same with c+1 held and c-1 compared. The code steps only when the second
 // pair reads the opposite of the first, and a tie or a drift (both pairs alike)
-// doubles the dwell instead, from 32 up to 65536 CLK cycles. A tie or drift at
-// the longest dwell, a reversal or a range end raises DONE with the best code on
-// CODE, BIASOK low resets everything and READY low keeps only the code.
+// doubles the dwell instead, from 32 up to 65536 CLK cycles, as does a step that
+// would reverse the last one. A tie, drift or reversal at the longest dwell, or
+// a step onto a range end, raises DONE with the best code on CODE. BIASOK low
+// resets everything and READY low keeps only the code.
 module calibration #(
   parameter int SWAP_SETTLE = 8
 ) (
@@ -209,7 +210,7 @@ module calibration #(
               // c+1 stays, now tracked for the second pair
               reverse <= 1'b1;
               forward_rose <= both_rose;
-            end else if (verdict ? reversed || at_end : longest) begin
+            end else if (verdict ? (reversed ? longest : at_end) : longest) begin
               state <= FINISHED;
               SAMPLE <= 1'b0;
               probe_low <= 1'b0;
@@ -219,7 +220,9 @@ module calibration #(
               reverse <= 1'b0;
               probe_low <= 1'b1;
               probe_high <= 1'b0;
-              if (verdict) begin
+              // A reversal below the longest dwell is checked again at a
+              // longer one, since the node may not have settled at either code
+              if (verdict && !reversed) begin
                 moved <= 1'b1;
                 moved_up <= forward_rose;
               end else begin

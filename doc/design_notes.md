@@ -64,6 +64,8 @@ Longer channels lower the threshold (reverse short-channel effect) and cut the r
 
 **Code sweeps too slow on the extracted core.** The extracted core roughly doubled the time of a front-end run, and the three benches that sweep all 16 codes (`harvest` in both configurations, `top`, `sense`) made the sign-off longer than the 30 minute aim. The sweeps now run 60 ns a code instead of 100 ns. The sweep only ranks the codes and gives each a first guess of its settled node, and the figures still come from the 300 ns runs at the settled node. At tt the 60 ns sweep picked the same best codes as the 100 ns one (7 at 0 dBm, `signoff sim signoff/boxtide.toml harvest --corner tt`, 20.80% against 20.75%; 15 at -12 dBm, `sense`).
 
+**Code search at 0 dBm.** The 0 dBm sweeps of `harvest` (in both configurations) and `top` still took about a third of each bench. Efficiency has one peak over the codes, so the search now runs the eight even codes and then the two odd codes beside the best of them, ten runs in place of sixteen. At tt it found the same best code, 7, and the same figures as the full sweep (20.80%, 13.1 dB, `signoff sim signoff/boxtide.toml harvest --corner tt`), and the bench took 6.6 minutes. The `sense` sweep at -12 dBm stays at sixteen codes, since the rise there has no single peak (at ss_cold it steps up at codes 8 and 12).
+
 **Best code at -12 dBm where nothing rises.** With the node falling at every code, the sweep at -12 dBm ranks codes by how slowly the node falls, and the slowest is code 15 at tt (-1.010 mV/us against -1.44 mV/us at code 6), where the detuned secondary's small swing lets the rectifier leak least back from VSTORE. The code of largest swing is 7 (0.46 V peak, a 300 ns front-end run outside the benches). The search on transistors would go the same way, since it also follows the node, so the bench keeps its rule and the best-code row at -12 dBm stays open with the sensitivity row. At code 15 VMID does not settle at all within the bench's three 1.5 us passes (`signoff sim signoff/boxtide.toml sense --corner tt`, about 40 minutes, VMID ending each pass 25 mV/us above where it began its last 600 cycles). A trial that carried the stage-2 inputs and the secondary's mean from one pass to the next, outside the benches, showed why: the cross-coupled stage-2 pair sits latched with one input near VSTORE (0.97 V) and the other near VMID (0.16 V), and VMID falls from 0.12 V to 0.03 V over the next microsecond. The bench therefore stops with its error at such a corner, and both rows of the bench stay open.
 
 ## Reference and detector
@@ -183,3 +185,20 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 **TopMetal1 pads too close at stage 1.** Without the TopMetal1 columns, the TopVia2 pads of the stage-1 output and cross-coupling stacks stood 1.4 um apart, and DRC reported three TM1.b errors at x = +-6.6 um. A 2 um TopMetal1 strip over the stage-1 height now joins them.
 
 **Stale GDS after a trial run.** A trial copy of the script run by hand wrote `build/layout/harvester_core.gds`, and `make layout` then found the GDS newer than the script and kept it, so DRC (TM2.b) and LVS both ran on the trial layout. Touching `layout/harvester_core.tcl` (or removing `build/layout`) before `make layout` rebuilds it.
+
+## Calibration logic and the model
+
+**Search stopped at the reset code.** Settling ended on the first tie at a 4-cycle dwell, and a short dwell always ties. The dwell now doubles from 32 to 65536 cycles while the pairs tie, and the search stops on a tie only at the longest dwell. Steps taken on a single pair went wrong on a drifting node: in a first-order node model in Icarus, 15 of 96 cases landed more than one code off, all at 10 MHz (for example best 3, landed 7, at a 1 ms time constant). A step now needs a second pair, with c+1 held and c-1 compared, reading the opposite way. With it, no case was off.
+
+**Search stopped on a reversal before the node had settled.** In the logic bench's long-dwell case (-12 dBm into 1 Mohm on the tt plant table, CLK at 10 MHz, the node held at 1.2 V at the model's best code 6 by a 1.368 uA source, since no code holds it at -12 dBm) the search stepped from 8 to 7 at a dwell of 2^12 cycles, from 7 to 6 at 2^13, and a reversal at 2^14 cycles (1.64 ms) raised DONE at code 6. The code was right, but the last dwell covered only 1.6 time constants of 1 nF into 1 Mohm against the three the bench asks for. A reversal below the longest dwell is now checked again at a doubled dwell, as a tie is, and raises DONE only at 65536 cycles. Every case of the bench then passes (`signoff sim signoff/boxtide.toml logic --corner tt`, failures 0). The cost is search time: every search now ends at the longest dwell, about 525000 cycles, 16 s at 32.768 kHz and 52 ms at 10 MHz.
+
+**Reset held from time zero.** With BIASOK low from its declaration, the RTL left every output unknown, because the reset gate's time-zero edge came before the flops waited for it. The gates carry a 1 ns delay that synthesis drops (`logic` bench, tt).
+
+**Clock-gate latch after Yosys.** The reset branch of the latch became part of its enable. A release with CLK stopped high then raced the latch against its own data and clocked the flops just out of reset. The reset now clears the latch through its data input. The mapped logic has 319 cells (it had 348).
+
+**Brown-out in the testbench overshot.** The first brown-out case raised a 1 mA draw and waited for READY, which fell only at the model's next poll, scheduled for the settled node up to 1 ms later. By then the node had reached -3 V and BIASOK had reset the code. The testbench now calls the model's `advance()` every 100 ns while it changes the draw.
+
+**Rectifier table floor.** The model's rectifier grid starts at 0.3 V of amplitude and clamps below it, so the model cannot rank codes where the secondary swings less than that (at -12 dBm with the node above about 1.2 V every code draws the same current). At 0.3 V and 0.5 V of amplitude VMID does not settle within three 120 ns passes: its value at the end of a pass does not depend on where the pass started, but it still drifts by 20 to 2000 mV/us over the last 300 cycles, as in the sensitivity bench where the stage-2 pair sits latched. Those points are taken from the last pass, and the model bench prints their count (`rect_unsettled_points`, 4 at tt).
+
+**Model slow in Icarus.** The first model integrated the node in steps of half its time constant between polls, so a search at 32 kHz with 2 s dwells took 48 s. A step that starts within a millivolt of where the node heads now runs to the next event, the polls come when the node would have moved by a millivolt, and the same search takes 4 s.
+
