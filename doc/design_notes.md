@@ -30,7 +30,7 @@ At ss_cold the third front end still falls at every code (best -0.52 mV/us at co
 
 **VMID settling the long pole of the sign-off.** After the split above, the `sense` bench still settled VMID in passes of 1.5 us at the best code and its neighbour, and one pass took 12 minutes at ss_cold on the extracted core. Each pass now lasts 300 ns, and the next starts where the drift of its last 600 carrier cycles, through the last two passes, extrapolates to zero (the secant); the settled test is the same 5 mV in a microsecond. At ss_cold both codes settled in one pass, at 0.122 V and 0.119 V, and the rise came out -1.098 mV/us, as before (-1.10 in the last sign-off run). The bench took 15 minutes against 25 for the old one, the two run side by side (`signoff sim signoff/boxtide.toml sense --corner ss_cold`). A maximum step of 10 ps in place of 5 ps would have halved every front-end run, but it moved the best code at 0 dBm from 7 to 4 and the efficiency from 20.6% to 18.7% in the sweep at tt (`harvest`, the two runs side by side), so the step stays at 5 ps.
 
-**Logic leakage from the Liberty.** The Liberty of the kit's cells covers 1.08 V to 1.35 V, and its only hot view is the slow process at 125 C, so the ff_hot estimate took a hotter temperature with a slower process. The bench now maps `rtl/calibration.sv` with Yosys onto the kit cells (348 cells), turns the gate-level Verilog into a subcircuit of the kit's cell netlists (`benches/logic.tcl`) and runs it at the corner with a 1.0 V supply. The inputs are held as they are in the sensitivity run (BIASOK and READY high, the best code loaded by one CLK pulse, then CLK and CODE_LOAD low). The figure is the mean supply current over 5 us to 10 us of the transient, and the two halves of that window must agree within 0.5 nA. Yosys's own `write_spice` takes the pin order from the Liberty and leaves out the supplies, so it does not match the kit's subcircuits (output first, VDD and VSS last). The conversion therefore reads the Verilog's named pins and orders them by the kit's `.subckt` lines, and it stops on an unmapped cell, an undriven net or a net with two drivers.
+**Logic leakage from the Liberty.** The Liberty of the kit's cells covers 1.08 V to 1.35 V, and its only hot view is the slow process at 125 C, so the ff_hot estimate took a hotter temperature with a slower process. The bench now maps `rtl/calibration.sv` with Yosys onto the kit cells (348 cells then, 319 since the reset fixes below), turns the gate-level Verilog into a subcircuit of the kit's cell netlists (`benches/logic.tcl`) and runs it at the corner with a 1.0 V supply. The inputs are held as they are in the sensitivity run (BIASOK and READY high, the best code loaded by one CLK pulse, then CLK and CODE_LOAD low). The figure is the mean supply current over 5 us to 10 us of the transient, and the two halves of that window must agree within 0.5 nA. Yosys's own `write_spice` takes the pin order from the Liberty and leaves out the supplies, so it does not match the kit's subcircuits (output first, VDD and VSS last). The conversion therefore reads the Verilog's named pins and orders them by the kit's `.subckt` lines, and it stops on an unmapped cell, an undriven net or a net with two drivers.
 
 | Corner | Simulated at 1.0 V | Liberty estimate |
 |---|---|---|
@@ -66,7 +66,7 @@ Longer channels lower the threshold (reverse short-channel effect) and cut the r
 
 **Code search at 0 dBm.** The 0 dBm sweeps of `harvest` (in both configurations) and `top` still took about a third of each bench. Efficiency has one peak over the codes, so the search now runs the eight even codes and then the two odd codes beside the best of them, ten runs in place of sixteen. At tt it found the same best code, 7, and the same figures as the full sweep (20.80%, 13.1 dB, `signoff sim signoff/boxtide.toml harvest --corner tt`), and the bench took 6.6 minutes. The `sense` sweep at -12 dBm stays at sixteen codes, since the rise there has no single peak (at ss_cold it steps up at codes 8 and 12).
 
-**Best code at -12 dBm where nothing rises.** With the node falling at every code, the sweep at -12 dBm ranks codes by how slowly the node falls, and the slowest is code 15 at tt (-1.010 mV/us against -1.44 mV/us at code 6), where the detuned secondary's small swing lets the rectifier leak least back from VSTORE. The code of largest swing is 7 (0.46 V peak, a 300 ns front-end run outside the benches). The search on transistors would go the same way, since it also follows the node, so the bench keeps its rule and the best-code row at -12 dBm stays open with the sensitivity row. At code 15 VMID does not settle at all within the bench's three 1.5 us passes (`signoff sim signoff/boxtide.toml sense --corner tt`, about 40 minutes, VMID ending each pass 25 mV/us above where it began its last 600 cycles). A trial that carried the stage-2 inputs and the secondary's mean from one pass to the next, outside the benches, showed why: the cross-coupled stage-2 pair sits latched with one input near VSTORE (0.97 V) and the other near VMID (0.16 V), and VMID falls from 0.12 V to 0.03 V over the next microsecond. The bench therefore stops with its error at such a corner, and both rows of the bench stay open.
+**Best code at -12 dBm where nothing rises.** With the node falling at every code, the sweep at -12 dBm ranks codes by how slowly the node falls, and the slowest is code 15 at tt (-1.010 mV/us against -1.44 mV/us at code 6), where the detuned secondary's small swing lets the rectifier leak least back from VSTORE. The code of largest swing is 7 (0.46 V peak, a 300 ns front-end run outside the benches). The search on transistors would go the same way, since it also follows the node, so the bench keeps its rule and the best-code row at -12 dBm stays open with the sensitivity row. At tt VMID does not settle at the best code's neighbour, code 14, within the bench's five 300 ns passes (`signoff sim signoff/boxtide.toml sense --corner tt`): it ends every pass near 0.127 V wherever the pass started, still rising by about 25 mV/us over its last 600 cycles. A trial that carried the stage-2 inputs and the secondary's mean from one pass to the next, outside the benches, showed why: the cross-coupled stage-2 pair sits latched with one input near VSTORE (0.97 V) and the other near VMID (0.16 V), and VMID falls from 0.12 V to 0.03 V over the next microsecond. The bench therefore stops with its error at such a corner, and both rows of the bench stay open.
 
 ## Reference and detector
 
@@ -131,7 +131,7 @@ Every other detector figure of these runs stayed inside its row (thresholds 0.90
 
 **Comparator offset and droop, open.** With mismatch the offset is about 10 mV in either SWAP state, against 1.2 mV to 2.5 mV with mismatch on the input pair alone, and the held sample drifts 6 mV in 2 s at tt. The swapped pair therefore ties for any step inside about 10 mV. Neither a weaker tail nor larger swap switches moved the offset, and no auto-zero or trim is built yet.
 
-**Whole-circuit runs too slow.** A strap expression `1e12 * floor(trim / 1) % 2` parsed as `(1e12 * floor(trim)) % 2`, which shorted VSTORE through 2 ohm and collapsed it in 2 ns. With that fixed the whole circuit ran at about 1.2 s of CPU per ns, five times the plan's figure. The 32-tap mux tree of the first detector was replaced by five shorted segments (155 to 26 devices), but the logic's 17 kit buffers and the comparator's gates still cost about half of every step. At 10 MHz the search's first decision comes about 50 cycles after CODE_LOAD falls, so `top` stops at 300 ns and the decision is left to the `calibration` bench.
+**Whole-circuit runs too slow.** A strap expression `1e12 * floor(trim / 1) % 2` parsed as `(1e12 * floor(trim)) % 2`, which shorted VSTORE through 2 ohm and collapsed it in 2 ns. With that fixed the whole circuit ran at about 1.2 s of CPU per ns, five times the plan's figure. The 32-tap mux tree of the first detector was replaced by five shorted segments (155 to 26 devices), but the logic's 17 kit buffers and the comparator's gates still cost about half of every step. At 10 MHz the search's first pair fires 78 cycles after CODE_LOAD falls and a step needs a second pair, 155 cycles in all, so `top` stops at 300 ns and the decisions are left to the `calibration` bench and `make calibrate`.
 
 ## Layout
 
