@@ -1,7 +1,9 @@
-# Results table for README.md from a sign-off run's spec/values.csv and the rows' limits
-# Usage: tclsh doc/results.tcl ?NAME?   (boxtide or harvester_core; reads build/signoff/NAME)
+# Results tables for README.md and the datasheet from a sign-off run's spec/values.csv and the rows' limits
+# Usage: tclsh doc/results.tcl ?NAME? ?by_view?   (boxtide or harvester_core; reads build/signoff/NAME)
+# With by_view, one table for each view (extracted core, schematic, model, logic) under its own heading.
 
 set name [expr {$argc > 0 ? [lindex $argv 0] : "boxtide"}]
+set by_view [expr {$argc > 1 && [lindex $argv 1] eq "by_view"}]
 set run build/signoff/$name
 
 # Benches that simulate the drawn core, whose rows come from its extraction
@@ -64,8 +66,7 @@ proc show {value} {
     return [format %.4g $value]
 }
 
-puts "| Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |"
-puts "|---|---|---|---|---|---|---|---|"
+set lines {}
 foreach row $order {
     set cells {}
     set samples {}
@@ -99,5 +100,29 @@ foreach row $order {
             }
         }
     }
-    puts "| $row | $limit | [join $columns { | }] | [dict get $units $row] | $from |"
+    dict lappend lines $from "| $row | $limit | [join $columns { | }] | [dict get $units $row] | $from |"
+}
+
+set head "| Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |\n|---|---|---|---|---|---|---|---|"
+if {$by_view} {
+    foreach {view title} {"extracted core" "Extracted core" schematic "Schematic transistors"
+            "model, tables from the extracted core" "Harvester model" "RTL and mapped kit cells" "Calibration logic"
+            "routed logic" "Calibration logic, routed"} {
+        if {[dict exists $lines $view]} {
+            puts "### $title\n\n$head"
+            puts [join [dict get $lines $view] \n]
+            puts ""
+        }
+    }
+} else {
+    puts $head
+    foreach row $order {
+        dict for {view rows} $lines {
+            foreach line $rows {
+                if {[string match "| $row |*" $line]} {
+                    puts $line
+                }
+            }
+        }
+    }
 }
