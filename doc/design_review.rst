@@ -44,7 +44,7 @@ First review
      - A poor reset code lets the node fall below the falling threshold before the sensor can clock, and release repeats.
      - serious
      - CODE keeps its value through a brown-out and the search resumes from it.
-     - the RTL clears all but the base code on READY low; the model and ``logic_bench`` are not built yet and are listed
+     - the RTL clears all but the base code on READY low; ``logic_bench`` brown-out case on the harvester model; the model bench prints the lowest node during each search against the falling threshold (``lowest_margin_mv``)
    * - DR7
      - A cold start at 0 dBm drives VSTORE past 1.3 V about 2 us after 0.9 V, while READY is undefined before the reference is up.
      - serious
@@ -53,8 +53,8 @@ First review
    * - DR8
      - A fixed dwell cannot settle a 1 Mohm node (150 us), so every comparison reads "rose".
      - serious
-     - The dwell doubles from 4 to 65536 cycles until a swapped pair ties.
-     - the RTL; ``search`` at -12 dBm is not built yet and is listed
+     - The dwell doubles from 32 to 65536 cycles while the pairs tie, read alike or would reverse the last step, and the search stops only at the longest dwell.
+     - ``search`` on the harvester model at -12 dBm with CLK at 32 kHz and 10 MHz, where the node falls at every code and the runs end in a brown-out (listed); ``logic_bench`` long-dwell case
    * - DR9
      - The -12 dBm row loaded the node with 1 Mohm alone and left out the IP's own draw.
      - serious
@@ -112,12 +112,12 @@ Second review
      - A brown-out stops CLK, so logic that checks READY on CLK resumes the old dwell and compares against a stale sample.
      - serious
      - READY low clears the search state, the dwell and the last direction asynchronously, but not the base code.
-     - the RTL; ``logic_bench`` with CLK stopped by READY is not built yet and is listed
+     - the RTL; ``logic_bench`` brown-out case, which stops CLK while READY is low
 
 Review of the first circuit
 ---------------------------
 
-The first whole circuit was read as netlists and benches and probed with a few extra runs. Rows R6 to R8 belong to the harvester model and the search, which are not built yet, and say so.
+The first whole circuit was read as netlists and benches and probed with a few extra runs. Rows R6 to R8 were built with the harvester model and the search.
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +166,8 @@ The first whole circuit was read as netlists and benches and probed with a few e
    * - R8
      - The search stops at the reset code, because settling ends on the first tie of a 4-cycle dwell and a short dwell always ties.
      - serious
-     - The dwell doubles from 32 to 65536 cycles while the pairs tie, and a tie stops the search only at the longest. A step also needs a second pair, with c+1 held and c-1 compared, to read the opposite of the first, so a node still moving the same way at both codes grows the dwell instead of steering the search.
-     - ``calibration`` at tt (a tie, the doubled dwell, both pairs and the step); ``search``, ``search_mismatch`` and ``logic_bench`` are not built yet and are listed in ``signoff/pending``
+     - The dwell doubles from 32 to 65536 cycles while the pairs tie, and a tie stops the search only at the longest. A step also needs a second pair, with c+1 held and c-1 compared, to read the opposite of the first, so a node still moving the same way at both codes grows the dwell instead of steering the search. A step that would reverse the last one grows the dwell too, until the longest.
+     - ``calibration`` at tt (a tie, the doubled dwell, both pairs and the step); ``search`` and ``search_mismatch`` on the harvester model (met at 0 dBm as the project row ``search_0dbm``, missed at -12 dBm where the node falls at every code, listed); ``logic_bench``
    * - R9
      - An honest coil leaves no room in the tank. A 7.2 nH secondary with its real substrate and interwinding capacitance leaves less room than the rectifier and wiring take.
      - serious
