@@ -228,7 +228,8 @@ proc model::rectifier {} {
 }
 
 # IP's own draw against the node: reference, detector and comparator idle
-# with the load off, plus the logic's leakage at the reset code
+# with the load off, plus the logic's leakage at the reset code. The supplies
+# ramp up over 20 us, since an operating point at 0.7 V fails at ss_cold.
 proc model::own_draw {} {
     variable own_nodes
     variable root
@@ -236,7 +237,7 @@ proc model::own_draw {} {
     set text [head "Boxtide model own draw"]
     set index 0
     foreach node $own_nodes {
-        append text "VS$index vs$index 0 $node\n"
+        append text "VS$index vs$index 0 pwl(0 0 20u $node)\n"
         append text "XREF$index vs$index 0 ibias$index vref$index biasok$index reference\n"
         append text "XDET$index vs$index 0 ibias$index vref$index biasok$index 0 0 0 0 vs$index vload$index ready$index detector\n"
         append text "RLOAD$index vload$index 0 1T\n"
