@@ -66,7 +66,7 @@ The two plots were made by `doc/plots.tcl` from the code sweeps of the same run 
 
 ## Use
 
-`make harvest` runs the whole circuit at the typical corner and prints its efficiency (bench `top`). `make test` runs the tcltest suite of the measurement procedures. `make layout` draws the harvester core into `build/layout/harvester_core.gds`. `make signoff` runs the project's sign-off, which CI runs through `.ci/run` on both configurations, `signoff/boxtide.toml` (kind models, the whole IP) and `signoff/harvester_core.toml` (kind analog, the drawn core with DRC, LVS and its extracted efficiency). `make crossings` and `make coldstart` run the longer records outside CI.
+`make harvest` runs the whole circuit at the typical corner and prints its efficiency (bench `top`). `make test` runs the tcltest suite of the measurement procedures. `make layout` draws the harvester core into `build/layout/harvester_core.gds`. `make signoff` runs the project's sign-off, which CI runs through `.ci/run` on both configurations, `signoff/boxtide.toml` (kind models, the whole IP) and `signoff/harvester_core.toml` (kind analog, the drawn core with DRC, LVS and its extracted efficiency). `make flow` runs the calibration logic through the kit's stock OpenROAD flow into `build/flow` in about 3 minutes. `make crossings` and `make coldstart` run the longer records outside CI.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends with `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -83,6 +83,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | detector | `spice/detector.spice` | rhigh divider with a 5-bit trim, hysteresis by a shorted top segment while READY is high, READY gated by BIASOK, PMOS load switch |
 | comparator | `spice/comparator.spice` | T-form PMOS sampling switch onto cap_cmim, NMOS StrongARM, swapped-input firing |
 | calibration | `rtl/calibration.sv`, `spice/calibration.spice` | Hill-climbing search in SystemVerilog, run in ngspice through `d_cosim` and Icarus behind kit buffers on VSTORE |
+| harvester model | `model/harvester.sv`, `model/search_tb.sv` | Real-number model: the source, Cser and transformer solved as phasors, the bank's admittance per code and the rectifier's large-signal admittance and DC current over amplitude and VSTORE from tables, the 1 nF node, the detector's thresholds, the comparator's firing thresholds and the IP's own draw |
 | boxtide | `spice/boxtide.spice` | Top level |
 
 ## Benches
@@ -90,13 +91,16 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | Bench | Runs | Figures |
 |---|---|---|
 | coil | AC of the transformer, each winding driven with the other open | largest Q at 5.8 GHz, lower self-resonance over 5.8 GHz |
-| harvest | front end (extracted core) at 0 dBm behind 50 ohm into 1 nF and 5 kohm, every code for 60 ns, then the best code and its neighbours for 300 ns from their settled node | worst efficiency of the three, return loss at the best code, best code |
-| sense | front end at -12 dBm into 1 Mohm, node at 1.0 V, every code for 60 ns, VMID settled over 1.5 us passes at the best code and its neighbours, the front end alone for 300 ns at those codes, then the whole circuit at the best code, whose extra draw over the front end alone is applied to the neighbours | worst net current into the 1 nF over the last 100 cycles over 1 nF, less the logic leakage from an idle transient of the mapped kit-cell netlist at the corner, best code |
-| top | the harvest sweep and settle at the best code, then the whole circuit released by initial conditions with the code on CODE_IN and CLK at 10 MHz | efficiency over 200 ns to 300 ns from the load behind the switch and the 1 nF's change of energy, READY, switch drop |
+| harvest | front end (extracted core) at 0 dBm behind 50 ohm into 1 nF and 5 kohm, the even codes and then the two odd codes beside the best of them for 60 ns each, then the best code and its neighbours for 300 ns from their settled node | worst efficiency of the three, return loss at the best code, best code |
+| sense | front end at -12 dBm into 1 Mohm, node at 1.0 V, every code for 60 ns, VMID settled at the best code and its neighbours in 300 ns passes, each started where the last two passes' drift extrapolates to zero, the front end alone for 300 ns at those codes, then the whole circuit at the best code, whose extra draw over the front end alone is applied to the neighbours | worst net current into the 1 nF over the last 100 cycles over 1 nF, less the logic leakage from an idle transient of the mapped kit-cell netlist at the corner, best code |
+| top | the harvest code search and settle at the best code, then the whole circuit released by initial conditions with the code on CODE_IN and CLK at 10 MHz | efficiency over 200 ns to 300 ns from the load behind the switch and the 1 nF's change of energy, READY, switch drop |
 | detector | trim search at 25 C, slow ramps at the corner's temperature, a 0.2 V/us cold start from 0 V | rising threshold (trimmed and untrimmed), hysteresis, VSTORE at BIASOK and at release, release delay after the threshold |
 | reference | a 1 us edge and a 1 ms ramp of VSTORE through 1 kohm | start-up, the worse of the edge (from its start) and the ramp (from its end, as the reference runs before the ramp ends) |
 | quiescent | reference and detector idle at the corner's supply, and a second copy at 1.0 V | mean supply current over 150 us to 200 us of a transient, and the draw at 1.0 V |
 | comparator | the comparator alone, bisecting VSTORE steps after a sample, and a 2 s hold | offset in each SWAP state, droop of the held sample |
-| calibration | logic through `d_cosim` driving the comparator, CLK at 10 MHz, VSTORE rising then falling | first code, both firing pairs, doubled dwell |
+| calibration | logic through `d_cosim` driving the comparator, CLK at 10 MHz, a tie at the 32-cycle dwell, then VSTORE rising at c+1 and falling at c-1 | first code, tie, both dwells, both pairs, step |
+| model | block runs on the extracted core at the corner (the bank's admittance per code, the rectifier over amplitude and VSTORE), the transformer's values, the detector, the comparator's firing thresholds and the IP's own draw, written to a table file; then the calibration RTL on the model in Icarus from release to DONE at 0 dBm into 5 kohm and -12 dBm into 1 Mohm, LP and LS at 0.92, 1 and 1.08, CLK at 32.768 kHz and 10 MHz; then the model against the front end on transistors at 0 dBm at the best code and two either side, nominal and with LP and LS 8% up | codes from the swept best, lowest node against the falling threshold, step table, efficiency against source power, model against transistors in points |
+| logic | reset test on the RTL and on the mapped kit cells; the search on the harvester model (plant table `tests/cases/plant_tt.txt`) from release at 32.768 kHz and 10 MHz with LP and LS at 0.92, 1 and 1.08, a brown-out that stops CLK, a stored code with BIASOK low, and a long dwell at -12 dBm into 1 Mohm | unknown outputs, failed checks |
+| flow | the calibration logic through the kit's stock OpenROAD flow at the slow (1.08 V) and fast Liberty corners, CLK at 10 MHz, 5% derate | worst setup and hold slack, router violations |
 
 The benches are in `benches/`, the measurement procedures in `measure/` and their tests in `tests/`. Design failures met while building are kept in `doc/design_notes.md`, and the review of the plan and of the first circuit in `doc/design_review.rst`. `doc/tank_budget.md` sets the secondary's capacitances against what the network needs at each corner and at LP and LS +-8% (made by `doc/tank_budget.tcl`), `doc/crossings.md` records the blocks' shortest benches at the crossings of process, supply, temperature and passives (`make crossings`), and `doc/coldstart.md` records a cold start from 0 V at 0 dBm (`make coldstart`).
