@@ -85,6 +85,19 @@ module search_tb;
     $finish;
   end
 
+  // A search whose probes keep dropping the node through the falling threshold
+  // releases again and again, so the run ends after a count of brown-outs
+  int brownouts = 0;
+
+  always @(negedge ready) begin
+    brownouts++;
+    if (brownouts > 16) begin
+      $display("search done 0 code %0d cycles %0d time_s %.6f lowest_v %.5f vth_fall %.5f brownouts %0d",
+               code, cycles, $realtime * 1e-9, model.v_lowest, model.vth_fall, brownouts);
+      $finish;
+    end
+  end
+
   // A node that falls through the falling threshold stops CLK for good when
   // every code falls, so the run ends once the node is below the release
   // level and still falling
