@@ -8,8 +8,8 @@ namespace eval model {
     variable root $harvester::root
     variable dir $harvester::dir
     variable vdd $::env(SIGNOFF_VDD)
-    variable rect_amplitudes {0.3 0.5 0.8 1.2 1.6 2.0}
-    variable rect_nodes {0.4 0.85 1.25}
+    variable rect_amplitudes {0.15 0.3 0.5 0.8 1.2 1.6 2.0}
+    variable rect_nodes {0.1 0.4 0.85 1.25}
     variable own_nodes {0.7 0.9 1.1 1.3}
     variable unsettled 0
 }
