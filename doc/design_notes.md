@@ -198,7 +198,9 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 
 **Brown-out in the testbench overshot.** The first brown-out case raised a 1 mA draw and waited for READY, which fell only at the model's next poll, scheduled for the settled node up to 1 ms later. By then the node had reached -3 V and BIASOK had reset the code. The testbench now calls the model's `advance()` every 100 ns while it changes the draw.
 
-**Rectifier table floor.** The model's rectifier grid starts at 0.3 V of amplitude and clamps below it, so the model cannot rank codes where the secondary swings less than that (at -12 dBm with the node above about 1.2 V every code draws the same current). At 0.3 V and 0.5 V of amplitude VMID does not settle within three 120 ns passes: its value at the end of a pass does not depend on where the pass started, but it still drifts by 20 to 2000 mV/us over the last 300 cycles, as in the sensitivity bench where the stage-2 pair sits latched. Those points are taken from the last pass, and the model bench prints their count (`rect_unsettled_points`, 4 at tt).
+**Rectifier table floor.** The model's rectifier grid first started at 0.3 V of amplitude and 0.85 V of node and clamped below, so the model could not rank codes where the secondary swings less (at -12 dBm with the node above about 1.2 V every code drew the same current), and the efficiency against source power read zero below -10 dBm. The grid now runs from 0.15 V of amplitude and from 0.1 V of node. At the small amplitudes VMID does not settle within three 120 ns passes: its value at the end of a pass does not depend on where the pass started, but it still drifts by 20 to 2000 mV/us over the last 300 cycles, as in the sensitivity bench where the stage-2 pair sits latched. Those points are taken from the last pass, and the model bench prints their count (`rect_unsettled_points`).
+
+**Model optimistic against the transistors.** At 0 dBm the model's efficiency sits 0.5 to 3 points above the front end on transistors at the same node, more so away from the best code: 2.39 points at tt and 2.97 at ss_cold in the worst of the ten comparisons (`signoff sim signoff/boxtide.toml model --corner tt`, `--corner ss_cold`). The model takes the core's differential admittance only and the rectifier's fundamental, while the coil is not balanced (the interwinding capacitance ties RFIN to SECP alone) and the rectifier's harmonic currents flow in the tank. Neither is modelled yet.
 
 **Model slow in Icarus.** The first model integrated the node in steps of half its time constant between polls, so a search at 32 kHz with 2 s dwells took 48 s. A step that starts within a millivolt of where the node heads now runs to the next event, the polls come when the node would have moved by a millivolt, and the same search takes 4 s.
 
