@@ -202,5 +202,7 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 
 **Model optimistic against the transistors.** At 0 dBm the model's efficiency sits 0.5 to 3 points above the front end on transistors at the same node, more so away from the best code: 2.39 points at tt and 2.97 at ss_cold in the worst of the ten comparisons (`signoff sim signoff/boxtide.toml model --corner tt`, `--corner ss_cold`). The model takes the core's differential admittance only and the rectifier's fundamental, while the coil is not balanced (the interwinding capacitance ties RFIN to SECP alone) and the rectifier's harmonic currents flow in the tank. Neither is modelled yet.
 
+**Release repeats at ff_hot with LP and LS 8% down.** On the model at ff_hot with LP and LS at 0.92, the best code at 0 dBm is 15 and the reset code 8 holds the 5 kohm load at 0.753 V, 28 mV above the falling threshold (0.725 V). The search's first probe is c-1, code 7, which settles at 0.700 V. At 32.768 kHz its first dwell of 32 cycles (1 ms) is long enough for the node to fall through the threshold, so READY drops before the first pair, the node recovers with the load off, and the next release probes code 7 again. The testbench stops after 16 brown-outs, and the row `search_0dbm` is missed at ff_hot (`signoff sim signoff/boxtide.toml model --corner ff_hot`). At 10 MHz the dwells are short enough that the node stays 1 mV above the threshold and the search reaches code 15. The reset code holds the load, as planned, but the probe below it does not; a reset code nearer the top of the bank, or a first probe that tracks at c and not at c-1, would have to be weighed against the other corners.
+
 **Model slow in Icarus.** The first model integrated the node in steps of half its time constant between polls, so a search at 32 kHz with 2 s dwells took 48 s. A step that starts within a millivolt of where the node heads now runs to the next event, the polls come when the node would have moved by a millivolt, and the same search takes 4 s.
 
