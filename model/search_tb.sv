@@ -99,12 +99,16 @@ module search_tb;
   end
 
   // A node that falls through the falling threshold stops CLK for good when
-  // every code falls, so the run ends once the node is below the release
-  // level and still falling
+  // every code falls, or when it settles with the load off below the rising
+  // threshold, so the run ends once the node is below the release level and
+  // still falling, or once READY has stayed low for 100 ms
   initial begin
+    int low_ms;
+    low_ms = 0;
     forever begin
       #(1e6);
-      if (!ready && model.charge(model.code_now, model.v, 0) < 0) begin
+      low_ms = ready ? 0 : low_ms + 1;
+      if (!ready && (model.charge(model.code_now, model.v, 0) < 0 || low_ms > 100)) begin
         $display("search done 0 code %0d cycles %0d time_s %.6f lowest_v %.5f vth_fall %.5f brownout 1",
                  code, cycles, $realtime * 1e-9, model.v, model.vth_fall);
         $finish;
