@@ -265,23 +265,26 @@ proc harvester::whole_circuit_runs {deck cases dbm rload trim stop save_from clo
 }
 
 # Settle VMID with the node held near VSTART. VMID sits on 1.35 pF fed by a
-# few nanoamps at -12 dBm, so rather than wait out its time constant, each
-# pass runs briefly and the next starts where the drift over the last 600
-# carrier cycles of the last two passes extrapolates to zero (the secant).
-# VMID has settled once that drift would move it by less than 5 mV in a
-# microsecond. CODES is a dict of code to first guess; returns a dict of code
-# to VMID.
-proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 5}} {
+# few nanoamps at -12 dBm, so rather than wait out its time constant, each of
+# the first passes runs briefly and the next starts where the drift over the
+# last 600 carrier cycles of the last two passes extrapolates to zero (the
+# secant). Where a slower part of the drift survives that, long passes follow,
+# each started where the last one ended. VMID has settled once its drift would
+# move it by less than 5 mV in a microsecond. CODES is a dict of code to first
+# guess; returns a dict of code to VMID.
+proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 3} {long_stop 1.5e-6} {long_passes 2}} {
     variable f0
     set settled {}
     set previous {}
     set cycle [expr {1.0 / $f0}]
-    for {set pass 0} {$pass < $passes && [dict size $codes] > 0} {incr pass} {
+    set total [expr {$passes + $long_passes}]
+    for {set pass 0} {$pass < $total && [dict size $codes] > 0} {incr pass} {
         set cases {}
         dict for {code vmid} $codes {
             lappend cases [list ${deck}_${code}_$pass $code $vstart $vmid]
         }
-        set tables [front_end_runs ${deck}_$pass $cases $dbm $rload $stop 602]
+        set length [expr {$pass < $passes ? $stop : $long_stop}]
+        set tables [front_end_runs ${deck}_$pass $cases $dbm $rload $length 602]
         foreach item $cases {
             lassign $item name code - vmid
             set table [dict get $tables $name]
@@ -291,15 +294,15 @@ proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 5}} {
             set first [measure::mean $t $v $start [expr {$start + $cycle}]]
             set last [measure::mean $t $v [expr {$end - $cycle}] $end]
             set drift [expr {($last - $first) / ($end - $start - $cycle)}]
-            puts [format "settle code %2d pass %d: VMID %.4f V from %.4f V, drift %+.3f mV/us" \
-                $code $pass $last $vmid [expr {$drift * 1e-3}]]
+            puts [format "settle code %2d pass %d (%.0f ns): VMID %.4f V from %.4f V, drift %+.3f mV/us" \
+                $code $pass [expr {$length * 1e9}] $last $vmid [expr {$drift * 1e-3}]]
             if {abs($drift) * 1e-6 < 0.005} {
                 dict set settled $code $last
                 dict unset codes $code
                 continue
             }
             set next $last
-            if {[dict exists $previous $code]} {
+            if {$pass + 1 < $passes && [dict exists $previous $code]} {
                 lassign [dict get $previous $code] vlast dlast
                 if {$drift != $dlast} {
                     set next [expr {$last - $drift * ($last - $vlast) / ($drift - $dlast)}]
@@ -310,7 +313,7 @@ proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 5}} {
         }
     }
     if {[dict size $codes] > 0} {
-        fail "VMID did not settle for codes [dict keys $codes] within $passes runs"
+        fail "VMID did not settle for codes [dict keys $codes] within $total runs"
     }
     return $settled
 }
