@@ -30,6 +30,8 @@ At ss_cold the third front end still falls at every code (best -0.52 mV/us at co
 
 **VMID settling the long pole of the sign-off.** After the split above, the `sense` bench still settled VMID in passes of 1.5 us at the best code and its neighbour, and one pass took 12 minutes at ss_cold on the extracted core. Each pass now lasts 300 ns, and the next starts where the drift of its last 600 carrier cycles, through the last two passes, extrapolates to zero (the secant); the settled test is the same 5 mV in a microsecond. At ss_cold both codes settled in one pass, at 0.122 V and 0.119 V, and the rise came out -1.098 mV/us, as before (-1.10 in the last sign-off run). The bench took 15 minutes against 25 for the old one, the two run side by side (`signoff sim signoff/boxtide.toml sense --corner ss_cold`). A maximum step of 10 ps in place of 5 ps would have halved every front-end run, but it moved the best code at 0 dBm from 7 to 4 and the efficiency from 20.6% to 18.7% in the sweep at tt (`harvest`, the two runs side by side), so the step stays at 5 ps.
 
+**Secant passes alone left VMID drifting at ff_hot.** With five 300 ns secant passes, VMID at codes 14 and 15 at ff_hot ended every pass near 0.2 V and still rising by about 200 mV/us, and the secant drove the next start to 0 V, so the bench stopped where the old bench had measured -2.49 mV/us. Each pass re-starts the stage-2 inputs, and a slower part of the drift comes back every time. The bench now runs three secant passes and then up to two 1.5 us passes, each started where the last ended. ff_hot then measured -2.42 mV/us and ss_cold -1.098 mV/us, and tt still stops at code 14 (`signoff sim signoff/boxtide.toml sense --corner tt,ss_cold,ff_hot`). The long passes bring back most of the old bench's time at ff_hot.
+
 **Logic leakage from the Liberty.** The Liberty of the kit's cells covers 1.08 V to 1.35 V, and its only hot view is the slow process at 125 C, so the ff_hot estimate took a hotter temperature with a slower process. The bench now maps `rtl/calibration.sv` with Yosys onto the kit cells (348 cells then, 319 since the reset fixes below), turns the gate-level Verilog into a subcircuit of the kit's cell netlists (`benches/logic.tcl`) and runs it at the corner with a 1.0 V supply. The inputs are held as they are in the sensitivity run (BIASOK and READY high, the best code loaded by one CLK pulse, then CLK and CODE_LOAD low). The figure is the mean supply current over 5 us to 10 us of the transient, and the two halves of that window must agree within 0.5 nA. Yosys's own `write_spice` takes the pin order from the Liberty and leaves out the supplies, so it does not match the kit's subcircuits (output first, VDD and VSS last). The conversion therefore reads the Verilog's named pins and orders them by the kit's `.subckt` lines, and it stops on an unmapped cell, an undriven net or a net with two drivers.
 
 | Corner | Simulated at 1.0 V | Liberty estimate |
