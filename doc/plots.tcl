@@ -78,7 +78,7 @@ proc plot {name title xlabel ylabel xrange series} {
 set series {}
 foreach corner $corners {
     lappend series "$corner, model" linespoints \
-        [points model $corner {^power ([-+0-9]+) dBm: best code +\d+, node \S+ V, efficiency ([-0-9.]+) %} 11]
+        [points model $corner {^power +([-+0-9]+) dBm: best code +\d+, node \S+ V, efficiency ([-0-9.]+) %} 11]
 }
 foreach corner $corners {
     lappend series "$corner, extracted core" points [list 0 [figure efficiency $corner]]

@@ -18,7 +18,7 @@ Boxtide is a 5.8 GHz RF energy-harvesting front end on IHP SG13G2. It takes the 
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a fresh clone of this tree on 2026-12-22 (`signoff run signoff/boxtide.toml` and `signoff run signoff/harvester_core.toml` side by side, 2485 s on 8 cores). `harvester_core` ends SIGNOFF PASS and `boxtide` SIGNOFF OPEN. Rows marked "extracted core" come from benches that simulate the drawn harvester core as Magic extracted it, with the transformer model and the other blocks as schematic transistors. Rows marked "schematic" come from schematic transistors (and the transformer model for the coil rows). The tables were made by `doc/results.tcl` from each run's `spec/values.csv`. Nothing here comes from the harvester model, which does not exist yet.
+Every figure below comes from one sign-off run on this tree on 2026-12-22 (`signoff run signoff/boxtide.toml` and `signoff run signoff/harvester_core.toml` side by side, 3093 s on 8 cores with two other simulation jobs on the machine), except where a paragraph names another run. `harvester_core` ends SIGNOFF PASS and `boxtide` SIGNOFF OPEN. The From column says what was simulated: "extracted core" for benches that simulate the drawn harvester core as Magic extracted it (with the transformer model and the other blocks as schematic transistors), "schematic" for schematic transistors, "model" for the harvester model with tables from block runs on the extracted core, and the logic's own views. The tables were made by `doc/results.tcl` from each run's `spec/values.csv`; `doc/datasheet.md` gives them by view.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
@@ -35,16 +35,29 @@ Every figure below comes from the sign-off run of `.ci/run` on a fresh clone of 
 | quiescent | <= 200 | 134.4 | - | - | - | nA | schematic |
 | function_typical | >= 15 | 21.03 | - | - | - | % | extracted core |
 | function | >= 15 | 21.03 | 22.02 | 17.84 | - | % | extracted core |
+| search | <= 1 | 16 | 16 | 16 | - |  | model, tables from the extracted core |
+| model_agreement | <= 3 | 2.39 | 2.968 | 1.305 | - | points | model, tables from the extracted core |
+| logic_bench | <= 0 | 0 | - | - | - |  | RTL and mapped kit cells |
+| logic_reset | <= 0 | 0 | - | - | - |  | RTL and mapped kit cells |
+| logic_setup_slack | >= 0 | 30.09 | - | - | - | ns | routed logic |
+| logic_hold_slack | >= 0 | 0.18 | - | - | - | ns | routed logic |
+| logic_route | <= 0 | 0 | - | - | - |  | routed logic |
 | best_code_0dbm | >= 2, <= 13 | 7 | 5 | 9 | - |  | extracted core |
+| search_0dbm | <= 1 | 1 | 1 | 16 | - |  | model, tables from the extracted core |
 | cold_start_bias | <= 0.9 | 1.249 | 1.296 | 0.6824 | - | V | schematic |
 | cold_start_release | <= 1.3 | 1.251 | 1.298 | 1.246 | - | V | schematic |
 | cold_start_release_delay | <= 1 | 2.4 | 6.968 | 2.252 | - | us | schematic |
 | comparator_offset | >= -1, <= 1 | - | - | - | -4.739 to 11.36 (3) | mV | schematic |
 | comparator_offset_swapped | >= -1, <= 1 | - | - | - | -10.17 to 11.01 (3) | mV | schematic |
 | calibration_code | >= 7, <= 7 | 7 | - | - | - |  | schematic |
+| calibration_tie | >= 1 | 1 | - | - | - |  | schematic |
+| calibration_dwell_low | >= 63.5, <= 64.5 | 64 | - | - | - | cycles | schematic |
+| calibration_dwell | >= 63.5, <= 64.5 | 64 | - | - | - | cycles | schematic |
 | calibration_rose | >= 2 | 2 | - | - | - |  | schematic |
 | calibration_fell | <= 0 | 0 | - | - | - |  | schematic |
-| calibration_dwell | >= 8.5, <= 9.5 | 8.998 | - | - | - | cycles | schematic |
+| calibration_step | >= 8, <= 8 | 8 | - | - | - |  | schematic |
+
+Rows that gave no value in that run are not in the table. `sensitivity` and `best_code_12dbm` stopped at tt, where VMID does not settle at code 14; after the run the `sense` bench gained long passes for VMID, and `signoff sim signoff/boxtide.toml sense --corner tt,ss_cold,ff_hot` then measured -1.10 mV/us at ss_cold and -2.42 mV/us at ff_hot, best code 15 at both, with tt still stopping. `search_mismatch` timed out in one sample, whose run ended only when no release came; the search testbench now ends such a run, and `signoff sim signoff/boxtide.toml model --corner tt` gave 16 codes off in all three samples (the -12 dBm runs end in a brown-out), with the comparator's firing thresholds from -4.8 mV to 11.1 mV (SWAP low) and -10.0 mV to 11.1 mV (SWAP high). `hold_droop` stopped at ss_cold with "timestep too small" in the comparator bench's bisection.
 
 The drawn core on its own (`signoff/harvester_core.toml`, kind analog) passes the kit's DRC with no error, matches its schematic in LVS, fails LVS as it must with the planted dropped via, and delivers the efficiency below extracted.
 
@@ -52,9 +65,9 @@ The drawn core on its own (`signoff/harvester_core.toml`, kind analog) passes th
 |---|---|---|---|---|---|---|---|
 | efficiency | >= 15 | 20.8 | 21.81 | 17.82 | - | % | extracted core |
 
-The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 21.0% at tt into 5 kohm behind the load switch, with READY held. The honest coil costs efficiency against the first build: its smaller LS (3.81 nH), a primary Q of 9.5 and the drawn wiring bring tt from 30.6% to 20.8%, so the 25% stretch row is missed while every binding efficiency row holds. Return loss at tt is 13.1 dB, and the best code at 0 dBm sits at 7, 5 and 9 over the corners.
+The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 21.0% at tt into 5 kohm behind the load switch, with READY held. The harvester model agrees with the front end on transistors within 2.4, 3.0 and 1.3 points at tt, ss_cold and ff_hot, always on the optimistic side. On the model the search lands within one code of the swept best at 0 dBm at tt and ss_cold; at ff_hot with LP and LS 8% down and CLK at 32.768 kHz its first probe below the reset code drops the node through the falling threshold and release repeats. At -12 dBm the node falls at every code, so no search can finish there.
 
-Sensitivity is not met. At ss_cold the node falls by 1.10 mV/us and at ff_hot by 2.49 mV/us at the sweep's best code (after 2.7 nA and 1024 nA of simulated logic leakage, printed by the `sense` bench), and at tt the bench stops because VMID does not settle at code 15, so the row reads not measured there. An honest coil of Q 11.8 gives about 0.45 V of differential swing at -12 dBm, from which two rectifier stages cannot hold 1.0 V. With the node falling at every code, the sweep's best code is the one that falls slowest, 15 at every corner, so the best-code row at -12 dBm is open too. The comparator's offset with mismatch (about 11 mV) and its held sample's drift (-6.2 mV at tt, +2.0 mV at ff_hot and -161 mV at ss_cold over 2 s) are far over their 1 mV, BIASOK rises late on a cold start (1.25 V at tt, 1.30 V at ss_cold) and READY comes 2.3 us to 7.0 us after the threshold. These rows stand in `signoff/pending` with the parts not built yet: the model, the logic bench, the flow and two of the four planned faults.
+Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12 dBm best code (an honest coil of Q 11.8 gives about 0.45 V of swing at -12 dBm, from which two stages cannot hold 1.0 V), the search at -12 dBm and at ff_hot with LP and LS 8% down, the comparator's offset (about 11 mV with mismatch) and droop, the cold start (BIASOK at 1.25 V to 1.30 V, release 2.3 us to 7.0 us after the threshold), the sign-off's time, and the planted bank-bit fault.
 
 ![Efficiency against code](doc/efficiency_by_code.png)
 
@@ -62,7 +75,7 @@ Sensitivity is not met. At ss_cold the node falls by 1.10 mV/us and at ff_hot by
 
 ![Harvester core layout](doc/layout.png)
 
-The two plots were made by `doc/plots.tcl` from the code sweeps of the same run (front end with the extracted core, 60 ns a code), and the layout by `doc/layout_png.py`.
+The plots were made by `doc/plots.tcl` from the same run: the model's settled efficiency against code with the extracted core's 60 ns search points, and the extracted core's 60 ns sweep at -12 dBm. The layout picture comes from `doc/layout_png.py`. `doc/datasheet.md` has the rest of the curves.
 
 ## Use
 

@@ -1,0 +1,124 @@
+# Boxtide datasheet
+
+Boxtide is a 5.8 GHz RF energy-harvesting front end for IHP SG13G2. It takes an antenna's single-ended signal from -20 dBm to 0 dBm, matches it with a 1:2 transformer and a 4-bit capacitor bank, rectifies it in two cross-coupled stages and charges the sensor's storage capacitor (VSTORE, 1 nF external, 0.8 V to 1.3 V). The stored node is the IP's only supply. A nanoamp reference and a supply detector release the sensor's supply (VLOAD) once VSTORE passes its rising threshold, and the calibration logic then hill-climbs the bank's code with a StrongARM comparator that watches VSTORE.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| RFIN | in | Antenna, 50 ohm single-ended |
+| RFGND | in | Antenna return, joined to VSS at the pad |
+| VSTORE | supply | Storage capacitor node (1 nF to VSS), the IP's only supply |
+| VSS | ground | Substrate and return |
+| VLOAD | out | Sensor supply, switched from VSTORE while READY is high |
+| READY | out | High while the load is released |
+| TRIM[4:0] | in | Detector trim, static straps to VSTORE or VSS (metal option or fuse) |
+| CLK | in | From the sensor once it runs, 32 kHz to 10 MHz |
+| CODE_IN[3:0] | in | Stored tuning code |
+| CODE_LOAD | in | High loads CODE_IN and restarts the search from it |
+| CODE[3:0] | out | Tuning code on the bank |
+| DONE | out | High once the search has stopped |
+
+## Operation
+
+From a cold start the rectifier charges the 1 nF with the load off. The reference starts as VSTORE rises, and BIASOK holds the logic in reset, with the bank at its reset code 8, until the bias is up. When VSTORE crosses the rising threshold (0.9 V after trim) the detector raises READY, closes the PMOS load switch onto VLOAD and shorts a top segment of its divider, so the falling threshold sits at about 0.89 times the rising one.
+
+The sensor then boots on VLOAD and starts CLK. Around the present code c the search tracks VSTORE at c-1 for one dwell and holds it, sets c+1, waits a second dwell and fires the comparator twice with its inputs swapped. It then does the same with c+1 held and c-1 compared. The code steps toward the higher neighbour only when the two pairs read opposite ways. A tie, two pairs that read alike (a node still moving) or a step that would reverse the last one doubles the dwell instead, from 32 up to 65536 CLK cycles, and at the longest dwell the search stops with DONE high and the best code on CODE. At 10 MHz the longest dwell is 6.6 ms, which covers five time constants of the node at -12 dBm into 1 Mohm; at 32.768 kHz it is 2 s. A search that ends at the longest dwell takes about 525000 cycles, 52 ms at 10 MHz and 16 s at 32.768 kHz.
+
+If VSTORE falls below the falling threshold, READY drops, the load is cut and CLK stops. CODE keeps its value, and the next release resumes the search from it. CODE_LOAD starts the search from CODE_IN, for instance a code stored by the sensor from an earlier run.
+
+## Characteristics
+
+The figures come from one sign-off run on 2026-12-22 (`signoff run signoff/boxtide.toml`, 3093 s on 8 cores), grouped by the view that was simulated. The tables were made by `doc/results.tcl boxtide by_view` from the run's `spec/values.csv`. Rows that gave no value in that run are listed under "Not met".
+
+### Extracted core
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
+|---|---|---|---|---|---|---|---|
+| efficiency | >= 15 | 20.8 | 21.81 | 17.82 | - | % | extracted core |
+| efficiency_stretch | >= 25, (stretch) | 20.8 | - | - | - | % | extracted core |
+| return_loss | >= 10 | 13.15 | - | - | - | dB | extracted core |
+| function_typical | >= 15 | 21.03 | - | - | - | % | extracted core |
+| function | >= 15 | 21.03 | 22.02 | 17.84 | - | % | extracted core |
+| best_code_0dbm | >= 2, <= 13 | 7 | 5 | 9 | - |  | extracted core |
+
+### Schematic transistors
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
+|---|---|---|---|---|---|---|---|
+| coil_q | <= 12 | 9.101 | 9.99 | 7.844 | - |  | schematic |
+| coil_srf | >= 1.5 | 2.139 | 2.139 | 2.138 | - |  | schematic |
+| detector_threshold | >= 0.87, <= 0.93 | 0.9034 | 0.9039 | 0.9139 | - | V | schematic |
+| detector_threshold_mismatch | >= 0.87, <= 0.93 | - | - | - | 0.8969 to 0.904 (5) | V | schematic |
+| detector_threshold_untrimmed | (stretch) | 0.9034 | 0.9957 | 0.8282 | - | V | schematic |
+| detector_hysteresis | >= 80 | 125.1 | 138.8 | 112.8 | - | mV | schematic |
+| reference_startup | <= 50 | 5.772 | 17.7 | 4.116 | - | us | schematic |
+| quiescent | <= 200 | 134.4 | - | - | - | nA | schematic |
+| cold_start_bias | <= 0.9 | 1.249 | 1.296 | 0.6824 | - | V | schematic |
+| cold_start_release | <= 1.3 | 1.251 | 1.298 | 1.246 | - | V | schematic |
+| cold_start_release_delay | <= 1 | 2.4 | 6.968 | 2.252 | - | us | schematic |
+| comparator_offset | >= -1, <= 1 | - | - | - | -4.739 to 11.36 (3) | mV | schematic |
+| comparator_offset_swapped | >= -1, <= 1 | - | - | - | -10.17 to 11.01 (3) | mV | schematic |
+| calibration_code | >= 7, <= 7 | 7 | - | - | - |  | schematic |
+| calibration_tie | >= 1 | 1 | - | - | - |  | schematic |
+| calibration_dwell_low | >= 63.5, <= 64.5 | 64 | - | - | - | cycles | schematic |
+| calibration_dwell | >= 63.5, <= 64.5 | 64 | - | - | - | cycles | schematic |
+| calibration_rose | >= 2 | 2 | - | - | - |  | schematic |
+| calibration_fell | <= 0 | 0 | - | - | - |  | schematic |
+| calibration_step | >= 8, <= 8 | 8 | - | - | - |  | schematic |
+
+### Harvester model
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
+|---|---|---|---|---|---|---|---|
+| search | <= 1 | 16 | 16 | 16 | - |  | model, tables from the extracted core |
+| model_agreement | <= 3 | 2.39 | 2.968 | 1.305 | - | points | model, tables from the extracted core |
+| search_0dbm | <= 1 | 1 | 1 | 16 | - |  | model, tables from the extracted core |
+
+### Calibration logic
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
+|---|---|---|---|---|---|---|---|
+| logic_bench | <= 0 | 0 | - | - | - |  | RTL and mapped kit cells |
+| logic_reset | <= 0 | 0 | - | - | - |  | RTL and mapped kit cells |
+
+### Calibration logic, routed
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
+|---|---|---|---|---|---|---|---|
+| logic_setup_slack | >= 0 | 30.09 | - | - | - | ns | routed logic |
+| logic_hold_slack | >= 0 | 0.18 | - | - | - | ns | routed logic |
+| logic_route | <= 0 | 0 | - | - | - |  | routed logic |
+
+## Curves
+
+Made by `doc/plots.tcl` from the same run's bench logs and values.
+
+![Efficiency against source power](efficiency_by_power.png)
+
+The model's efficiency into 5 kohm at the best code of each power, with the extracted core's settled efficiency at 0 dBm beside it. Below about 0.3 V of secondary swing the rectifier hardly conducts, so little reaches a 5 kohm load under -8 dBm.
+
+![Efficiency against code](efficiency_by_code.png)
+
+![Return loss against code](return_loss_by_code.png)
+
+![Node rise at -12 dBm against code](rise_by_code.png)
+
+![Detector thresholds](detector_thresholds.png)
+
+## Layout
+
+The harvester core (tuning bank and rectifier) is drawn by `layout/harvester_core.tcl` from the kit's Magic device generators. The two halves of each rectifier stage and of the bank mirror about the axis between SECP and SECN.
+
+![Harvester core layout](layout.png)
+
+## Not met
+
+- Sensitivity (rise at -12 dBm into 1 Mohm from 1.0 V, at least 0): -1.10 mV/us at ss_cold and -2.42 mV/us at ff_hot (`signoff sim signoff/boxtide.toml sense` after the run above), not measured at tt, where VMID does not settle at code 14. The coil's loss limits the secondary to about 0.45 V of swing at -12 dBm.
+- Best code at -12 dBm (2 to 13): 15 at ss_cold and ff_hot, since the node falls at every code.
+- Search on the model (within one code): 16 codes off at every corner, because the -12 dBm runs end in a brown-out; at 0 dBm it is met at tt and ss_cold and missed at ff_hot with LP and LS 8% down at 32.768 kHz, where release repeats.
+- Comparator offset (+-1 mV): -4.7 mV to 11.4 mV (SWAP low) and -10.2 mV to 11.0 mV (SWAP high) over three samples. Hold droop: -6.2 mV at tt and +2.0 mV at ff_hot over 2 s, not measured at ss_cold in the run above.
+- Cold start on a 0.2 V/us ramp: BIASOK at 1.25 V (tt) and 1.30 V (ss_cold) against 0.9 V, and READY 2.4 us to 7.0 us after the threshold against 1 us.
+- Stretch efficiency at tt (25%): 20.8%.
+
+Each open row has its reason in `signoff/pending`. Only a run that ends with SIGNOFF PASS is signed off.
