@@ -2,7 +2,7 @@
 
 CONFIG := signoff/boxtide.toml
 
-.PHONY: all test harvest layout signoff flow crossings coldstart clean
+.PHONY: all test harvest layout signoff flow crossings coldstart calibrate clean
 
 all: build/calibration.vvp
 
@@ -41,7 +41,7 @@ CROSSING_BENCHES := coil harvest reference detector quiescent comparator calibra
 CROSSING_CORNERS := ff_hot_low ff_wcs_hot ss_bcs_cold
 COLDSTART_CORNERS := tt
 
-build/crossings.toml build/coldstart.toml: build/%.toml: $(CONFIG) signoff/boxtide.limits.toml extra/config.tcl
+build/crossings.toml build/coldstart.toml build/calibrate.toml: build/%.toml: $(CONFIG) signoff/boxtide.limits.toml extra/config.tcl
 	tclsh extra/config.tcl $* $@
 
 crossings: all layout build/crossings.toml
@@ -55,6 +55,15 @@ coldstart: all layout build/coldstart.toml
 	tclsh extra/runs.tcl build/coldstart.toml build/coldstart coldstart "$(COLDSTART_CORNERS)"; \
 	status=$$?; \
 	tclsh extra/coldstart_record.tcl build/coldstart doc/coldstart.md "$(COLDSTART_CORNERS)" || exit 1; \
+	exit $$status
+
+# The whole circuit through the search's first comparison pair, near three
+# CPU hours. The bench's own log holds the event lines of the record.
+calibrate: all layout build/calibrate.toml
+	tclsh extra/runs.tcl build/calibrate.toml build/calibrate calibrate tt; \
+	status=$$?; \
+	cp build/signoff/calibrate.sim.calibrate/spec/calibrate/tt/command.log build/calibrate/calibrate.tt.command.log || status=1; \
+	tclsh extra/calibrate_record.tcl build/calibrate doc/calibrate.md || exit 1; \
 	exit $$status
 
 clean:

@@ -218,10 +218,10 @@ proc harvester::bus_straps {parameter nets} {
 # Whole circuit released by initial conditions: the node at VSTART, VMID and
 # the stage-2 inputs settled, READY and BIASOK held high in the operating
 # point. The stored code is held on CODE_IN by CODE_LOAD until LOAD_END, then
-# the search runs with CLK at CLOCK_HZ. Each case is {name code vstart vmid}.
-proc harvester::whole_circuit_runs {deck cases dbm rload trim stop save_from clock_hz load_end signals} {
+# the search runs with CLK at CLOCK_HZ. The deck up to its .tran line; with
+# TSTEP above 1 ps the output is interpolated onto it.
+proc harvester::whole_circuit_deck {dbm rload trim stop save_from clock_hz load_end {tstep 1p}} {
     variable root
-    variable dir
     variable rect
     set text [head "Boxtide whole circuit at $dbm dBm into $rload ohm behind the switch"]
     foreach level {calibration boxtide} {
@@ -248,7 +248,18 @@ proc harvester::whole_circuit_runs {deck cases dbm rload trim stop save_from clo
     append text ".ic v(ready)={vstart} v(xtop.biasok)={vstart}\n"
     append text ".ic v(xtop.xfe.secp)={vmid / 2} v(xtop.xfe.secn)={vmid / 2}\n"
     append text ".ic v(xtop.xfe.xcore.${rect}ap)={(vmid + vstart) / 2} v(xtop.xfe.xcore.${rect}an)={(vmid + vstart) / 2}\n"
-    append text ".tran 1p $stop $save_from 5p\n"
+    if {$tstep ne "1p"} {
+        append text ".option interp\n"
+    }
+    append text ".tran $tstep $stop $save_from 5p\n"
+    return $text
+}
+
+# Whole circuit runs of whole_circuit_deck, each case {name code vstart vmid},
+# saving SIGNALS from SAVE_FROM at every time point
+proc harvester::whole_circuit_runs {deck cases dbm rload trim stop save_from clock_hz load_end signals} {
+    variable dir
+    set text [whole_circuit_deck $dbm $rload $trim $stop $save_from $clock_hz $load_end]
 
     # One ngspice session a case: the d_cosim logic does not restart on reset
     set tables {}

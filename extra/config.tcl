@@ -2,9 +2,11 @@
 #
 #     tclsh extra/config.tcl crossings build/crossings.toml
 #     tclsh extra/config.tcl coldstart build/coldstart.toml
+#     tclsh extra/config.tcl calibrate build/calibrate.toml
 #
-# Each is the sign-off configuration word for word with the crossing corners
-# or the cold-start bench added, so cells, benches and [spice] never drift.
+# Each is the sign-off configuration word for word with the crossing corners,
+# the cold-start bench or the calibration bench added, so cells, benches and
+# [spice] never drift.
 
 set source signoff/boxtide.toml
 
@@ -28,8 +30,8 @@ proc corner_text {name settings} {
     return $text
 }
 
-if {$argc != 2 || [lindex $argv 0] ni {crossings coldstart}} {
-    puts stderr "usage: tclsh extra/config.tcl crossings|coldstart OUTPUT"
+if {$argc != 2 || [lindex $argv 0] ni {crossings coldstart calibrate}} {
+    puts stderr "usage: tclsh extra/config.tcl crossings|coldstart|calibrate OUTPUT"
     exit 2
 }
 lassign $argv kind output
@@ -55,6 +57,14 @@ switch $kind {
         append text "command = \"tclsh extra/coldstart.tcl\"\n"
         append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\"\]\n"
         append text "minutes = 240\n"
+    }
+    calibrate {
+        # About 8 us of whole circuit at some 1.2 s of CPU per ns
+        append text "\n# Calibration loop on transistors, run by make calibrate\n"
+        append text "\[\[bench\]\]\nname = \"calibrate\"\n"
+        append text "command = \"tclsh extra/calibrate.tcl\"\n"
+        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"comparator\"\]\n"
+        append text "minutes = 480\n"
     }
 }
 
