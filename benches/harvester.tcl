@@ -55,26 +55,74 @@ proc harvester::code_straps {} {
     return $text
 }
 
-# Run one deck in the bench folder; any ngspice error fails the bench
-proc harvester::run {name text} {
+# Decks of one call run side by side, one ngspice process each on one thread
+# (the sign-off sets num_threads=1), at most this many at once for a call's
+# front-end cases
+namespace eval harvester {
+    variable workers 3
+}
+
+# Run decks side by side in the bench folder, ITEMS a list of name and deck
+# text; any ngspice error fails the bench. Returns a dict of name to log.
+proc harvester::run_all {items} {
     variable dir
-    set deck [file join $dir $name.sp]
-    set log [file join $dir $name.log]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    if {[catch {exec ngspice -b $deck -o $log 2>@1} message]} {
-        fail "ngspice failed on $name: $message"
+    set running {}
+    foreach {name text} $items {
+        set deck [file join $dir $name.sp]
+        set handle [open $deck w]
+        puts $handle $text
+        close $handle
+        lappend running $name [open |[list ngspice -b $deck -o [file join $dir $name.log] 2>@1] r]
     }
-    set handle [open $log]
-    set output [read $handle]
-    close $handle
-    foreach pattern {{[Ee]rror} {doAnalyses} {[Tt]imestep too small} {simulation interrupted}} {
-        if {[regexp -line "^.*$pattern.*$" $output line]} {
-            fail "ngspice reported a problem in $name: $line"
+    set failed {}
+    foreach {name channel} $running {
+        read $channel
+        if {[catch {close $channel} message]} {
+            lappend failed "$name: $message"
         }
     }
-    return $output
+    if {[llength $failed] > 0} {
+        fail "ngspice failed on [join $failed {; }]"
+    }
+    set outputs {}
+    foreach {name text} $items {
+        set handle [open [file join $dir $name.log]]
+        set output [read $handle]
+        close $handle
+        foreach pattern {{[Ee]rror} {doAnalyses} {[Tt]imestep too small} {simulation interrupted}} {
+            if {[regexp -line "^.*$pattern.*$" $output line]} {
+                fail "ngspice reported a problem in $name: $line"
+            }
+        }
+        dict set outputs $name $output
+    }
+    return $outputs
+}
+
+# Run one deck in the bench folder
+proc harvester::run {name text} {
+    return [dict get [run_all [list $name $text]] $name]
+}
+
+# Cases split over at most N decks, round robin; a list of case lists
+proc harvester::groups {cases n} {
+    set n [expr {max(1, min($n, [llength $cases]))}]
+    set groups [lrepeat $n {}]
+    set index 0
+    foreach item $cases {
+        lset groups [expr {$index % $n}] [concat [lindex $groups [expr {$index % $n}]] [list $item]]
+        incr index
+    }
+    return $groups
+}
+
+# Tables of runs, by the first element of each case
+proc harvester::tables_of {cases} {
+    set tables {}
+    foreach item $cases {
+        dict set tables [lindex $item 0] [table [lindex $item 0]]
+    }
+    return $tables
 }
 
 # Table that a run wrote with wrdata
@@ -91,14 +139,17 @@ proc harvester::column {table name} {
 }
 
 # Front end at DBM into RLOAD: Cser, transformer, core, 1 nF and load. One
-# deck runs each case of CASES, a list of {name code vstart ?vmid?}, so the
-# kit's libraries are read once. VMID defaults to half the node, and the
+# deck runs several cases of CASES, a list of {name code vstart ?vmid?}, so the
+# kit's libraries are read once a deck; the cases are split over up to
+# WORKERS decks that run side by side. VMID defaults to half the node, and the
 # secondary and stage-2 inputs start at their DC levels. With UIC at 0 the
 # other nodes start from an operating point, as in the whole circuit.
-proc harvester::front_end_runs {deck cases dbm rload stop {saved_cycles 102} {lp_scale 1} {ls_scale 1} {uic 1}} {
+# front_end_decks returns the decks as a list of name and text.
+proc harvester::front_end_decks {deck cases dbm rload stop {saved_cycles 102} {lp_scale 1} {ls_scale 1} {uic 1}} {
     variable f0
     variable dir
     variable rect
+    variable workers
     set window_start [expr {$stop - double($saved_cycles) / $f0}]
     set text [head "Boxtide front end at $dbm dBm into $rload ohm"]
     append text [rf_source $dbm]
@@ -111,23 +162,30 @@ proc harvester::front_end_runs {deck cases dbm rload stop {saved_cycles 102} {lp
     append text ".ic v(xfe.secp)={vmid / 2} v(xfe.secn)={vmid / 2}\n"
     append text ".ic v(xfe.xcore.${rect}ap)={(vmid + vstart) / 2} v(xfe.xcore.${rect}an)={(vmid + vstart) / 2}\n"
     append text ".tran 1p $stop $window_start 5p[expr {$uic ? { uic} : {}}]\n"
-    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
-    foreach item $cases {
-        lassign $item name code vstart vmid
-        if {$vmid eq ""} {
-            set vmid [expr {$vstart / 2.0}]
+    set groups [groups $cases $workers]
+    set items {}
+    set index 0
+    foreach group $groups {
+        set control ".control\nset wr_singlescale\nset wr_vecnames\n"
+        foreach item $group {
+            lassign $item name code vstart vmid
+            if {$vmid eq ""} {
+                set vmid [expr {$vstart / 2.0}]
+            }
+            append control "alterparam code=$code\nalterparam vstart=$vstart\nalterparam vmid=$vmid\nreset\nrun\n"
+            append control "wrdata [file join $dir $name.dat] v(rfin) i(vsrc) v(vstore) i(vistore) v(xfe.xcore.${rect}vmid)\n"
+            append control "destroy all\n"
         }
-        append text "alterparam code=$code\nalterparam vstart=$vstart\nalterparam vmid=$vmid\nreset\nrun\n"
-        append text "wrdata [file join $dir $name.dat] v(rfin) i(vsrc) v(vstore) i(vistore) v(xfe.xcore.${rect}vmid)\n"
-        append text "destroy all\n"
+        append control ".endc\n.end\n"
+        lappend items [expr {[llength $groups] == 1 ? $deck : "${deck}_g$index"}] $text$control
+        incr index
     }
-    append text ".endc\n.end\n"
-    run $deck $text
-    set tables {}
-    foreach item $cases {
-        dict set tables [lindex $item 0] [table [lindex $item 0]]
-    }
-    return $tables
+    return $items
+}
+
+proc harvester::front_end_runs {deck cases args} {
+    run_all [front_end_decks $deck $cases {*}$args]
+    return [tables_of $cases]
 }
 
 # Figures of one front-end run
@@ -256,23 +314,27 @@ proc harvester::whole_circuit_deck {dbm rload trim stop save_from clock_hz load_
 }
 
 # Whole circuit runs of whole_circuit_deck, each case {name code vstart vmid},
-# saving SIGNALS from SAVE_FROM at every time point
-proc harvester::whole_circuit_runs {deck cases dbm rload trim stop save_from clock_hz load_end signals} {
+# saving SIGNALS from SAVE_FROM at every time point. One ngspice session a
+# case, since the d_cosim logic does not restart on reset; whole_circuit_decks
+# returns them as a list of name and text.
+proc harvester::whole_circuit_decks {deck cases dbm rload trim stop save_from clock_hz load_end signals} {
     variable dir
     set text [whole_circuit_deck $dbm $rload $trim $stop $save_from $clock_hz $load_end]
-
-    # One ngspice session a case: the d_cosim logic does not restart on reset
-    set tables {}
+    set items {}
     foreach item $cases {
         lassign $item name code vstart vmid
         set control ".control\nset wr_singlescale\nset wr_vecnames\n"
         append control "alterparam code=$code\nalterparam trim=$trim\nalterparam vstart=$vstart\nalterparam vmid=$vmid\nreset\nrun\n"
         append control "wrdata [file join $dir $name.dat] $signals\n"
         append control ".endc\n.end\n"
-        run ${deck}_$name "$text$control"
-        dict set tables $name [table $name]
+        lappend items ${deck}_$name "$text$control"
     }
-    return $tables
+    return $items
+}
+
+proc harvester::whole_circuit_runs {deck cases args} {
+    run_all [whole_circuit_decks $deck $cases {*}$args]
+    return [tables_of $cases]
 }
 
 # Settle VMID with the node held near VSTART. VMID sits on 1.35 pF fed by a

@@ -170,20 +170,31 @@ proc model::rectifier {} {
         append text ".ic v(${prefix}vmid)={vmid}\n"
         append text ".ic v(${prefix}ap)={(vmid + vst) / 2} v(${prefix}an)={(vmid + vst) / 2}\n"
         append text ".tran 1p $stop [expr {$stop - ($cycles + 2) * $cycle}] 5p uic\n"
-        append text ".control\nset wr_singlescale\nset wr_vecnames\n"
         set index 0
         set names {}
+        set cases {}
         dict for {point vmid} $points {
-            lassign $point amplitude node
             set name rect_${pass}_$index
             lappend names $name $point
-            append text "alterparam amp=$amplitude\nalterparam vst=$node\nalterparam vmid=$vmid\nreset\nrun\n"
-            append text "let vdiff = v(secp) - v(secn)\nlet idrive = -i(vp)\n"
-            append text "wrdata [file join $dir $name.dat] vdiff idrive i(vst) v(${prefix}vmid)\ndestroy all\n"
+            lappend cases [list $name {*}$point $vmid]
             incr index
         }
-        append text ".endc\n.end\n"
-        harvester::run rect_$pass $text
+        # The points split over decks that run side by side
+        set decks {}
+        set group_index 0
+        foreach group [harvester::groups $cases $harvester::workers] {
+            set control ".control\nset wr_singlescale\nset wr_vecnames\n"
+            foreach item $group {
+                lassign $item name amplitude node vmid
+                append control "alterparam amp=$amplitude\nalterparam vst=$node\nalterparam vmid=$vmid\nreset\nrun\n"
+                append control "let vdiff = v(secp) - v(secn)\nlet idrive = -i(vp)\n"
+                append control "wrdata [file join $dir $name.dat] vdiff idrive i(vst) v(${prefix}vmid)\ndestroy all\n"
+            }
+            append control ".endc\n.end\n"
+            lappend decks rect_${pass}_g$group_index $text$control
+            incr group_index
+        }
+        harvester::run_all $decks
 
         foreach {name point} $names {
             set table [harvester::table $name]

@@ -43,15 +43,20 @@ set cases {}
 dict for {code vmid} $vmids {
     lappend cases [list alone$code $code $vstart $vmid]
 }
-set alone [harvester::front_end_runs alone $cases $dbm $rload $stop 102 1 1 0]
+set decks [harvester::front_end_decks alone $cases $dbm $rload $stop 102 1 1 0]
 
 # Whole circuit at the best code, loaded by CODE_LOAD on the one CLK edge of
 # the run (a 32 kHz CLK rises at 5 ns), so only leakage flows in the logic
 # afterwards. The trim sits at its middle code, whose falling threshold is at
-# most 0.89 V (ss_cold, untrimmed), below the node's 1.0 V.
+# most 0.89 V (ss_cold, untrimmed), below the node's 1.0 V. It runs beside
+# the front end alone.
 set signals {v(vstore) i(vistore) v(ready) v(vload) v(code0) v(code1) v(code2) v(code3)}
-set whole [dict get [harvester::whole_circuit_runs whole [list [list whole $best $vstart [dict get $vmids $best]]] \
-    $dbm $rload 16 $stop [expr {$stop - 102 / $harvester::f0}] 32768 1 $signals] whole]
+set whole_case [list [list whole $best $vstart [dict get $vmids $best]]]
+lappend decks {*}[harvester::whole_circuit_decks whole $whole_case \
+    $dbm $rload 16 $stop [expr {$stop - 102 / $harvester::f0}] 32768 1 $signals]
+harvester::run_all $decks
+set alone [harvester::tables_of $cases]
+set whole [dict get [harvester::tables_of $whole_case] whole]
 set t_whole [harvester::column $whole time]
 set i_whole [harvester::column $whole i(vistore)]
 set vstore [harvester::column $whole v(vstore)]
