@@ -65,7 +65,6 @@ proc model::passives {} {
 # Core between SECP and SECN driven differentially, the common mode held near
 # ground through 1 Gohm, VSTORE from an ideal source
 proc model::core_deck {title vstore} {
-    variable vdd
     set text [harvester::head $title]
     append text "VP secp cm dc 0 ac 0.5\n"
     append text "VN cm secn dc 0 ac 0.5\nRCM cm 0 1g\n"
@@ -78,7 +77,6 @@ proc model::core_deck {title vstore} {
 # Bank: the core's small-signal admittance at each code, from an AC run at
 # the carrier with the rectifier at rest
 proc model::bank {} {
-    variable vdd
     set text [core_deck "Boxtide model bank" 1.0]
     append text ".control\n"
     for {set code 0} {$code < 16} {incr code} {

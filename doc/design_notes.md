@@ -32,6 +32,10 @@ At ss_cold the third front end still falls at every code (best -0.52 mV/us at co
 
 **Secant passes alone left VMID drifting at ff_hot.** With five 300 ns secant passes, VMID at codes 14 and 15 at ff_hot ended every pass near 0.2 V and still rising by about 200 mV/us, and the secant drove the next start to 0 V, so the bench stopped where the old bench had measured -2.49 mV/us. Each pass re-starts the stage-2 inputs, and a slower part of the drift comes back every time. The bench now runs three secant passes and then up to two 1.5 us passes, each started where the last ended. ff_hot then measured -2.42 mV/us and ss_cold -1.098 mV/us, and tt still stops at code 14 (`signoff sim signoff/boxtide.toml sense --corner tt,ss_cold,ff_hot`). The long passes bring back most of the old bench's time at ff_hot.
 
+**Sign-off wall time set by one thread.** In a sign-off run of both configurations on 8 cores (1892 s of wall time, with one whole-circuit run of `make calibrate` beside it) the `sense` bench at ff_hot was the critical path at 1850 s. The `model` bench, which the scheduler reaches only once the harvest benches finish, ran from 582 s to about 1650 s at its three corners. Every bench ran its ngspice decks one after another on one thread, so the last 10 minutes of the run held one or two busy cores. The cases of one call (the codes of a sweep or a settling pass, the model's rectifier points and its agreement codes) are now split over up to three decks that run side by side, and `sense` runs the whole circuit beside the front end alone. Each case still starts from `reset` in its own run, so the figures are the same as before (`harvest` at tt 20.80% and 13.1 dB, `model` at tt 2.39 points with the same search errors, `sense` at ff_hot -2.421 mV/us with 184.37 nA of extra draw). `harvest` at tt took 3.3 minutes against 6.6, `model` at tt 7.3 minutes against about 14.5, and `sense` at ff_hot 14.8 minutes, with other runs on the machine (`signoff sim signoff/boxtide.toml BENCH --corner CORNER`). Each extra deck reads the kit's libraries again.
+
+**VMID at tt code 14 still not settled.** A 1.5 us run of the `sense` bench's first settling deck (code 14 at tt and code 15 at ff_hot, VMID started at 0.56 V) with SECP, SECN, AP and AN saved shows why the passes do not converge there. Each pass starts the secondary's common mode at half of VMID and the stage-2 inputs halfway between VMID and the node, while at tt the common mode sits near a quarter of VMID and moves slowly, so VMID drops by about 35 mV in the first nanoseconds and then climbs at 21 mV/us to 26 mV/us for the whole run. Pass after pass comes back to the same VMID with the same drift. At ff_hot the common mode settles near half of VMID within about 1.2 us, which is why a long pass settles there. Starting each pass from the last pass's secondary and stage-2 levels would give one continuous run, which at tt would still need several microseconds. The row is unmet at every corner by more than 1 mV/us, so this was left as it is.
+
 **Logic leakage from the Liberty.** The Liberty of the kit's cells covers 1.08 V to 1.35 V, and its only hot view is the slow process at 125 C, so the ff_hot estimate took a hotter temperature with a slower process. The bench now maps `rtl/calibration.sv` with Yosys onto the kit cells (348 cells then, 319 since the reset fixes below), turns the gate-level Verilog into a subcircuit of the kit's cell netlists (`benches/logic.tcl`) and runs it at the corner with a 1.0 V supply. The inputs are held as they are in the sensitivity run (BIASOK and READY high, the best code loaded by one CLK pulse, then CLK and CODE_LOAD low). The figure is the mean supply current over 5 us to 10 us of the transient, and the two halves of that window must agree within 0.5 nA. Yosys's own `write_spice` takes the pin order from the Liberty and leaves out the supplies, so it does not match the kit's subcircuits (output first, VDD and VSS last). The conversion therefore reads the Verilog's named pins and orders them by the kit's `.subckt` lines, and it stops on an unmapped cell, an undriven net or a net with two drivers.
 
 | Corner | Simulated at 1.0 V | Liberty estimate |
