@@ -451,3 +451,47 @@ proc harvester::sweep_codes {dbm rload} {
     }
     return [list $best $guesses]
 }
+
+# ngspice prints "name = value" for print and meas
+proc harvester::value {output name} {
+    regsub -all {[][\\.()*+?{}^$|]} $name {\\&} pattern
+    if {![regexp -line "^$pattern\\s*=\\s*(\\S+)" $output -> number]} {
+        fail "$name not printed"
+    }
+    return $number
+}
+
+# Core between SECP and SECN driven differentially, the common mode held near
+# ground through 1 Gohm, VSTORE from an ideal source
+proc harvester::core_deck {title vstore} {
+    set text [head $title]
+    append text "VP secp cm dc 0 ac 0.5\n"
+    append text "VN cm secn dc 0 ac 0.5\nRCM cm 0 1g\n"
+    append text "XCORE secp secn code0 code1 code2 code3 vstore 0 harvester_core\n"
+    append text "VST vstore 0 $vstore\n"
+    append text [code_straps]
+    return $text
+}
+
+# The core's small-signal admittance between SECP and SECN at each code, from
+# an AC run at the carrier with the rectifier at rest and VSTORE at 1.0 V.
+# Returns a list of {code conductance capacitance}.
+proc harvester::bank_admittance {} {
+    variable f0
+    set text [core_deck "Boxtide core admittance by code" 1.0]
+    append text ".control\n"
+    for {set code 0} {$code < 16} {incr code} {
+        append text "alterparam code=$code\nreset\nac lin 1 $f0 $f0\n"
+        append text "let y$code = -i(vp)\nprint real(y$code) imag(y$code)\n"
+    }
+    append text ".endc\n.end\n"
+    set output [run bank $text]
+    set omega [expr {2 * acos(-1) * $f0}]
+    set rows {}
+    for {set code 0} {$code < 16} {incr code} {
+        set g [value $output real(y$code)]
+        set c [expr {[value $output imag(y$code)] / $omega}]
+        lappend rows [list $code $g $c]
+    }
+    return $rows
+}

@@ -19,14 +19,7 @@ proc model::head {title} {
     return "$title\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
 }
 
-# ngspice prints "name = value" for print and meas
-proc model::value {output name} {
-    regsub -all {[][\\.()*+?{}^$|]} $name {\\&} pattern
-    if {![regexp -line "^$pattern\\s*=\\s*(\\S+)" $output -> number]} {
-        harvester::fail "$name not printed"
-    }
-    return $number
-}
+interp alias {} model::value {} harvester::value
 
 # Transformer and Cser as drawn in the front end at the corner. The winding
 # resistances come from a DC operating point, where the windings are shorts and
@@ -60,39 +53,6 @@ proc model::passives {} {
     dict set p cwd [value $output {@c.xt.cwd[capacitance]}]
     dict set p cwu [value $output {@c.xt.cwu[capacitance]}]
     return $p
-}
-
-# Core between SECP and SECN driven differentially, the common mode held near
-# ground through 1 Gohm, VSTORE from an ideal source
-proc model::core_deck {title vstore} {
-    set text [harvester::head $title]
-    append text "VP secp cm dc 0 ac 0.5\n"
-    append text "VN cm secn dc 0 ac 0.5\nRCM cm 0 1g\n"
-    append text "XCORE secp secn code0 code1 code2 code3 vstore 0 harvester_core\n"
-    append text "VST vstore 0 $vstore\n"
-    append text [harvester::code_straps]
-    return $text
-}
-
-# Bank: the core's small-signal admittance at each code, from an AC run at
-# the carrier with the rectifier at rest
-proc model::bank {} {
-    set text [core_deck "Boxtide model bank" 1.0]
-    append text ".control\n"
-    for {set code 0} {$code < 16} {incr code} {
-        append text "alterparam code=$code\nreset\nac lin 1 $harvester::f0 $harvester::f0\n"
-        append text "let y$code = -i(vp)\nprint real(y$code) imag(y$code)\n"
-    }
-    append text ".endc\n.end\n"
-    set output [harvester::run bank $text]
-    set omega [expr {2 * acos(-1) * $harvester::f0}]
-    set rows {}
-    for {set code 0} {$code < 16} {incr code} {
-        set g [value $output real(y$code)]
-        set c [expr {[value $output imag(y$code)] / $omega}]
-        lappend rows [list $code $g $c]
-    }
-    return $rows
 }
 
 # The rectifier's part of the core: in the extracted core every device and
@@ -346,7 +306,7 @@ proc model::run {vvp tables name args} {
 
 # Tables
 set passives [model::passives]
-set bank [model::bank]
+set bank [harvester::bank_admittance]
 set rectifier [model::rectifier]
 set own [model::own_draw]
 lassign [model::detector] vth_rise vth_fall v_biasok

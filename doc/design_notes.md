@@ -212,3 +212,5 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 
 **Model slow in Icarus.** The first model integrated the node in steps of half its time constant between polls, so a search at 32 kHz with 2 s dwells took 48 s. A step that starts within a millivolt of where the node heads now runs to the next event, the polls come when the node would have moved by a millivolt, and the same search takes 4 s.
 
+**Bank-bit fault with no passing search row.** The planted fault swaps the capacitors of bank bits 1 and 2 (`tests/faults/bank_bits_swapped.patch`, in the layout and the schematic alike), so the capacitance falls from code 3 to code 4. On the model at tt it moves the search. With LP and LS 8% up the swept best code goes from 4 to 2 and the search lands at 5, so `search_error_0dbm_codes` goes from 1 to 3 (`signoff sim signoff/boxtide.toml model --corner tt --samples 0`, on a patched copy and on the tree). The sign-off's fault check needs a row that passes without the fault, and `search` fails at -12 dBm at every corner while `search_0dbm` fails at ff_hot. The `bank` bench now prints the core's capacitance at every code from an AC run of the extracted core, and the project row `bank_monotonic` holds its smallest step above 0 fF. Clean, the smallest step is 3.05 fF at tt, 3.49 fF at ss_cold and 2.62 fF at ff_hot. With the fault it reads -11.42 fF at tt (`signoff sim signoff/boxtide.toml bank --corner tt`), and the bench takes seconds where the model bench takes minutes.
+
