@@ -46,7 +46,7 @@ proc plot {name title xlabel ylabel xrange series} {
     global out
     set script "set terminal pngcairo size 640,400 font 'sans,10' noenhanced\n"
     append script "set output '[file join $out $name.png]'\n"
-    append script "set title '$title'\nset xlabel '$xlabel'\nset ylabel '$ylabel'\nset grid\nset key bottom center\n"
+    append script "set title '$title'\nset xlabel '$xlabel'\nset ylabel '$ylabel'\nset grid\nset key below\n"
     if {$xrange ne ""} {
         append script "set xrange \[$xrange\]\n"
     }
