@@ -47,26 +47,35 @@ XSW4 INN SWAPB NOW VSTORE sg13_lv_pmos w=1u l=0.13u ng=1
 * (XSW1 to XSW4: estimated 5 kohm at ss_cold, 0.6 ns with one input gate)
 
 * StrongARM latch
-* The input pair alone would give about 1.6 mV sigma (3.9 mV um per device)
-* with its gate near 0.1 pF. Its inputs sit at VSTORE, which gives the most
+* The input pair alone would give about 1.1 mV sigma (3.9 mV um per device)
+* with its gate near 0.25 pF. Its inputs sit at VSTORE, which gives the most
 * overdrive at 0.8 V.
 XMT TAIL CLKT VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 * (XMT: weak on purpose, a slow TAIL edge keeps the kick at the input gates small)
-XM1 P INP TAIL VSS sg13_lv_nmos w=12u l=1u ng=4
-XM2 Q INN TAIL VSS sg13_lv_nmos w=12u l=1u ng=4
-XM3 ON OP P VSS sg13_lv_nmos w=1u l=0.26u ng=1
-XM4 OP ON Q VSS sg13_lv_nmos w=1u l=0.26u ng=1
+XM1 P INP TAIL VSS sg13_lv_nmos w=24u l=1u ng=4
+XM2 Q INN TAIL VSS sg13_lv_nmos w=24u l=1u ng=4
+XCP P VSS cap_cmim w=16.3u l=16.3u
+XCQ Q VSS cap_cmim w=16.3u l=16.3u
+* (XCP, XCQ: 400 fF each. With VSTORE as the common mode, P and Q alone fall
+* to TAIL before XM3 and XM4 conduct, and with the input pair in triode their
+* mismatch reaches the input at 1.6 times its size. On the capacitors P and Q
+* integrate the pair's current while it is still saturated, which brings that
+* down to about 0.5, and the gates' kick has settled by the decision.)
+XM3 ON OP P VSS sg13_lv_nmos w=16u l=1u ng=1
+XM4 OP ON Q VSS sg13_lv_nmos w=16u l=1u ng=1
+* (XM3, XM4: 16 um2 for about 0.5 mV at the input. A longer device gains
+* nothing, because its lower threshold lets it conduct before P has fallen far.)
 XM5 ON OP VSTORE VSTORE sg13_lv_pmos w=1u l=0.26u ng=1
 XM6 OP ON VSTORE VSTORE sg13_lv_pmos w=1u l=0.26u ng=1
-* (XM3 to XM6: twice minimum length for matching, their offset is divided by the input pair's gain)
+* (XM5, XM6: twice minimum length, their offset is divided by the gain ahead of them)
 XMR1 ON CLKT VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMR2 OP CLKT VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMR3 P CLKT VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1
-XMR4 Q CLKT VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1
+XMR3 P CLKT VSTORE VSTORE sg13_lv_pmos w=0.6u l=1u ng=1
+XMR4 Q CLKT VSTORE VSTORE sg13_lv_pmos w=0.6u l=1u ng=1
 XMR5 TAIL CLKT VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1
-* (XMR3 to XMR5: slow precharge, about 10 ns, so the input pair's channel
-* charge flows back to the capacitors without lifting the gates above VSTORE.
-* XMR1 to XMR5: TAIL, P and Q at VSTORE in reset put the input
+* (XMR3 to XMR5: slow precharge, about 15 ns on XCP and XCQ, so the input
+* pair's channel charge flows back to the capacitors without lifting the gates
+* above VSTORE. XMR1 to XMR5: TAIL, P and Q at VSTORE in reset put the input
 * pair at zero VGS, so every firing returns its channel charge and the gates
 * draw no current from HOLD between firings)
 
@@ -77,7 +86,7 @@ XID2 WONN OP VSTORE VSS comparator_inv
 * Evaluation pulse
 * The tail is on for a fixed time (one-shot on CMP_CLK, estimated 20 ns at tt)
 * rather than for the whole CMP_CLK high time. With the tail on, the input gates
-* leak about 1.4 nA (tt) into the channel, which would cost HOLD some 9 mV over
+* leak about 2.8 nA (tt) into the channel, which would cost HOLD some 18 mV over
 * the half period of a 32 kHz CMP_CLK. The SR latch keeps the decision.
 XDL1 CLKD1 CLKI VSTORE VSS comparator_inv_slow
 XCD1 CLKD1 VSS cap_cmim w=8u l=8u
