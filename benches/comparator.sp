@@ -40,6 +40,8 @@ xdroop vhold 0 hold_sample 0 0 droop_rose comparator
 set num_threads=1
 save v(vstore) v(rose) v(xdroop.hold)
 
+* A 1 ns step at most: with 20 ns ngspice stopped at some firings with
+* "timestep too small", or misread them.
 * bisection over -30 mV to +30 mV, 0.015 mV at the end. Each tran makes a
 * new plot, so the loop keeps its state in shell variables.
 set range_ok = 1
@@ -49,14 +51,14 @@ foreach swap 0 1
   * the ends must read fell and rose
   alterparam step = -30m
   reset
-  tran 2n 3.8u 0 20n
+  tran 1n 3.8u 0 1n
   let vd = 0.5*v(vstore)[0]
   meas tran rose_low find v(rose) at=3.75u
   let fell_low = rose_low lt vd
   set fell_low = "$&fell_low"
   alterparam step = 30m
   reset
-  tran 2n 3.8u 0 20n
+  tran 1n 3.8u 0 1n
   let vd = 0.5*v(vstore)[0]
   meas tran rose_high find v(rose) at=3.75u
   let rose_at_high = rose_high gt vd
@@ -75,7 +77,7 @@ foreach swap 0 1
     set middle = "$&middle"
     alterparam step = $middle
     reset
-    tran 2n 3.8u 0 20n
+    tran 1n 3.8u 0 1n
     let vd = 0.5*v(vstore)[0]
     meas tran rose_now find v(rose) at=3.75u
     if rose_now gt vd

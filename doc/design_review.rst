@@ -156,13 +156,13 @@ The first whole circuit was read as netlists and benches and probed with a few e
    * - R6
      - The comparator's offset with mismatch is about 11 mV in either SWAP state, five times its input pair's own.
      - moderate
-     - Not built yet: the search on the model and the comparator's mending come with the harvester model.
-     - ``comparator_offset``, ``comparator_offset_swapped``; listed in ``signoff/pending``
+     - The latch pair XM3 and XM4 set it, because P and Q fell to TAIL before the latch conducted and left the input pair in triode. 400 fF on P and on Q and a 16 um by 1 um latch pair brought it to 1.6 mV at most over the tt samples, below half the smallest code step but above the 1 mV row. The model takes both firing thresholds at the corner.
+     - ``comparator_offset``, ``comparator_offset_swapped`` (listed in ``signoff/pending``); the model's ``fire_low_mv`` and ``fire_high_mv`` in ``search_mismatch``
    * - R7
      - ``top`` holds CODE_LOAD high through its 300 ns, so the loop of comparator, logic and bank never closes on transistors.
      - moderate
-     - Not built yet: the recorded whole-circuit run through one search decision comes with the harvester model.
-     - listed in ``signoff/pending``
+     - ``make calibrate`` runs the whole circuit with the core extracted from release at the reset code, CLK at 10 MHz, through the first comparison pair (7.9 us, about 2.1 CPU hours). At tt both firings read c-1 better, as the swept best code says. The run predates the comparator change of R6 and is listed until it is repeated.
+     - ``doc/calibrate.md``; listed in ``signoff/pending``
    * - R8
      - The search stops at the reset code, because settling ends on the first tie of a 4-cycle dwell and a short dwell always ties.
      - serious

@@ -79,7 +79,7 @@ The plots were made by `doc/plots.tcl` from the same run: the model's settled ef
 
 ## Use
 
-`make harvest` runs the whole circuit at the typical corner and prints its efficiency (bench `top`). `make test` runs the tcltest suite of the measurement procedures. `make layout` draws the harvester core into `build/layout/harvester_core.gds`. `make signoff` runs the project's sign-off, which CI runs through `.ci/run` on both configurations, `signoff/boxtide.toml` (kind models, the whole IP) and `signoff/harvester_core.toml` (kind analog, the drawn core with DRC, LVS and its extracted efficiency). `make flow` runs the calibration logic through the kit's stock OpenROAD flow into `build/flow` in about 3 minutes. `make crossings` and `make coldstart` run the longer records outside CI.
+`make harvest` runs the whole circuit at the typical corner and prints its efficiency (bench `top`). `make test` runs the tcltest suite of the measurement procedures. `make layout` draws the harvester core into `build/layout/harvester_core.gds`. `make signoff` runs the project's sign-off, which CI runs through `.ci/run` on both configurations, `signoff/boxtide.toml` (kind models, the whole IP) and `signoff/harvester_core.toml` (kind analog, the drawn core with DRC, LVS and its extracted efficiency). `make flow` runs the calibration logic through the kit's stock OpenROAD flow into `build/flow` in about 3 minutes. `make crossings`, `make coldstart` and `make calibrate` run the longer records outside CI. `make calibrate` runs the whole circuit, core extracted, from release through the search's first comparison pair at 10 MHz, about 2.2 hours on one thread, and writes `doc/calibrate.md`.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run that ends with `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -94,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | rectifier | `spice/rectifier.spice` | Two cross-coupled differential-drive stages, stage 1 DC-coupled, stage 2 on VMID through 150 fF |
 | reference | `spice/reference.spice` | Beta multiplier in weak inversion with start-up, BIASOK, VREF near 0.43 V and IBIAS near 5 nA at tt (scratch operating points, not a bench) |
 | detector | `spice/detector.spice` | rhigh divider with a 5-bit trim, hysteresis by a shorted top segment while READY is high, READY gated by BIASOK, PMOS load switch |
-| comparator | `spice/comparator.spice` | T-form PMOS sampling switch onto cap_cmim, NMOS StrongARM, swapped-input firing |
+| comparator | `spice/comparator.spice` | T-form PMOS sampling switch onto cap_cmim, NMOS StrongARM with 400 fF on its inner nodes so the input pair keeps its gain up to the decision, swapped-input firing |
 | calibration | `rtl/calibration.sv`, `spice/calibration.spice` | Hill-climbing search in SystemVerilog, run in ngspice through `d_cosim` and Icarus behind kit buffers on VSTORE |
 | harvester model | `model/harvester.sv`, `model/search_tb.sv` | Real-number model: the source, Cser and transformer solved as phasors, the bank's admittance per code and the rectifier's large-signal admittance and DC current over amplitude and VSTORE from tables, the 1 nF node, the detector's thresholds, the comparator's firing thresholds and the IP's own draw |
 | boxtide | `spice/boxtide.spice` | Top level |

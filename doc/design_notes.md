@@ -34,7 +34,7 @@ At ss_cold the third front end still falls at every code (best -0.52 mV/us at co
 
 **Sign-off wall time set by one thread.** In a sign-off run of both configurations on 8 cores (1892 s of wall time, with one whole-circuit run of `make calibrate` beside it) the `sense` bench at ff_hot was the critical path at 1850 s. The `model` bench, which the scheduler reaches only once the harvest benches finish, ran from 582 s to about 1650 s at its three corners. Every bench ran its ngspice decks one after another on one thread, so the last 10 minutes of the run held one or two busy cores. The cases of one call (the codes of a sweep or a settling pass, the model's rectifier points and its agreement codes) are now split over up to three decks that run side by side, and `sense` runs the whole circuit beside the front end alone. Each case still starts from `reset` in its own run, so the figures are the same as before (`harvest` at tt 20.80% and 13.1 dB, `model` at tt 2.39 points with the same search errors, `sense` at ff_hot -2.421 mV/us with 184.37 nA of extra draw). `harvest` at tt took 3.3 minutes against 6.6, `model` at tt 7.3 minutes against about 14.5, and `sense` at ff_hot 14.8 minutes, with other runs on the machine (`signoff sim signoff/boxtide.toml BENCH --corner CORNER`). Each extra deck reads the kit's libraries again.
 
-**VMID at tt code 14 still not settled.** A 1.5 us run of the `sense` bench's first settling deck (code 14 at tt and code 15 at ff_hot, VMID started at 0.56 V) with SECP, SECN, AP and AN saved shows why the passes do not converge there. Each pass starts the secondary's common mode at half of VMID and the stage-2 inputs halfway between VMID and the node, while at tt the common mode sits near a quarter of VMID and moves slowly, so VMID drops by about 35 mV in the first nanoseconds and then climbs at 21 mV/us to 26 mV/us for the whole run. Pass after pass comes back to the same VMID with the same drift. At ff_hot the common mode settles near half of VMID within about 1.2 us, which is why a long pass settles there. Starting each pass from the last pass's secondary and stage-2 levels would give one continuous run, which at tt would still need several microseconds. The row is unmet at every corner by more than 1 mV/us, so this was left as it is.
+**VMID at tt code 14 still not settled.** A 1.5 us run of the `sense` bench's first settling deck (code 14 at tt and code 15 at ff_hot, VMID started at 0.56 V) with SECP, SECN, AP and AN saved shows why the passes do not converge there. The passes start from UIC, so the bank's bottom plates and the coil's inner nodes start at 0 V, and within a nanosecond the secondary's common mode falls to about 25 mV and VMID to about 0.13 V, from any start between 0.30 V and 0.56 V. At tt the common mode then climbs back slowly, and VMID with it at 21 mV/us to 37 mV/us, reaching 0.33 V after 6 us and still rising. Started from an operating point instead, VMID at tt comes to about 0.35 V from either side (0.350 V and falling 6 mV/us after 1.5 us from 0.34 V, 0.303 V and rising from 0.14 V). The bench's passes were tried from an operating point at all three corners. ff_hot gave -2.420 mV/us against -2.421, but at tt VMID was still falling 6.5 mV/us and 10.5 mV/us at codes 14 and 15 after the fifth pass, and at ss_cold, where the UIC passes had stopped at 0.12 V, it sat near 0.46 V and fell 17 mV/us to 20 mV/us, so both stopped (`signoff sim signoff/boxtide.toml sense --corner CORNER`, about 20 minutes a corner). The passes stay as they were. The ss_cold figure of -1.10 mV/us is therefore taken at a VMID that a UIC start leaves, and the settled VMID there is not pinned down. The row is unmet at every corner by more than 1 mV/us either way.
 
 **Logic leakage from the Liberty.** The Liberty of the kit's cells covers 1.08 V to 1.35 V, and its only hot view is the slow process at 125 C, so the ff_hot estimate took a hotter temperature with a slower process. The bench now maps `rtl/calibration.sv` with Yosys onto the kit cells (348 cells then, 319 since the reset fixes below), turns the gate-level Verilog into a subcircuit of the kit's cell netlists (`benches/logic.tcl`) and runs it at the corner with a 1.0 V supply. The inputs are held as they are in the sensitivity run (BIASOK and READY high, the best code loaded by one CLK pulse, then CLK and CODE_LOAD low). The figure is the mean supply current over 5 us to 10 us of the transient, and the two halves of that window must agree within 0.5 nA. Yosys's own `write_spice` takes the pin order from the Liberty and leaves out the supplies, so it does not match the kit's subcircuits (output first, VDD and VSS last). The conversion therefore reads the Verilog's named pins and orders them by the kit's `.subckt` lines, and it stops on an unmapped cell, an undriven net or a net with two drivers.
 
@@ -135,7 +135,11 @@ Every other detector figure of these runs stayed inside its row (thresholds 0.90
 
 **No reset edge at time zero.** A reset held low from time zero gave no edge to the flops. BIASOK passes through a `buf` primitive inside the RTL.
 
-**Comparator offset and droop, open.** With mismatch the offset is about 10 mV in either SWAP state, against 1.2 mV to 2.5 mV with mismatch on the input pair alone, and the held sample drifts 6 mV in 2 s at tt. The swapped pair therefore ties for any step inside about 10 mV. Neither a weaker tail nor larger swap switches moved the offset, and no auto-zero or trim is built yet.
+**Comparator offset and droop, open.** With mismatch the offset was about 10 mV in either SWAP state, against 1.2 mV to 2.5 mV with mismatch on the input pair alone, and the held sample drifts 6 mV in 2 s at tt. The swapped pair therefore tied for any step inside about 10 mV. Neither a weaker tail nor larger swap switches moved the offset. The droop is still open, and so is what is left of the offset (below).
+
+**Comparator offset from the latch pair.** Scratch decks at tt with mismatch on one group of devices at a time put the offset on XM3 and XM4: up to 18 mV from them alone, against 1.5 mV to 3.6 mV from the input pair alone, 3.9 mV from the swap switches and under 2 mV from every other group. A 10 mV threshold step on XM3 moved the offset by 16 mV. With VSTORE as the common mode, P and Q fell to within a few tens of mV of TAIL before XM3 and XM4 conducted, so the input pair was in triode at the decision and gave no gain ahead of the latch. 400 fF on P and on Q (XCP, XCQ) lets them integrate the pair's current while it is still saturated, which brings XM3's weight down to about 0.45. XM3 and XM4 went to 16 um by 1 um and the input pair to 24 um by 1 um, and XMR3 and XMR4 were widened to 0.6 um to keep about 15 ns of precharge on the new capacitors. A longer XM3 alone does not help, since the kit's NMOS threshold falls with length and it then conducts earlier. Over the three tt samples the offset went from 11.4 mV at most to 1.6 mV (SWAP low 1.08, 0.02 and 0.37 mV, SWAP high -0.61, 0.55 and 1.60 mV, `signoff sim signoff/boxtide.toml comparator --corner tt`), so it is below half the smallest step between neighbouring codes but still above the 1 mV row. The droop (-6.2 mV at tt) and the idle current (1.13 nA at tt against 1.09 nA) barely moved. The input pair and the swap switches' kick now set most of what is left, and during a firing HOLD dips about 70 mV rather than 36 mV, recovering at reset. The attempts, as the rms and largest offset over seeds 1 to 6 at tt in scratch decks (seeds 1 to 3 give the bench's samples exactly): 400 fF with XM3 at 8 um by 1 um 1.79 and 3.83 mV, the same with the pair at 24 um 1.69 and 3.64 mV, with 800 fF 1.76 and 3.55 mV, XM3 at 16 um (kept) 1.52 and 2.57 mV, XM3 at 32 um 1.33 and 2.23 mV, and the pair at 48 um 1.47 and 2.42 mV. The larger ones gain little for their area and a slower decision.
+
+**Firings lost to the time step.** After the latch change, the model's firing-threshold bisection stopped with "timestep too small" at the first firing of tt sample 1 with SWAP high (`signoff sim signoff/boxtide.toml model --corner tt`), and a comparator bench sample at ss_cold read fell at a 3.75 mV step but rose at 1 mV and at 5 mV. Both decks allowed steps of 20 ns through a firing that takes a few nanoseconds. Both now allow 1 ns at most, as the model must take the thresholds by the comparator bench's own method. The tt sample-1 deck then reads rose at a zero step, in line with the bench's -0.61 mV for that sample, and each firing run takes about 4 s in place of 1.3 s.
 
 **Whole-circuit runs too slow.** A strap expression `1e12 * floor(trim / 1) % 2` parsed as `(1e12 * floor(trim)) % 2`, which shorted VSTORE through 2 ohm and collapsed it in 2 ns. With that fixed the whole circuit ran at about 1.2 s of CPU per ns, five times the plan's figure. The 32-tap mux tree of the first detector was replaced by five shorted segments (155 to 26 devices), but the logic's 17 kit buffers and the comparator's gates still cost about half of every step. At 10 MHz the search's first pair fires 78 cycles after CODE_LOAD falls and a step needs a second pair, 155 cycles in all, so `top` stops at 300 ns and the decisions are left to the `calibration` bench and `make calibrate`.
 
@@ -209,6 +213,8 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 **Model optimistic against the transistors.** At 0 dBm the model's efficiency sits 0.5 to 3 points above the front end on transistors at the same node, more so away from the best code: 2.39 points at tt and 2.97 at ss_cold in the worst of the ten comparisons (`signoff sim signoff/boxtide.toml model --corner tt`, `--corner ss_cold`). The model takes the core's differential admittance only and the rectifier's fundamental, while the coil is not balanced (the interwinding capacitance ties RFIN to SECP alone) and the rectifier's harmonic currents flow in the tank. Neither is modelled yet.
 
 **Release repeats at ff_hot with LP and LS 8% down.** On the model at ff_hot with LP and LS at 0.92, the best code at 0 dBm is 15 and the reset code 8 holds the 5 kohm load at 0.753 V, 28 mV above the falling threshold (0.725 V). The search's first probe is c-1, code 7, which settles at 0.700 V. At 32.768 kHz its first dwell of 32 cycles (1 ms) is long enough for the node to fall through the threshold, so READY drops before the first pair, the node recovers with the load off, and the next release probes code 7 again. The testbench stops after 16 brown-outs, and the row `search_0dbm` is missed at ff_hot (`signoff sim signoff/boxtide.toml model --corner ff_hot`). At 10 MHz the dwells are short enough that the node stays 1 mV above the threshold and the search reaches code 15. The reset code holds the load, as planned, but the probe below it does not; a reset code nearer the top of the bank, or a first probe that tracks at c and not at c-1, would have to be weighed against the other corners.
+
+**Loop closed on transistors.** `make calibrate` runs the whole circuit with the core extracted, released at the reset code 8 at 0 dBm into 5 kohm with CLK at 10 MHz, through the search's first comparison pair, and writes `doc/calibrate.md`. At tt the node rose from 1.018 V to 1.025 V while c-1 (code 7) was tracked and fell to 1.014 V at c+1 (code 9), both firings read fell, and the logic kept c+1 for the second pair with c-1 as the better side, as the swept best code 7 says. The 7.9 us run took 7677 s of CPU, 0.97 s per ns. It was made on the tree before the comparator change above (commit b3ecb55) and has not been repeated since. The node moved about 11 mV between the sample and the firings, some seven times the largest offset left in the comparator's samples.
 
 **Model slow in Icarus.** The first model integrated the node in steps of half its time constant between polls, so a search at 32 kHz with 2 s dwells took 48 s. A step that starts within a millivolt of where the node heads now runs to the next event, the polls come when the node would have moved by a millivolt, and the same search takes 4 s.
 
