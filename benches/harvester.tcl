@@ -63,8 +63,9 @@ namespace eval harvester {
 }
 
 # Run decks side by side in the bench folder, ITEMS a list of name and deck
-# text; any ngspice error fails the bench. Returns a dict of name to log.
-proc harvester::run_all {items} {
+# text; any ngspice error fails the bench unless CHECK is 0. Returns a dict of
+# name to log.
+proc harvester::run_all {items {check 1}} {
     variable dir
     set running {}
     foreach {name text} $items {
@@ -77,7 +78,7 @@ proc harvester::run_all {items} {
     set failed {}
     foreach {name channel} $running {
         read $channel
-        if {[catch {close $channel} message]} {
+        if {[catch {close $channel} message] && $check} {
             lappend failed "$name: $message"
         }
     }
@@ -89,14 +90,35 @@ proc harvester::run_all {items} {
         set handle [open [file join $dir $name.log]]
         set output [read $handle]
         close $handle
-        foreach pattern {{[Ee]rror} {doAnalyses} {[Tt]imestep too small} {simulation interrupted}} {
-            if {[regexp -line "^.*$pattern.*$" $output line]} {
-                fail "ngspice reported a problem in $name: $line"
-            }
+        if {$check} {
+            check_log $name $output
         }
         dict set outputs $name $output
     }
     return $outputs
+}
+
+proc harvester::check_log {name output} {
+    foreach pattern {{[Ee]rror} {doAnalyses} {[Tt]imestep too small} {simulation interrupted}} {
+        if {[regexp -line "^.*$pattern.*$" $output line]} {
+            fail "ngspice reported a problem in $name: $line"
+        }
+    }
+}
+
+# One deck whose .tran takes its maximum step from STEP. A run that stops with
+# "timestep too small" is made again with the next of STEPS: at a comparator
+# firing ngspice stops so at some step sizes and not at others.
+proc harvester::run_steps {name text steps} {
+    foreach step $steps {
+        set output [dict get [run_all [list $name [string map [list STEP $step] $text]] 0] $name]
+        if {![regexp {[Tt]imestep too small} $output]} {
+            check_log $name $output
+            return $output
+        }
+        puts "$name: timestep too small with steps of $step at most"
+    }
+    fail "ngspice stopped with timestep too small in $name at every step of $steps"
 }
 
 # Run one deck in the bench folder

@@ -265,9 +265,9 @@ proc model::firing_threshold {swap} {
         append text "XBSAMPLE sample sample_src vstore 0 sg13g2_buf_1\nXBSWAP swap swap_src vstore 0 sg13g2_buf_1\n"
         append text "XBCLK cmp_clk clk_src vstore 0 sg13g2_buf_1\n"
         append text "XDUT vstore 0 sample swap cmp_clk rose comparator\nXLOAD rose_load rose vstore 0 sg13g2_buf_1\n"
-        append text ".tran 1n 3.8u 0 1n\n.control\nrun\nmeas tran rose_level find v(rose) at=3.75u\n"
+        append text ".tran 1n 3.8u 0 STEP\n.control\nrun\nmeas tran rose_level find v(rose) at=3.75u\n"
         append text "meas tran node_level find v(vstore) at=3.75u\n.endc\n.end\n"
-        set output [harvester::run comparator_${swap}_$pass $text]
+        set output [harvester::run_steps comparator_${swap}_$pass $text {1n 0.5n 2n}]
         if {[value $output rose_level] > [value $output node_level] / 2} {
             set high $step
         } else {

@@ -57,7 +57,7 @@ Every figure below comes from one sign-off run on this tree on 2026-12-22 (`sign
 | calibration_fell | <= 0 | 0 | - | - | - |  | schematic |
 | calibration_step | >= 8, <= 8 | 8 | - | - | - |  | schematic |
 
-Rows that gave no value in that run are not in the table. `sensitivity` and `best_code_12dbm` stopped at tt, where VMID does not settle at code 14; after the run the `sense` bench gained long passes for VMID, and `signoff sim signoff/boxtide.toml sense --corner tt,ss_cold,ff_hot` then measured -1.10 mV/us at ss_cold and -2.42 mV/us at ff_hot, best code 15 at both, with tt still stopping. `search_mismatch` timed out in one sample, whose run ended only when no release came; the search testbench now ends such a run, and `signoff sim signoff/boxtide.toml model --corner tt` gave 16 codes off in all three samples (the -12 dBm runs end in a brown-out), with the comparator's firing thresholds from -4.8 mV to 11.1 mV (SWAP low) and -10.0 mV to 11.1 mV (SWAP high). `hold_droop` stopped at ss_cold with "timestep too small" in the comparator bench's bisection.
+Rows that gave no value in that run are not in the table. `sensitivity` and `best_code_12dbm` stopped at tt, where VMID does not settle at code 14 within the bench's passes; at ss_cold and ff_hot they read -1.10 mV/us and -2.42 mV/us with best code 15, and the ss_cold figure is taken at a VMID that the passes' UIC start leaves (`doc/design_notes.md`). `search_mismatch` reads 16 codes off in all three samples, since the -12 dBm runs end in a brown-out.
 
 The drawn core on its own (`signoff/harvester_core.toml`, kind analog) passes the kit's DRC with no error, matches its schematic in LVS, fails LVS as it must with the planted dropped via, and delivers the efficiency below extracted.
 
@@ -65,9 +65,9 @@ The drawn core on its own (`signoff/harvester_core.toml`, kind analog) passes th
 |---|---|---|---|---|---|---|---|
 | efficiency | >= 15 | 20.8 | 21.81 | 17.82 | - | % | extracted core |
 
-The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 21.0% at tt into 5 kohm behind the load switch, with READY held. The harvester model agrees with the front end on transistors within 2.4, 3.0 and 1.3 points at tt, ss_cold and ff_hot, always on the optimistic side. On the model the search lands within one code of the swept best at 0 dBm at tt and ss_cold; at ff_hot with LP and LS 8% down and CLK at 32.768 kHz its first probe below the reset code drops the node through the falling threshold and release repeats. At -12 dBm the node falls at every code, so no search can finish there.
+The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 21.0% at tt into 5 kohm behind the load switch, with READY held. The harvester model agrees with the front end on transistors within 2.4, 3.0 and 1.3 points at tt, ss_cold and ff_hot, always on the optimistic side. On the model the search lands within one code of the swept best at 0 dBm at tt and ss_cold; at ff_hot with LP and LS 8% down and CLK at 32.768 kHz its first probe below the reset code drops the node through the falling threshold and release repeats. At -12 dBm the node falls at every code, so no search can finish there. `make calibrate` closed the loop once on transistors: released at the reset code at tt with CLK at 10 MHz, the whole circuit with the core extracted went through the first comparison pair, and both firings found c-1 better, as the swept best code 7 says (`doc/calibrate.md`, made before the comparator change below).
 
-Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12 dBm best code (an honest coil of Q 11.8 gives about 0.45 V of swing at -12 dBm, from which two stages cannot hold 1.0 V), the search at -12 dBm and at ff_hot with LP and LS 8% down, the comparator's offset (about 11 mV with mismatch) and droop, the cold start (BIASOK at 1.25 V to 1.30 V, release 2.3 us to 7.0 us after the threshold), the sign-off's time, and the planted bank-bit fault.
+Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12 dBm best code (an honest coil of Q 11.8 gives about 0.45 V of swing at -12 dBm, from which two stages cannot hold 1.0 V), the search at -12 dBm and at ff_hot with LP and LS 8% down, the comparator's offset (1.6 mV at most with mismatch, down from 11 mV, against 1 mV) and droop, the cold start (BIASOK at 1.25 V to 1.30 V, release 2.3 us to 7.0 us after the threshold), the sign-off's time and the calibrate record, which predates the comparator change. The planted bank-bit fault is caught by the project row `bank_monotonic`, not by `search`, which fails without it.
 
 ![Efficiency against code](doc/efficiency_by_code.png)
 

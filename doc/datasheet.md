@@ -114,10 +114,10 @@ The harvester core (tuning bank and rectifier) is drawn by `layout/harvester_cor
 
 ## Not met
 
-- Sensitivity (rise at -12 dBm into 1 Mohm from 1.0 V, at least 0): -1.10 mV/us at ss_cold and -2.42 mV/us at ff_hot (`signoff sim signoff/boxtide.toml sense` after the run above), not measured at tt, where VMID does not settle at code 14. The coil's loss limits the secondary to about 0.45 V of swing at -12 dBm.
+- Sensitivity (rise at -12 dBm into 1 Mohm from 1.0 V, at least 0): -1.10 mV/us at ss_cold and -2.42 mV/us at ff_hot, not measured at tt, where VMID does not settle at code 14. The coil's loss limits the secondary to about 0.45 V of swing at -12 dBm.
 - Best code at -12 dBm (2 to 13): 15 at ss_cold and ff_hot, since the node falls at every code.
 - Search on the model (within one code): 16 codes off at every corner, because the -12 dBm runs end in a brown-out; at 0 dBm it is met at tt and ss_cold and missed at ff_hot with LP and LS 8% down at 32.768 kHz, where release repeats.
-- Comparator offset (+-1 mV): -4.7 mV to 11.4 mV (SWAP low) and -10.2 mV to 11.0 mV (SWAP high) over three samples. Hold droop: -6.2 mV at tt and +2.0 mV at ff_hot over 2 s, not measured at ss_cold in the run above.
+- Comparator offset (+-1 mV): up to 1.08 mV (SWAP low) and 1.60 mV (SWAP high) over three samples. Hold droop: -6.2 mV at tt, -158 mV at ss_cold and +2.0 mV at ff_hot over 2 s.
 - Cold start on a 0.2 V/us ramp: BIASOK at 1.25 V (tt) and 1.30 V (ss_cold) against 0.9 V, and READY 2.4 us to 7.0 us after the threshold against 1 us.
 - Stretch efficiency at tt (25%): 20.8%.
 
