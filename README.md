@@ -18,7 +18,7 @@ Boxtide is a 5.8 GHz RF energy-harvesting front end on IHP SG13G2. It takes the 
 
 ## Results
 
-Every figure below comes from one sign-off run on this tree on 2026-12-22 (`signoff run signoff/boxtide.toml` and `signoff run signoff/harvester_core.toml` side by side, 3093 s on 8 cores with two other simulation jobs on the machine), except where a paragraph names another run. `harvester_core` ends SIGNOFF PASS and `boxtide` SIGNOFF OPEN. The From column says what was simulated: "extracted core" for benches that simulate the drawn harvester core as Magic extracted it (with the transformer model and the other blocks as schematic transistors), "schematic" for schematic transistors, "model" for the harvester model with tables from block runs on the extracted core, and the logic's own views. The tables were made by `doc/results.tcl` from each run's `spec/values.csv`; `doc/datasheet.md` gives them by view.
+Every figure below comes from one sign-off run on this tree on 2026-12-22 (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/boxtide.toml` and `signoff run signoff/harvester_core.toml` side by side, 2017 s of sign-off on 8 cores), except where a paragraph names another run. `harvester_core` ends SIGNOFF PASS and `boxtide` SIGNOFF OPEN. The From column says what was simulated: "extracted core" for benches that simulate the drawn harvester core as Magic extracted it (with the transformer model and the other blocks as schematic transistors), "schematic" for schematic transistors, "model" for the harvester model with tables from block runs on the extracted core, and the logic's own views. The tables were made by `doc/results.tcl` from each run's `spec/values.csv`; `doc/datasheet.md` gives them by view.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
@@ -36,6 +36,7 @@ Every figure below comes from one sign-off run on this tree on 2026-12-22 (`sign
 | function_typical | >= 15 | 21.03 | - | - | - | % | extracted core |
 | function | >= 15 | 21.03 | 22.02 | 17.84 | - | % | extracted core |
 | search | <= 1 | 16 | 16 | 16 | - |  | model, tables from the extracted core |
+| search_mismatch | <= 1 | - | - | - | 16 to 16 (3) |  | model, tables from the extracted core |
 | model_agreement | <= 3 | 2.39 | 2.968 | 1.305 | - | points | model, tables from the extracted core |
 | logic_bench | <= 0 | 0 | - | - | - |  | RTL and mapped kit cells |
 | logic_reset | <= 0 | 0 | - | - | - |  | RTL and mapped kit cells |
@@ -43,12 +44,14 @@ Every figure below comes from one sign-off run on this tree on 2026-12-22 (`sign
 | logic_hold_slack | >= 0 | 0.18 | - | - | - | ns | routed logic |
 | logic_route | <= 0 | 0 | - | - | - |  | routed logic |
 | best_code_0dbm | >= 2, <= 13 | 7 | 5 | 9 | - |  | extracted core |
+| bank_monotonic | >= 0 | 3.049 | 3.487 | 2.621 | - | fF | extracted core |
 | search_0dbm | <= 1 | 1 | 1 | 16 | - |  | model, tables from the extracted core |
 | cold_start_bias | <= 0.9 | 1.249 | 1.296 | 0.6824 | - | V | schematic |
 | cold_start_release | <= 1.3 | 1.251 | 1.298 | 1.246 | - | V | schematic |
 | cold_start_release_delay | <= 1 | 2.4 | 6.968 | 2.252 | - | us | schematic |
-| comparator_offset | >= -1, <= 1 | - | - | - | -4.739 to 11.36 (3) | mV | schematic |
-| comparator_offset_swapped | >= -1, <= 1 | - | - | - | -10.17 to 11.01 (3) | mV | schematic |
+| comparator_offset | >= -1, <= 1 | - | - | - | 0.02197 to 1.077 (3) | mV | schematic |
+| comparator_offset_swapped | >= -1, <= 1 | - | - | - | -0.6079 to 1.604 (3) | mV | schematic |
+| hold_droop | >= -1, <= 1 | -6.202 | -158 | 1.978 | - | mV | schematic |
 | calibration_code | >= 7, <= 7 | 7 | - | - | - |  | schematic |
 | calibration_tie | >= 1 | 1 | - | - | - |  | schematic |
 | calibration_dwell_low | >= 63.5, <= 64.5 | 64 | - | - | - | cycles | schematic |

@@ -29,7 +29,7 @@ If VSTORE falls below the falling threshold, READY drops, the load is cut and CL
 
 ## Characteristics
 
-The figures come from one sign-off run on 2026-12-22 (`signoff run signoff/boxtide.toml`, 3093 s on 8 cores), grouped by the view that was simulated. The tables were made by `doc/results.tcl boxtide by_view` from the run's `spec/values.csv`. Rows that gave no value in that run are listed under "Not met".
+The figures come from one sign-off run on 2026-12-22 (`.ci/run` on a fresh clone, 2017 s of sign-off on 8 cores), grouped by the view that was simulated. The tables were made by `doc/results.tcl boxtide by_view` from the run's `spec/values.csv`. Rows that gave no value in that run are listed under "Not met".
 
 ### Extracted core
 
@@ -41,6 +41,7 @@ The figures come from one sign-off run on 2026-12-22 (`signoff run signoff/boxti
 | function_typical | >= 15 | 21.03 | - | - | - | % | extracted core |
 | function | >= 15 | 21.03 | 22.02 | 17.84 | - | % | extracted core |
 | best_code_0dbm | >= 2, <= 13 | 7 | 5 | 9 | - |  | extracted core |
+| bank_monotonic | >= 0 | 3.049 | 3.487 | 2.621 | - | fF | extracted core |
 
 ### Schematic transistors
 
@@ -57,8 +58,9 @@ The figures come from one sign-off run on 2026-12-22 (`signoff run signoff/boxti
 | cold_start_bias | <= 0.9 | 1.249 | 1.296 | 0.6824 | - | V | schematic |
 | cold_start_release | <= 1.3 | 1.251 | 1.298 | 1.246 | - | V | schematic |
 | cold_start_release_delay | <= 1 | 2.4 | 6.968 | 2.252 | - | us | schematic |
-| comparator_offset | >= -1, <= 1 | - | - | - | -4.739 to 11.36 (3) | mV | schematic |
-| comparator_offset_swapped | >= -1, <= 1 | - | - | - | -10.17 to 11.01 (3) | mV | schematic |
+| comparator_offset | >= -1, <= 1 | - | - | - | 0.02197 to 1.077 (3) | mV | schematic |
+| comparator_offset_swapped | >= -1, <= 1 | - | - | - | -0.6079 to 1.604 (3) | mV | schematic |
+| hold_droop | >= -1, <= 1 | -6.202 | -158 | 1.978 | - | mV | schematic |
 | calibration_code | >= 7, <= 7 | 7 | - | - | - |  | schematic |
 | calibration_tie | >= 1 | 1 | - | - | - |  | schematic |
 | calibration_dwell_low | >= 63.5, <= 64.5 | 64 | - | - | - | cycles | schematic |
@@ -72,6 +74,7 @@ The figures come from one sign-off run on 2026-12-22 (`signoff run signoff/boxti
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
 | search | <= 1 | 16 | 16 | 16 | - |  | model, tables from the extracted core |
+| search_mismatch | <= 1 | - | - | - | 16 to 16 (3) |  | model, tables from the extracted core |
 | model_agreement | <= 3 | 2.39 | 2.968 | 1.305 | - | points | model, tables from the extracted core |
 | search_0dbm | <= 1 | 1 | 1 | 16 | - |  | model, tables from the extracted core |
 
