@@ -138,6 +138,26 @@ proc harvester::groups {cases n} {
     return $groups
 }
 
+# Decks of one shared TEXT, CASES split over up to WORKERS of them, each case's
+# control lines from the command prefix CONTROL. Returns a list of name and
+# text, named DECK alone when one deck holds every case.
+proc harvester::grouped_decks {deck text cases control} {
+    variable workers
+    set groups [groups $cases $workers]
+    set items {}
+    set index 0
+    foreach group $groups {
+        set lines ".control\nset wr_singlescale\nset wr_vecnames\n"
+        foreach item $group {
+            append lines [{*}$control $item]
+        }
+        append lines ".endc\n.end\n"
+        lappend items [expr {[llength $groups] == 1 ? $deck : "${deck}_g$index"}] $text$lines
+        incr index
+    }
+    return $items
+}
+
 # Tables of runs, by the first element of each case
 proc harvester::tables_of {cases} {
     set tables {}
@@ -169,9 +189,7 @@ proc harvester::column {table name} {
 # front_end_decks returns the decks as a list of name and text.
 proc harvester::front_end_decks {deck cases dbm rload stop {saved_cycles 102} {lp_scale 1} {ls_scale 1} {uic 1}} {
     variable f0
-    variable dir
     variable rect
-    variable workers
     set window_start [expr {$stop - double($saved_cycles) / $f0}]
     set text [head "Boxtide front end at $dbm dBm into $rload ohm"]
     append text [rf_source $dbm]
@@ -184,25 +202,20 @@ proc harvester::front_end_decks {deck cases dbm rload stop {saved_cycles 102} {l
     append text ".ic v(xfe.secp)={vmid / 2} v(xfe.secn)={vmid / 2}\n"
     append text ".ic v(xfe.xcore.${rect}ap)={(vmid + vstart) / 2} v(xfe.xcore.${rect}an)={(vmid + vstart) / 2}\n"
     append text ".tran 1p $stop $window_start 5p[expr {$uic ? { uic} : {}}]\n"
-    set groups [groups $cases $workers]
-    set items {}
-    set index 0
-    foreach group $groups {
-        set control ".control\nset wr_singlescale\nset wr_vecnames\n"
-        foreach item $group {
-            lassign $item name code vstart vmid
-            if {$vmid eq ""} {
-                set vmid [expr {$vstart / 2.0}]
-            }
-            append control "alterparam code=$code\nalterparam vstart=$vstart\nalterparam vmid=$vmid\nreset\nrun\n"
-            append control "wrdata [file join $dir $name.dat] v(rfin) i(vsrc) v(vstore) i(vistore) v(xfe.xcore.${rect}vmid)\n"
-            append control "destroy all\n"
-        }
-        append control ".endc\n.end\n"
-        lappend items [expr {[llength $groups] == 1 ? $deck : "${deck}_g$index"}] $text$control
-        incr index
+    return [grouped_decks $deck $text $cases harvester::front_end_control]
+}
+
+proc harvester::front_end_control {item} {
+    variable dir
+    variable rect
+    lassign $item name code vstart vmid
+    if {$vmid eq ""} {
+        set vmid [expr {$vstart / 2.0}]
     }
-    return $items
+    set lines "alterparam code=$code\nalterparam vstart=$vstart\nalterparam vmid=$vmid\nreset\nrun\n"
+    append lines "wrdata [file join $dir $name.dat] v(rfin) i(vsrc) v(vstore) i(vistore) v(xfe.xcore.${rect}vmid)\n"
+    append lines "destroy all\n"
+    return $lines
 }
 
 proc harvester::front_end_runs {deck cases args} {

@@ -86,6 +86,16 @@ proc model::rectifier_part {} {
     return [list ".include $path\nXRP secp secn 0 0 0 0 vstore 0 rectifier_part\n" xrp.xrect_]
 }
 
+# Control lines of one rectifier point {name amplitude node vmid}
+proc model::rectifier_control {prefix item} {
+    variable dir
+    lassign $item name amplitude node vmid
+    set lines "alterparam amp=$amplitude\nalterparam vst=$node\nalterparam vmid=$vmid\nreset\nrun\n"
+    append lines "let vdiff = v(secp) - v(secn)\nlet idrive = -i(vp)\n"
+    append lines "wrdata [file join $dir $name.dat] vdiff idrive i(vst) v(${prefix}vmid)\ndestroy all\n"
+    return $lines
+}
+
 # Rectifier over amplitude and VSTORE with an ideal differential drive, its
 # common mode free. Returns, for each point, the fundamental admittance in
 # excess of the same part's small-signal one, the DC current into VSTORE and
@@ -137,22 +147,7 @@ proc model::rectifier {} {
             lappend cases [list $name {*}$point $vmid]
             incr index
         }
-        # The points split over decks that run side by side
-        set decks {}
-        set group_index 0
-        foreach group [harvester::groups $cases $harvester::workers] {
-            set control ".control\nset wr_singlescale\nset wr_vecnames\n"
-            foreach item $group {
-                lassign $item name amplitude node vmid
-                append control "alterparam amp=$amplitude\nalterparam vst=$node\nalterparam vmid=$vmid\nreset\nrun\n"
-                append control "let vdiff = v(secp) - v(secn)\nlet idrive = -i(vp)\n"
-                append control "wrdata [file join $dir $name.dat] vdiff idrive i(vst) v(${prefix}vmid)\ndestroy all\n"
-            }
-            append control ".endc\n.end\n"
-            lappend decks rect_${pass}_g$group_index $text$control
-            incr group_index
-        }
-        harvester::run_all $decks
+        harvester::run_all [harvester::grouped_decks rect_$pass $text $cases [list model::rectifier_control $prefix]]
 
         foreach {name point} $names {
             set table [harvester::table $name]

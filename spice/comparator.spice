@@ -73,7 +73,7 @@ XMR2 OP CLKT VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMR3 P CLKT VSTORE VSTORE sg13_lv_pmos w=0.6u l=1u ng=1
 XMR4 Q CLKT VSTORE VSTORE sg13_lv_pmos w=0.6u l=1u ng=1
 XMR5 TAIL CLKT VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u ng=1
-* (XMR3 to XMR5: slow precharge, about 15 ns on XCP and XCQ, so the input
+* (XMR3 to XMR5: slow precharge, estimated 15 ns on XCP and XCQ, so the input
 * pair's channel charge flows back to the capacitors without lifting the gates
 * above VSTORE. XMR1 to XMR5: TAIL, P and Q at VSTORE in reset put the input
 * pair at zero VGS, so every firing returns its channel charge and the gates
@@ -84,10 +84,12 @@ XID1 WONP ON VSTORE VSS comparator_inv
 XID2 WONN OP VSTORE VSS comparator_inv
 
 * Evaluation pulse
-* The tail is on for a fixed time (one-shot on CMP_CLK, estimated 20 ns at tt)
-* rather than for the whole CMP_CLK high time. With the tail on, the input gates
-* leak about 2.8 nA (tt) into the channel, which would cost HOLD some 18 mV over
-* the half period of a 32 kHz CMP_CLK. The SR latch keeps the decision.
+* The tail is on for a fixed time (one-shot on CMP_CLK, about 33 ns at tt,
+* 23 ns at ff_hot and 71 ns at ss_cold in the firing runs) rather than for the
+* whole CMP_CLK high time. With the tail on, the input gates leak about 2.8 nA
+* (tt, scaled from 1.4 nA by the pair's doubled area) into the channel, which
+* would cost HOLD some 18 mV over the half period of a 32 kHz CMP_CLK. The SR
+* latch keeps the decision.
 XDL1 CLKD1 CLKI VSTORE VSS comparator_inv_slow
 XCD1 CLKD1 VSS cap_cmim w=8u l=8u
 XDL2 CLKD2 CLKD1 VSTORE VSS comparator_inv_slow
