@@ -62,9 +62,9 @@ namespace eval harvester {
     variable workers 3
 }
 
-# Run decks side by side in the bench folder, ITEMS a list of name and deck
-# text; any ngspice error fails the bench unless CHECK is 0. Returns a dict of
-# name to log.
+# Run decks side by side in the bench folder, where each ngspice runs, ITEMS a
+# list of name and deck text; any ngspice error fails the bench unless CHECK is
+# 0. Returns a dict of name to log.
 proc harvester::run_all {items {check 1}} {
     variable dir
     set running {}
@@ -73,7 +73,10 @@ proc harvester::run_all {items {check 1}} {
         set handle [open $deck w]
         puts $handle $text
         close $handle
+        set here [pwd]
+        cd $dir
         lappend running $name [open |[list ngspice -b $deck -o [file join $dir $name.log] 2>@1] r]
+        cd $here
     }
     set failed {}
     foreach {name channel} $running {
@@ -315,12 +318,17 @@ proc harvester::bus_straps {parameter nets} {
 # TSTEP above 1 ps the output is interpolated onto it.
 proc harvester::whole_circuit_deck {dbm rload trim stop save_from clock_hz load_end {tstep 1p}} {
     variable root
+    variable dir
     variable rect
     set text [head "Boxtide whole circuit at $dbm dBm into $rload ohm behind the switch"]
     foreach level {calibration boxtide} {
         append text ".include $root/spice/$level.spice\n"
     }
-    append text ".model calibration_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/calibration.vvp\"\]\n"
+    # Icarus through d_cosim finds no ports when the logic's path holds a dot
+    # other than a leading ./ (a clone in /tmp/tmp.X), so the logic is copied
+    # into the bench folder under a plain name
+    file copy -force [file join $root build calibration.vvp] [file join $dir cosim_calibration]
+    append text ".model calibration_logic d_cosim simulation=\"ivlng\" sim_args=\[\"./cosim_calibration\"\]\n"
     append text [rf_source $dbm]
     append text "XTOP rfin 0 vstore 0 vload ready trim0 trim1 trim2 trim3 trim4 clk\n"
     append text "+ code_in0 code_in1 code_in2 code_in3 code_load code0 code1 code2 code3 done boxtide\n"
