@@ -55,42 +55,27 @@ proc harvester::code_straps {} {
     return $text
 }
 
-# Decks of one call run side by side, one ngspice process each on one thread
-# (the sign-off sets num_threads=1), at most this many at once for a call's
-# front-end cases
-namespace eval harvester {
-    variable workers 3
-}
-
-# Run decks side by side in the bench folder, where each ngspice runs, ITEMS a
-# list of name and deck text; any ngspice error fails the bench unless CHECK is
-# 0. Returns a dict of name to log.
+# Run decks one after another in the bench folder, where each ngspice runs on
+# the one core that the sign-off gives this bench. ITEMS is a list of name and
+# deck text; any ngspice error fails the bench unless CHECK is 0. Returns a
+# dict of name to log.
 proc harvester::run_all {items {check 1}} {
     variable dir
-    set running {}
+    set outputs {}
     foreach {name text} $items {
         set deck [file join $dir $name.sp]
+        set log [file join $dir $name.log]
         set handle [open $deck w]
         puts $handle $text
         close $handle
         set here [pwd]
         cd $dir
-        lappend running $name [open |[list ngspice -b $deck -o [file join $dir $name.log] 2>@1] r]
+        set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
         cd $here
-    }
-    set failed {}
-    foreach {name channel} $running {
-        read $channel
-        if {[catch {close $channel} message] && $check} {
-            lappend failed "$name: $message"
+        if {$status && $check} {
+            fail "ngspice failed on $name: $message"
         }
-    }
-    if {[llength $failed] > 0} {
-        fail "ngspice failed on [join $failed {; }]"
-    }
-    set outputs {}
-    foreach {name text} $items {
-        set handle [open [file join $dir $name.log]]
+        set handle [open $log]
         set output [read $handle]
         close $handle
         if {$check} {
@@ -129,36 +114,16 @@ proc harvester::run {name text} {
     return [dict get [run_all [list $name $text]] $name]
 }
 
-# Cases split over at most N decks, round robin; a list of case lists
-proc harvester::groups {cases n} {
-    set n [expr {max(1, min($n, [llength $cases]))}]
-    set groups [lrepeat $n {}]
-    set index 0
-    foreach item $cases {
-        lset groups [expr {$index % $n}] [concat [lindex $groups [expr {$index % $n}]] [list $item]]
-        incr index
-    }
-    return $groups
-}
-
-# Decks of one shared TEXT, CASES split over up to WORKERS of them, each case's
-# control lines from the command prefix CONTROL. Returns a list of name and
-# text, named DECK alone when one deck holds every case.
+# One deck of a shared TEXT that runs every case of CASES in turn, each
+# case's control lines from the command prefix CONTROL, so the kit's libraries
+# are read once. Returns a list of name and text.
 proc harvester::grouped_decks {deck text cases control} {
-    variable workers
-    set groups [groups $cases $workers]
-    set items {}
-    set index 0
-    foreach group $groups {
-        set lines ".control\nset wr_singlescale\nset wr_vecnames\n"
-        foreach item $group {
-            append lines [{*}$control $item]
-        }
-        append lines ".endc\n.end\n"
-        lappend items [expr {[llength $groups] == 1 ? $deck : "${deck}_g$index"}] $text$lines
-        incr index
+    set lines ".control\nset wr_singlescale\nset wr_vecnames\n"
+    foreach item $cases {
+        append lines [{*}$control $item]
     }
-    return $items
+    append lines ".endc\n.end\n"
+    return [list $deck $text$lines]
 }
 
 # Tables of runs, by the first element of each case
@@ -185,8 +150,7 @@ proc harvester::column {table name} {
 
 # Front end at DBM into RLOAD: Cser, transformer, core, 1 nF and load. One
 # deck runs several cases of CASES, a list of {name code vstart ?vmid?}, so the
-# kit's libraries are read once a deck; the cases are split over up to
-# WORKERS decks that run side by side. VMID defaults to half the node, and the
+# kit's libraries are read once. VMID defaults to half the node, and the
 # secondary and stage-2 inputs start at their DC levels. With UIC at 0 the
 # other nodes start from an operating point, as in the whole circuit.
 # front_end_decks returns the decks as a list of name and text.
