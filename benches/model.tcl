@@ -161,9 +161,13 @@ proc model::rectifier {} {
                 {*}$point $pass $last [dict get $points $point] [expr {$drift * 1e-3}]]
             # At small amplitudes the stage-2 pair can sit latched and VMID
             # moves over microseconds, so the last pass stands, with its drift
-            # printed and counted
+            # printed and counted. A pass that ends within 1 mV of where the
+            # one before it ended has come back to the same state, which a
+            # further pass would only repeat.
             set settled [expr {abs($drift) * 1e-6 < 0.005}]
-            if {$settled || $pass == $passes - 1} {
+            set repeated [expr {[dict exists $previous $point]
+                && abs($last - [lindex [dict get $previous $point] 0]) < 1e-3}]
+            if {$settled || $repeated || $pass == $passes - 1} {
                 if {!$settled} {
                     incr model::unsettled
                 }
