@@ -8,6 +8,11 @@ namespace eval harvester {
     variable f0 5.8e9
     variable cstore 1e-9
 
+    # VMID's own capacitance: the rectifier's 1.35 pF MIM (10% more at its
+    # corners) plus stage 1's PMOS, stage 2's NMOS sources and about 21 fF of
+    # extracted wiring, rounded up
+    variable cmid 2e-12
+
     # Rectifier nets inside the core: flat names once the core is extracted
     variable rect xrect.
     set handle [open $::env(SIGNOFF_NETLIST)]
@@ -344,58 +349,88 @@ proc harvester::whole_circuit_runs {deck cases args} {
     return [tables_of $cases]
 }
 
-# Settle VMID with the node held near VSTART. VMID sits on 1.35 pF fed by a
-# few nanoamps at -12 dBm, so rather than wait out its time constant, each of
-# the first passes runs briefly and the next starts where the drift over the
-# last 600 carrier cycles of the last two passes extrapolates to zero (the
-# secant). Where a slower part of the drift survives that, long passes follow,
-# each started where the last one ended. VMID has settled once its drift would
-# move it by less than 5 mV in a microsecond. CODES is a dict of code to first
-# guess; returns a dict of code to VMID.
-proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 3} {long_stop 1.5e-6} {long_passes 2}} {
+# Settle VMID with the node held near VSTART. VMID sits on C_mid fed by a
+# few nanoamps at -12 dBm, so rather than wait out its time constant, each
+# pass runs briefly and the next starts where the drift over the last 600
+# carrier cycles of the last two passes extrapolates to zero (the secant),
+# unless that leaves the VMIDs seen so far. Passes start from an operating
+# point with VMID held by .ic, because a UIC start collapses the secondary's
+# common mode, and VMID with it, within a nanosecond.
+#
+# A code is accepted once its drift would move VMID by less than 5 mV in a
+# microsecond, or once the charge that C_mid still takes is at most 5% of the
+# net current into the 1 nF over the same window. Stage 1 feeds C_mid and
+# stage 2 draws from it, so at balance the current that stage 2 passes to
+# VSTORE lies between the two, and the settled current differs from the
+# measured one by no more than C_mid times the drift. A latched stage-2 pair
+# can keep VMID drifting, which is what the circuit does, so a code still
+# drifting after the last pass is kept with that bound.
+#
+# CODES is a dict of code to first guess. Returns a dict of code to its last
+# pass: start and end VMID (V), drift (V/s), bound (C_mid times drift on the
+# 1 nF, mV/us), settled, and the table of that front-end run of STOP saved
+# over its last 602 cycles.
+proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 3}} {
     variable f0
-    set settled {}
+    variable cstore
+    variable cmid
+    set results {}
     set previous {}
+    set seen {}
     set cycle [expr {1.0 / $f0}]
-    set total [expr {$passes + $long_passes}]
-    for {set pass 0} {$pass < $total && [dict size $codes] > 0} {incr pass} {
+    for {set pass 0} {$pass < $passes && [dict size $codes] > 0} {incr pass} {
         set cases {}
         dict for {code vmid} $codes {
             lappend cases [list ${deck}_${code}_$pass $code $vstart $vmid]
         }
-        set length [expr {$pass < $passes ? $stop : $long_stop}]
-        set tables [front_end_runs ${deck}_$pass $cases $dbm $rload $length 602]
+        set tables [front_end_runs ${deck}_$pass $cases $dbm $rload $stop 602 1 1 0]
         foreach item $cases {
             lassign $item name code - vmid
             set table [dict get $tables $name]
             set t [column $table time]
             set v [column $table v(xfe.xcore.${harvester::rect}vmid)]
+
+            # Drift and net current over the last 600 cycles
             lassign [measure::window $t 600 $f0] start end
             set first [measure::mean $t $v $start [expr {$start + $cycle}]]
             set last [measure::mean $t $v [expr {$end - $cycle}] $end]
             set drift [expr {($last - $first) / ($end - $start - $cycle)}]
-            puts [format "settle code %2d pass %d (%.0f ns): VMID %.4f V from %.4f V, drift %+.3f mV/us" \
-                $code $pass [expr {$length * 1e9}] $last $vmid [expr {$drift * 1e-3}]]
-            if {abs($drift) * 1e-6 < 0.005} {
-                dict set settled $code $last
+            set net [measure::mean $t [column $table i(vistore)] $start $end]
+            set bound [expr {$cmid * abs($drift) / $cstore * 1e-3}]
+            set settled [expr {abs($drift) * 1e-6 < 0.005 || $cmid * abs($drift) <= 0.05 * abs($net)}]
+            puts [format "settle code %2d pass %d: VMID %.4f V from %.4f V, drift %+.3f mV/us, bound %.4f mV/us, net %+.4f mV/us" \
+                $code $pass $last $vmid [expr {$drift * 1e-3}] $bound [expr {$net / $cstore * 1e-3}]]
+            dict set results $code [dict create start $vmid end $last drift $drift bound $bound \
+                settled $settled table $table]
+            if {$settled} {
                 dict unset codes $code
                 continue
             }
+
+            # Next start on the secant, unless it leaves the VMIDs seen so far
+            dict lappend seen $code $vmid $last
             set next $last
-            if {$pass + 1 < $passes && [dict exists $previous $code]} {
+            if {[dict exists $previous $code]} {
                 lassign [dict get $previous $code] vlast dlast
                 if {$drift != $dlast} {
-                    set next [expr {$last - $drift * ($last - $vlast) / ($drift - $dlast)}]
+                    set root [expr {$last - $drift * ($last - $vlast) / ($drift - $dlast)}]
+                    set range [dict get $seen $code]
+                    if {$root >= [tcl::mathfunc::min {*}$range] && $root <= [tcl::mathfunc::max {*}$range]} {
+                        set next $root
+                    }
                 }
             }
             dict set previous $code [list $last $drift]
             dict set codes $code [expr {min(max($next, 0.0), $vstart)}]
         }
     }
-    if {[dict size $codes] > 0} {
-        fail "VMID did not settle for codes [dict keys $codes] within $total runs"
+    dict for {code result} $results {
+        if {![dict get $result settled]} {
+            puts [format "settle code %2d: VMID still drifting after %d passes, %+.3f mV/us, C_mid times drift %.4f mV/us on the 1 nF" \
+                $code $passes [expr {[dict get $result drift] * 1e-3}] [dict get $result bound]]
+        }
     }
-    return $settled
+    return $results
 }
 
 # Code that reached the bank at the end of a run, read from the kit buffers

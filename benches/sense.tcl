@@ -1,5 +1,6 @@
 # Sensitivity: -12 dBm into 1 Mohm from 1.0 V, code sweep on the front end,
-# then the whole circuit at the best code and the front end at its neighbours
+# VMID settled at the best code and its neighbours, then the whole circuit at
+# the best code
 
 source [file join [file dirname [info script]] harvester.tcl]
 source [file join [file dirname [info script]] logic.tcl]
@@ -27,35 +28,26 @@ set best [measure::best_index $rises]
 set leakage [logic::idle_current_a $harvester::root $harvester::dir $best $vstart]
 puts [format "logic_leakage_na = %.4f" [expr {$leakage * 1e9}]]
 
-# VMID settled at the best code and its neighbours
+# VMID settled at the best code and its neighbours. The last pass of each
+# code is its front-end run alone.
 set codes {}
 foreach code [list [expr {$best - 1}] $best [expr {$best + 1}]] {
     if {$code >= 0 && $code <= 15} {
         dict set codes $code $vmid_guess
     }
 }
-set vmids [harvester::settle_vmid settle $codes $dbm $rload $vstart 300e-9]
-
-# Front end alone from the settled VMID, started from an operating point and
-# saved over the same window as the whole circuit
 set stop 300e-9
-set cases {}
-dict for {code vmid} $vmids {
-    lappend cases [list alone$code $code $vstart $vmid]
-}
-set decks [harvester::front_end_decks alone $cases $dbm $rload $stop 102 1 1 0]
+set alone [harvester::settle_vmid settle $codes $dbm $rload $vstart $stop]
 
-# Whole circuit at the best code, loaded by CODE_LOAD on the one CLK edge of
-# the run (a 32 kHz CLK rises at 5 ns), so only leakage flows in the logic
-# afterwards. The trim sits at its middle code, whose falling threshold is at
-# most 0.89 V (ss_cold, untrimmed), below the node's 1.0 V. It runs beside
-# the front end alone.
+# Whole circuit at the best code from the VMID that its last pass started
+# from, loaded by CODE_LOAD on the one CLK edge of the run (a 32 kHz CLK
+# rises at 5 ns), so only leakage flows in the logic afterwards. The trim
+# sits at its middle code, whose falling threshold is at most 0.89 V
+# (ss_cold, untrimmed), below the node's 1.0 V.
 set signals {v(vstore) i(vistore) v(ready) v(vload) v(code0) v(code1) v(code2) v(code3)}
-set whole_case [list [list whole $best $vstart [dict get $vmids $best]]]
-lappend decks {*}[harvester::whole_circuit_decks whole $whole_case \
+set whole_case [list [list whole $best $vstart [dict get $alone $best start]]]
+harvester::run_all [harvester::whole_circuit_decks whole $whole_case \
     $dbm $rload 16 $stop [expr {$stop - 102 / $harvester::f0}] 32768 1 $signals]
-harvester::run_all $decks
-set alone [harvester::tables_of $cases]
 set whole [dict get [harvester::tables_of $whole_case] whole]
 set t_whole [harvester::column $whole time]
 set i_whole [harvester::column $whole i(vistore)]
@@ -70,7 +62,7 @@ if {$bank != $best} {
 
 # Extra draw of the reference, detector, comparator and logic buffers over the
 # front end alone, taken at the best code and applied to the neighbours
-set table [dict get $alone alone$best]
+set table [dict get $alone $best table]
 set extra [measure::extra_draw_a [harvester::column $table time] [harvester::column $table i(vistore)] \
     $t_whole $i_whole $harvester::f0 100]
 puts [format "extra_draw_na = %.4f" [expr {$extra * 1e9}]]
@@ -80,8 +72,9 @@ if {$extra < 0} {
 
 # Net rise of each code, less the logic leakage
 set results {}
-dict for {code vmid} $vmids {
-    set table [dict get $alone alone$code]
+set bounds {}
+dict for {code result} $alone {
+    set table [dict get $result table]
     set t [harvester::column $table time]
     set current [harvester::column $table i(vistore)]
     set rise [measure::rise_mv_per_us $t $current $harvester::cstore $harvester::f0 100]
@@ -91,8 +84,12 @@ dict for {code vmid} $vmids {
         set net [measure::rise_mv_per_us $t $current $harvester::cstore $harvester::f0 100 [expr {$extra + $leakage}]]
     }
     lappend results $net
-    puts [format "code %2d: VMID %.3f V, front end alone %+.4f mV/us, net %+.4f mV/us" $code $vmid $rise $net]
+    lappend bounds [dict get $result bound]
+    puts [format "code %2d: VMID %.4f V to %.4f V, drift %+.3f mV/us, bound %.4f mV/us, front end alone %+.4f mV/us, net %+.4f mV/us" \
+        $code [dict get $result start] [dict get $result end] [expr {[dict get $result drift] * 1e-3}] \
+        [dict get $result bound] $rise $net]
 }
 
 puts "best_code = $best"
 puts "rise_mv_per_us = [measure::worst $results]"
+puts "vmid_bound_mv_per_us = [measure::worst $bounds max]"
