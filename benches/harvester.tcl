@@ -413,10 +413,10 @@ proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 3}} {
             if {[dict exists $previous $code]} {
                 lassign [dict get $previous $code] vlast dlast
                 if {$drift != $dlast} {
-                    set root [expr {$last - $drift * ($last - $vlast) / ($drift - $dlast)}]
+                    set zero [expr {$last - $drift * ($last - $vlast) / ($drift - $dlast)}]
                     set range [dict get $seen $code]
-                    if {$root >= [tcl::mathfunc::min {*}$range] && $root <= [tcl::mathfunc::max {*}$range]} {
-                        set next $root
+                    if {$zero >= [tcl::mathfunc::min {*}$range] && $zero <= [tcl::mathfunc::max {*}$range]} {
+                        set next $zero
                     }
                 }
             }

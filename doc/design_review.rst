@@ -131,7 +131,7 @@ The first whole circuit was read as netlists and benches and probed with a few e
    * - R1
      - The coil's capacitances belonged to no coil. The secondary's self-capacitance had been lowered to 8 fF for bank range, and there was no capacitance to substrate or between the windings, so the front end looked better than any drawn coil allows.
      - serious
-     - ``spice/transformer.spice`` states one coil (six interleaved TopMetal2 rings, 5 um wide at 6 um spacing, 122 um outer ring radius) and works out its substrate, interwinding and self-capacitance from the kit's extraction rules and layer table, with the arithmetic beside each element. LS, LP and k come from coaxial-loop formulas of the same rings. The front end was re-centred on it.
+     - ``spice/transformer.spice`` states one coil (six interleaved TopMetal2 rings, 5 um wide at 6 um spacing, 120 um outer ring radius) and works out its substrate, interwinding and self-capacitance from the kit's extraction rules and layer table, with the arithmetic beside each element. LS, LP and k come from coaxial-loop formulas of the same rings. The front end was re-centred on it.
      - ``coil``, ``harvest`` and ``sense`` at every corner, extracted core
    * - R2
      - Off bank bits conducted at the negative peaks. The bottom plates of an off bit swung to -0.44 V at 0 dBm while the switch's gate and body sat at VSS.
@@ -141,7 +141,7 @@ The first whole circuit was read as netlists and benches and probed with a few e
    * - R3
      - Sensitivity failed at ss_cold and ff_hot, and every earlier attempt was at tt.
      - serious
-     - Attempts at each corner are recorded in ``doc/design_notes.md``, with the analysis of what bounds the row. It stays unmet: an honest coil of Q 12 gives about 0.48 V of differential swing at -12 dBm, from which two stages cannot hold 1.0 V, and the logic's simulated leakage at ff_hot is about 1 uA.
+     - Attempts at each corner are recorded in ``doc/design_notes.md``, with the analysis of what bounds the row. It stays unmet: an honest coil of Q 11.8 and LS 3.81 nH gives about 0.45 V of differential swing at -12 dBm, from which two stages cannot hold 1.0 V, and the logic's simulated leakage at ff_hot is about 1 uA.
      - ``sense`` at every corner, extracted core; listed in ``signoff/pending``
    * - R4
      - The bank was off centre. The best code at 0 dBm was 4, 1 and 8 over the corners, so LP and LS at +8% at ss_cold put it below code 0.
@@ -171,12 +171,12 @@ The first whole circuit was read as netlists and benches and probed with a few e
    * - R9
      - An honest coil leaves no room in the tank. A 7.2 nH secondary with its real substrate and interwinding capacitance leaves less room than the rectifier and wiring take.
      - serious
-     - ``doc/tank_budget.md`` sets the coil's shares, the extracted wiring, the rectifier and the bank against the capacitance the network needs at each corner and at LP and LS +-8%. LS came down to 3.93 nH.
+     - ``doc/tank_budget.md`` sets the coil's shares, the extracted wiring, the rectifier and the bank against the capacitance the network needs at each corner and at LP and LS +-8%. LS came down to 3.81 nH.
      - ``doc/tank_budget.md``; ``coil``, ``harvest``
    * - R10
      - The bank's span was too small for LP and LS +-8% and the corners.
      - serious
-     - 15 unit cells of 3.7 fF a step, 55 fF of span (23.7 fF to 79.1 fF at tt).
+     - 15 unit cells of 4.7 fF a step, 70 fF of span (27.8 fF to 98.0 fF at tt).
      - ``harvest`` and ``sense`` best codes; ``doc/tank_budget.md``
    * - R11
      - ``sense`` would break the 30 minute CI once the core is extracted.
