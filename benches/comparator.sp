@@ -5,14 +5,19 @@ Comparator offset, swapped offset and hold droop
 * The flip point includes the input pair's and latch's mismatch (sign follows
 * SWAP) and the pedestal left by the two T-switches (same sign in both).
 * A bisection on step finds where ROSE flips, for each SWAP level.
+* The operating point starts with the sample taken, so SAMPLE opens at 20 ns
+* and the node steps 30 ns later. CMP_CLK rises 710 ns after the step ends,
+* seven times 100 ohm on 1 nF and 10 ns more, since with 700 ns one firing
+* stopped with "timestep too small" (signoff sim signoff/boxtide.toml
+* comparator --corner tt).
 .param step=0 swap_level=0
-vnode node 0 pwl(0 {vdd} 2.5u {vdd} 2.6u {vdd+step})
+vnode node 0 pwl(0 {vdd} 50n {vdd} 150n {vdd+step})
 rnode node vstore 100
 cstore vstore 0 1n
 
-vsample sample_src 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+vsample sample_src 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 vswap swap_src 0 {swap_level*vdd}
-vclk clk_src 0 pwl(0 0 3.5u 0 3.501u {vdd} 3.6u {vdd} 3.601u 0)
+vclk clk_src 0 pwl(0 0 860n 0 861n {vdd} 960n {vdd} 961n 0)
 rsample sample_src sample_in 1k
 rswap swap_src swap_in 1k
 rclk clk_src clk_in 1k
@@ -51,16 +56,16 @@ foreach swap 0 1
   * the ends must read fell and rose
   alterparam step = -30m
   reset
-  tran 1n 3.8u 0 1n
+  tran 1n 1.16u 0 1n
   let vd = 0.5*v(vstore)[0]
-  meas tran rose_low find v(rose) at=3.75u
+  meas tran rose_low find v(rose) at=1.11u
   let fell_low = rose_low lt vd
   set fell_low = "$&fell_low"
   alterparam step = 30m
   reset
-  tran 1n 3.8u 0 1n
+  tran 1n 1.16u 0 1n
   let vd = 0.5*v(vstore)[0]
-  meas tran rose_high find v(rose) at=3.75u
+  meas tran rose_high find v(rose) at=1.11u
   let rose_at_high = rose_high gt vd
   set rose_at_high = "$&rose_at_high"
   let bad = ($fell_low eq 0) + ($rose_at_high eq 0)
@@ -77,9 +82,9 @@ foreach swap 0 1
     set middle = "$&middle"
     alterparam step = $middle
     reset
-    tran 1n 3.8u 0 1n
+    tran 1n 1.16u 0 1n
     let vd = 0.5*v(vstore)[0]
-    meas tran rose_now find v(rose) at=3.75u
+    meas tran rose_now find v(rose) at=1.11u
     if rose_now gt vd
       set high = $middle
     else

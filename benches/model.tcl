@@ -245,7 +245,7 @@ proc model::detector {} {
 }
 
 # Comparator firing threshold in each SWAP state, by bisection on the step of
-# the node after the sample, as in the comparator's own bench
+# the node after the sample, on the comparator bench's timeline
 proc model::firing_threshold {swap} {
     variable vdd
     set low -0.03
@@ -253,15 +253,15 @@ proc model::firing_threshold {swap} {
     for {set pass 0} {$pass < 8} {incr pass} {
         set step [expr {($low + $high) / 2}]
         set text [head "Boxtide model comparator"]
-        append text "VNODE node 0 pwl(0 $vdd 2.5u $vdd 2.6u [expr {$vdd + $step}])\nRNODE node vstore 100\nCSTORE vstore 0 1n\n"
-        append text "VSAMPLE sample_src 0 pwl(0 $vdd 2u $vdd 2.001u 0)\n"
+        append text "VNODE node 0 pwl(0 $vdd 50n $vdd 150n [expr {$vdd + $step}])\nRNODE node vstore 100\nCSTORE vstore 0 1n\n"
+        append text "VSAMPLE sample_src 0 pwl(0 $vdd 20n $vdd 21n 0)\n"
         append text "VSWAP swap_src 0 [expr {$swap * $vdd}]\n"
-        append text "VCLK clk_src 0 pwl(0 0 3.5u 0 3.501u $vdd 3.6u $vdd 3.601u 0)\n"
+        append text "VCLK clk_src 0 pwl(0 0 860n 0 861n $vdd 960n $vdd 961n 0)\n"
         append text "XBSAMPLE sample sample_src vstore 0 sg13g2_buf_1\nXBSWAP swap swap_src vstore 0 sg13g2_buf_1\n"
         append text "XBCLK cmp_clk clk_src vstore 0 sg13g2_buf_1\n"
         append text "XDUT vstore 0 sample swap cmp_clk rose comparator\nXLOAD rose_load rose vstore 0 sg13g2_buf_1\n"
-        append text ".tran 1n 3.8u 0 STEP\n.control\nrun\nmeas tran rose_level find v(rose) at=3.75u\n"
-        append text "meas tran node_level find v(vstore) at=3.75u\n.endc\n.end\n"
+        append text ".tran 1n 1.16u 0 STEP\n.control\nrun\nmeas tran rose_level find v(rose) at=1.11u\n"
+        append text "meas tran node_level find v(vstore) at=1.11u\n.endc\n.end\n"
         set output [harvester::run_steps comparator_${swap}_$pass $text {1n 0.5n 2n}]
         if {[value $output rose_level] > [value $output node_level] / 2} {
             set high $step
