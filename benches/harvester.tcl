@@ -425,25 +425,18 @@ proc harvester::rising_edges {t levels supply} {
     return $edges
 }
 
-# Best code at DBM into RLOAD in short front-end runs from 1.0 V. Efficiency
-# has one peak over the codes, so the even codes are run first and then the
-# two odd codes beside the best of them. Returns the best code and a dict of
-# each code run to its first guess of its settled voltage.
+# Best code at DBM into RLOAD in short front-end runs from 1.0 V, by the hill
+# climb of measure::climb_codes with one deck a round. Efficiency has one peak
+# over the codes, so the climb ends at the best code of a full sweep, in at
+# most eight runs (tests/measure.test tries every order of a single peak).
+# Returns the best code and a dict of each code run to its first guess of its
+# settled voltage, which always holds the best code's neighbours.
 proc harvester::sweep_codes {dbm rload} {
     set efficiencies {}
     set guesses {}
-    foreach round {even odd} {
+    set round 0
+    while {[llength [set codes [measure::climb_codes $efficiencies]]] > 0} {
         set cases {}
-        if {$round eq "even"} {
-            set codes {0 2 4 6 8 10 12 14}
-        } else {
-            set codes {}
-            foreach code [list [expr {$best - 1}] [expr {$best + 1}]] {
-                if {$code >= 0 && $code <= 15} {
-                    lappend codes $code
-                }
-            }
-        }
         foreach code $codes {
             lappend cases [list sweep$code $code 1.0]
         }
@@ -454,9 +447,9 @@ proc harvester::sweep_codes {dbm rload} {
             dict set guesses $code [settled_guess $figures $rload]
             puts [format "sweep code %2d: %.2f %%" $code [dict get $figures eff]]
         }
-        set best [lindex [lsort -stride 2 -index 1 -real -decreasing $efficiencies] 0]
+        incr round
     }
-    return [list $best $guesses]
+    return [list [measure::best_code $efficiencies] $guesses]
 }
 
 # ngspice prints "name = value" for print and meas

@@ -97,7 +97,7 @@ foreach corner $corners {
 }
 foreach corner $corners {
     lappend series "$corner, extracted core, 60 ns from 1.0 V" points \
-        [points harvest $corner {^sweep code +(\d+): ([-0-9.]+) %} 8]
+        [points harvest $corner {^sweep code +(\d+): ([-0-9.]+) %} 6]
 }
 plot efficiency_by_code "Efficiency at 0 dBm into 5 kohm against the tuning code" "tuning code" "efficiency (%)" \
     "-0.5:15.5" $series

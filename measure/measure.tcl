@@ -312,3 +312,65 @@ proc measure::best_index {values} {
     numbers $values values
     return [lsearch -exact -real $values [tcl::mathfunc::max {*}$values]]
 }
+
+# Code of the largest value in a dict of code to value, the lower code on a tie
+proc measure::best_code {values} {
+    numbers [dict values $values] values
+    set best ""
+    foreach code [lsort -integer [dict keys $values]] {
+        if {$best eq "" || [dict get $values $code] > [dict get $values $best]} {
+            set best $code
+        }
+    }
+    return $best
+}
+
+# Hill climb over the codes 0 to LAST
+
+# Next round of codes to run, given RESULTS, a dict of each code run so far to
+# its efficiency, or an empty list once the climb is done. The first round is
+# START. Later rounds step 4, then 2, then 1 either side of the best code, but
+# only into the gap between the nearest codes run below and above it, because
+# with one peak over the codes the peak lies inside that gap. After a step
+# finds a better code, the same step is tried again beyond it, and the step
+# halves once both sides are worse. The climb always stops with both
+# neighbours of the best code run, even on a curve with two peaks.
+proc measure::climb_codes {results {start {3 7 11}} {last 15}} {
+    count $last "last code" 1
+    foreach code [concat $start [dict keys $results]] {
+        if {![string is entier -strict $code] || $code < 0 || $code > $last} {
+            error "code must be a whole number from 0 to $last: \"$code\""
+        }
+    }
+    if {[dict size $results] == 0} {
+        if {[llength $start] == 0} {
+            error "no start codes"
+        }
+        return [lsort -integer -unique $start]
+    }
+    set best [best_code $results]
+
+    # Gap around the best code
+    set low -1
+    set high [expr {$last + 1}]
+    foreach code [dict keys $results] {
+        if {$code < $best} {
+            set low [expr {max($low, $code)}]
+        } elseif {$code > $best} {
+            set high [expr {min($high, $code)}]
+        }
+    }
+
+    foreach step {4 2 1} {
+        set codes {}
+        foreach code [list [expr {$best - $step}] [expr {$best + $step}]] {
+            if {$code > $low && $code < $high} {
+                lappend codes $code
+            }
+        }
+        if {[llength $codes] > 0} {
+            return $codes
+        }
+    }
+    return {}
+}

@@ -384,6 +384,152 @@ test best_index-2.2 {non-numeric entry fails} -body {
     measure::best_index {1.0 {}}
 } -returnCodes error -match glob -result {values is not a finite number*}
 
+test best_code-1.1 {largest of two, both orders} -body {
+    list [measure::best_code {4 10.5 9 22.0}] [measure::best_code {4 22.0 9 10.5}]
+} -result {9 4}
+
+test best_code-1.2 {lower code on a tie, in any order} -body {
+    list [measure::best_code {7 1.5 3 1.5 5 0.5}] [measure::best_code {3 1.5 7 1.5}]
+} -result {3 3}
+
+test best_code-2.1 {empty dict fails} -body {
+    measure::best_code {}
+} -returnCodes error -result {values is empty}
+
+test best_code-2.2 {non-numeric value fails} -body {
+    measure::best_code {3 1.0 4 n/a}
+} -returnCodes error -match glob -result {values is not a finite number*}
+
+# Hill climb over the codes
+
+# Climb over EFFICIENCY, a list of values by code from 0. Returns the best
+# code, the codes run in order and the number of rounds; a code asked for
+# twice fails.
+proc climb {efficiency} {
+    set results {}
+    set runs {}
+    set rounds 0
+    while {[llength [set codes [measure::climb_codes $results]]] > 0} {
+        incr rounds
+        foreach code $codes {
+            if {[dict exists $results $code]} {
+                error "code $code asked for twice"
+            }
+            dict set results $code [lindex $efficiency $code]
+            lappend runs $code
+        }
+    }
+    return [list [measure::best_code $results] $runs $rounds]
+}
+
+# Problems with one climb whose best code should be PEAK: an empty list when
+# it ended there with both neighbours run in fewer than ten runs
+proc climb_problems {efficiency peak} {
+    lassign [climb $efficiency] best runs
+    set problems {}
+    if {$best != $peak} {
+        lappend problems "ended at $best"
+    }
+    foreach code [list [expr {$peak - 1}] [expr {$peak + 1}]] {
+        if {$code >= 0 && $code < [llength $efficiency] && $code ni $runs} {
+            lappend problems "neighbour $code not run"
+        }
+    }
+    if {[llength $runs] >= 10} {
+        lappend problems "[llength $runs] runs"
+    }
+    if {[llength $problems] > 0} {
+        return [list "peak $peak at {$efficiency}: [join $problems {, }]"]
+    }
+    return {}
+}
+
+# Single peak at PEAK falling by LEFT a code below it and RIGHT a code above
+proc peak {peak left right} {
+    set efficiency {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend efficiency [expr {20.0 - ($code < $peak ? $left * ($peak - $code) : $right * ($code - $peak))}]
+    }
+    return $efficiency
+}
+
+test climb_codes-1.1 {first round is the start codes} -body {
+    list [measure::climb_codes {}] [measure::climb_codes {} {9 2 9}]
+} -result {{3 7 11} {2 9}}
+
+test climb_codes-1.2 {single peak at every code, even and lopsided} -body {
+    set problems {}
+    for {set peak 0} {$peak < 16} {incr peak} {
+        foreach {left right} {1.0 1.0 0.2 3.0 3.0 0.2 0.05 0.07} {
+            lappend problems {*}[climb_problems [peak $peak $left $right] $peak]
+        }
+    }
+    set problems
+} -result {}
+
+test climb_codes-1.3 {peak at the bank's ends, rising or falling over every code} -body {
+    set rising [peak 15 1.0 1.0]
+    set falling [lreverse $rising]
+    list [lindex [climb $rising] 0] [lindex [climb $falling] 0] \
+        {*}[climb_problems $rising 15] {*}[climb_problems $falling 0]
+} -result {15 0}
+
+test climb_codes-1.4 {every order of the values of a single peak} -body {
+    # The climb sees only comparisons, so these 2^15 orders cover every single
+    # peak over 16 codes. Bit k of MASK says whether the k-th smallest value
+    # goes to the next code up from 0 or the next code down from 15.
+    set problems {}
+    set worst 0
+    for {set mask 0} {$mask < 1 << 15} {incr mask} {
+        set efficiency [lrepeat 16 15]
+        set low 0
+        set high 15
+        for {set bit 0} {$bit < 15} {incr bit} {
+            if {$mask >> $bit & 1} {
+                lset efficiency $low $bit
+                incr low
+            } else {
+                lset efficiency $high $bit
+                incr high -1
+            }
+        }
+        lappend problems {*}[climb_problems $efficiency $low]
+        set worst [expr {max($worst, [llength [lindex [climb $efficiency] 1]])}]
+    }
+    list [lrange $problems 0 4] $worst
+} -result {{} 8}
+
+test climb_codes-1.5 {top two values on neighbouring codes, both orders} -body {
+    set problems {}
+    for {set code 0} {$code < 15} {incr code} {
+        set efficiency [peak $code 1.0 1.0]
+        lset efficiency [expr {$code + 1}] 19.99
+        lappend problems {*}[climb_problems $efficiency $code]
+        lset efficiency $code 19.99
+        lset efficiency [expr {$code + 1}] 20.0
+        lappend problems {*}[climb_problems $efficiency [expr {$code + 1}]]
+    }
+    set problems
+} -result {}
+
+test climb_codes-1.6 {two peaks: ends at one with both neighbours run} -body {
+    set efficiency {1 5 2 1 1 1 1 1 1 1 1 1 2 6 2 1}
+    lassign [climb $efficiency] best runs
+    list $best [expr {[expr {$best - 1}] in $runs && [expr {$best + 1}] in $runs}]
+} -result {1 1}
+
+test climb_codes-2.1 {code outside the bank fails} -body {
+    measure::climb_codes {3 1.0 16 2.0}
+} -returnCodes error -result {code must be a whole number from 0 to 15: "16"}
+
+test climb_codes-2.2 {non-numeric efficiency fails} -body {
+    measure::climb_codes {3 1.0 7 {}}
+} -returnCodes error -match glob -result {values is not a finite number*}
+
+test climb_codes-2.3 {start code outside the bank fails} -body {
+    measure::climb_codes {} {-1 7}
+} -returnCodes error -result {code must be a whole number from 0 to 15: "-1"}
+
 test package-1.1 {package version} -body {
     package present boxtide::measure
 } -result 1.0
