@@ -37,7 +37,7 @@ flow:
 
 # Runs outside CI, each rewriting its record in doc/. The record is written
 # even when a run fails, and the target then fails.
-CROSSING_BENCHES := coil harvest reference detector quiescent comparator calibration
+CROSSING_BENCHES := coil harvest reference detector quiescent comparator hold calibration
 CROSSING_CORNERS := ff_hot_low ff_wcs_hot ss_bcs_cold
 COLDSTART_CORNERS := tt
 

@@ -1,4 +1,4 @@
-Comparator offset, swapped offset and hold droop
+Comparator offset and swapped offset
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Offset: sample VSTORE at vdd, step it by {step}, fire once and read ROSE.
@@ -30,20 +30,9 @@ xbclk cmp_clk clk_in vstore 0 sg13g2_buf_1
 xdut vstore 0 sample swap cmp_clk rose comparator
 xload rose_load rose vstore 0 sg13g2_buf_1
 
-* Droop: sample at vdd, then hold 2 s with VSTORE 4.5 mV higher (the step
-* between neighbouring codes), CMP_CLK idle. Simulated in full, not extrapolated.
-vhold hold_src 0 pwl(0 {vdd} 3u {vdd} 3.1u {vdd+4.5m})
-rhold hold_src vhold 100
-chold vhold 0 1n
-vholdsample hold_sample_src 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
-rholdsample hold_sample_src hold_sample_in 1k
-choldsample hold_sample_in 0 20f
-xbholdsample hold_sample hold_sample_in vhold 0 sg13g2_buf_1
-xdroop vhold 0 hold_sample 0 0 droop_rose comparator
-
 .control
 set num_threads=1
-save v(vstore) v(rose) v(xdroop.hold)
+save v(vstore) v(rose)
 
 * A 1 ns step at most: with 20 ns ngspice stopped at some firings with
 * "timestep too small", or misread them.
@@ -100,11 +89,5 @@ if $range_ok eq 1
   print offset_mv offset_swapped_mv
 end
 
-* droop over 2 s
-tran 10m 2.0035
-meas tran vheld find v(xdroop.hold) at=3.5u
-meas tran vheld_end find v(xdroop.hold) at=2.0035
-let droop_mv = 1000*(vheld_end - vheld)
-print droop_mv
 .endc
 .end

@@ -13,6 +13,7 @@ set blocks {
     detector    detector
     quiescent   {reference and detector}
     comparator  comparator
+    hold        {comparator hold}
     calibration calibration
 }
 
