@@ -358,8 +358,11 @@ proc harvester::whole_circuit_runs {deck cases args} {
 # common mode, and VMID with it, within a nanosecond.
 #
 # A code is accepted once its drift would move VMID by less than 5 mV in a
-# microsecond, or once the charge that C_mid still takes is at most 5% of the
-# net current into the 1 nF over the same window. Stage 1 feeds C_mid and
+# microsecond, over the last 600 cycles or from the pass's start to its end
+# (each start from an operating point adds a small transient that decays
+# within the pass and can mask a VMID already at balance), or once the
+# charge that C_mid still takes is at most 5% of the net current into the
+# 1 nF over the last 600 cycles. Stage 1 feeds C_mid and
 # stage 2 draws from it, so at balance the current that stage 2 passes to
 # VSTORE lies between the two, and the settled current differs from the
 # measured one by no more than C_mid times the drift. A latched stage-2 pair
@@ -370,7 +373,7 @@ proc harvester::whole_circuit_runs {deck cases args} {
 # pass: start and end VMID (V), drift (V/s), bound (C_mid times drift on the
 # 1 nF, mV/us), settled, and the table of that front-end run of STOP saved
 # over its last 602 cycles.
-proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 3}} {
+proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 2}} {
     variable f0
     variable cstore
     variable cmid
@@ -397,7 +400,9 @@ proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 3}} {
             set drift [expr {($last - $first) / ($end - $start - $cycle)}]
             set net [measure::mean $t [column $table i(vistore)] $start $end]
             set bound [expr {$cmid * abs($drift) / $cstore * 1e-3}]
-            set settled [expr {abs($drift) * 1e-6 < 0.005 || $cmid * abs($drift) <= 0.05 * abs($net)}]
+            set whole [expr {($last - $vmid) / $stop}]
+            set settled [expr {abs($drift) * 1e-6 < 0.005 || abs($whole) * 1e-6 < 0.005
+                || $cmid * abs($drift) <= 0.05 * abs($net)}]
             puts [format "settle code %2d pass %d: VMID %.4f V from %.4f V, drift %+.3f mV/us, bound %.4f mV/us, net %+.4f mV/us" \
                 $code $pass $last $vmid [expr {$drift * 1e-3}] $bound [expr {$net / $cstore * 1e-3}]]
             dict set results $code [dict create start $vmid end $last drift $drift bound $bound \
