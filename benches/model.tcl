@@ -100,8 +100,8 @@ proc model::rectifier_control {prefix item} {
 # common mode free. Returns, for each point, the fundamental admittance in
 # excess of the same part's small-signal one, the DC current into VSTORE and
 # VMID. VMID sits on 1.35 pF fed by nanoamps at small amplitudes, so each
-# point is settled as in the sensitivity bench: short passes whose start
-# follows the secant of VMID's drift to zero.
+# point is settled in short passes whose start follows the secant of VMID's
+# drift to zero.
 proc model::rectifier {} {
     variable rect_amplitudes
     variable rect_nodes
@@ -109,7 +109,7 @@ proc model::rectifier {} {
     lassign [rectifier_part] instance prefix
     set f0 $harvester::f0
     set omega [expr {2 * acos(-1) * $f0}]
-    set stop 120e-9
+    set stop 100e-9
     set cycles 300
     set cycle [expr {1.0 / $f0}]
 

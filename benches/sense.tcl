@@ -15,7 +15,7 @@ set cases {}
 for {set code 0} {$code < 16} {incr code} {
     lappend cases [list sweep$code $code $vstart $vmid_guess]
 }
-set tables [harvester::front_end_runs sweep $cases $dbm $rload 60e-9]
+set tables [harvester::front_end_runs sweep $cases $dbm $rload 40e-9]
 set rises {}
 for {set code 0} {$code < 16} {incr code} {
     set figures [harvester::figures [dict get $tables sweep$code] $dbm $rload]

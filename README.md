@@ -107,13 +107,14 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | Bench | Runs | Figures |
 |---|---|---|
 | coil | AC of the transformer, each winding driven with the other open | largest Q at 5.8 GHz, lower self-resonance over 5.8 GHz |
-| harvest | front end (extracted core) at 0 dBm behind 50 ohm into 1 nF and 5 kohm, the even codes and then the two odd codes beside the best of them for 60 ns each, then the best code and its neighbours for 300 ns from their settled node | worst efficiency of the three, return loss at the best code, best code |
-| sense | front end at -12 dBm into 1 Mohm, node at 1.0 V, every code for 60 ns, VMID settled at the best code and its neighbours in 300 ns passes, each started where the last two passes' drift extrapolates to zero, the front end alone for 300 ns at those codes, then the whole circuit at the best code, whose extra draw over the front end alone is applied to the neighbours | worst net current into the 1 nF over the last 100 cycles over 1 nF, less the logic leakage from an idle transient of the mapped kit-cell netlist at the corner, best code |
+| harvest | front end (extracted core) at 0 dBm behind 50 ohm into 1 nF and 5 kohm, a hill climb over the codes in 60 ns runs from 1.0 V (codes 3, 7 and 11, then steps of 4, 2 and 1 toward the better side, seven or eight runs), then the best code and its neighbours for 300 ns from their settled node | worst efficiency of the three, return loss at the best code, best code |
+| sense | front end at -12 dBm into 1 Mohm, node at 1.0 V, every code for 40 ns; VMID at the best code and its neighbours in up to two 300 ns passes from an operating point, a code taken once VMID moves less than 5 mV in a microsecond or the charge that its own capacitance still takes is at most 5% of the node's net current, otherwise taken from the last pass with that bound printed; the last pass stands as the front end alone; then the whole circuit at the best code, whose extra draw over the front end alone is applied to the neighbours | worst net current into the 1 nF over the last 100 cycles over 1 nF, less the logic leakage from an idle transient of the mapped kit-cell netlist at the corner, best code, largest VMID bound |
 | top | the harvest code search and settle at the best code, then the whole circuit released by initial conditions with the code on CODE_IN and CLK at 10 MHz | efficiency over 200 ns to 300 ns from the load behind the switch and the 1 nF's change of energy, READY, switch drop |
 | detector | trim search at 25 C, slow ramps at the corner's temperature, a 0.2 V/us cold start from 0 V | rising threshold (trimmed and untrimmed), hysteresis, VSTORE at BIASOK and at release, release delay after the threshold |
 | reference | a 1 us edge and a 1 ms ramp of VSTORE through 1 kohm | start-up, the worse of the edge (from its start) and the ramp (from its end, as the reference runs before the ramp ends) |
 | quiescent | reference and detector idle at the corner's supply, and a second copy at 1.0 V | mean supply current over 150 us to 200 us of a transient, and the draw at 1.0 V |
-| comparator | the comparator alone, bisecting VSTORE steps after a sample, and a 2 s hold | offset in each SWAP state, droop of the held sample |
+| comparator | the comparator alone, bisecting VSTORE steps after a sample, with mismatch at tt | offset in each SWAP state |
+| hold | the comparator sampling at the corner's supply, then holding for 2 s with the node 4.5 mV higher | droop of the held sample |
 | calibration | logic through `d_cosim` driving the comparator, CLK at 10 MHz, a tie at the 32-cycle dwell, then VSTORE rising at c+1 and falling at c-1 | first code, tie, both dwells, both pairs, step |
 | model | block runs on the extracted core at the corner (the bank's admittance per code, the rectifier over amplitude and VSTORE), the transformer's values, the detector, the comparator's firing thresholds and the IP's own draw, written to a table file; then the calibration RTL on the model in Icarus from release to DONE at 0 dBm into 5 kohm and -12 dBm into 1 Mohm, LP and LS at 0.92, 1 and 1.08, CLK at 32.768 kHz and 10 MHz; then the model against the front end on transistors at 0 dBm at the best code and two either side, nominal and with LP and LS 8% up | codes from the swept best, lowest node against the falling threshold, step table, efficiency against source power, model against transistors in points |
 | logic | reset test on the RTL and on the mapped kit cells; the search on the harvester model (plant table `tests/cases/plant_tt.txt`) from release at 32.768 kHz and 10 MHz with LP and LS at 0.92, 1 and 1.08, a brown-out that stops CLK, a stored code with BIASOK low, and a long dwell at -12 dBm into 1 Mohm | unknown outputs, failed checks |
