@@ -230,8 +230,26 @@ proc harvester::settled_guess {figures rload} {
 }
 
 # Start each code within 1% of its settled voltage; CODES is a dict of code
-# to first guess. Three corrections at most.
-proc harvester::settle {deck codes dbm rload stop} {
+# to first guess. Three corrections at most. With LEAD, that code is settled
+# first and the others' guesses are scaled by the ratio of its settled node
+# to its own first guess: a 60 ns search run reads every neighbour's net
+# current short by about as much, since VMID and the stage-2 inputs are still
+# charging.
+proc harvester::settle {deck codes dbm rload stop {lead ""}} {
+    if {$lead ne "" && [dict exists $codes $lead] && [dict size $codes] > 1} {
+        set guess [dict get $codes $lead]
+        set first [settle_codes ${deck}_lead [dict create $lead $guess] $dbm $rload $stop]
+        set ratio [expr {[dict get $first $lead vnext] / $guess}]
+        set others {}
+        dict for {code vstart} [dict remove $codes $lead] {
+            dict set others $code [expr {$vstart * $ratio}]
+        }
+        return [dict merge $first [settle_codes $deck $others $dbm $rload $stop]]
+    }
+    return [settle_codes $deck $codes $dbm $rload $stop]
+}
+
+proc harvester::settle_codes {deck codes dbm rload stop} {
     set results {}
     set previous {}
     for {set pass 0} {$pass < 4 && [dict size $codes] > 0} {incr pass} {
@@ -252,6 +270,7 @@ proc harvester::settle {deck codes dbm rload stop} {
             }
             if {abs($vnext - $vstart) < 0.01 * $vstart} {
                 dict set figures vstart $vstart
+                dict set figures vnext $vnext
                 dict set results $code $figures
                 dict unset codes $code
             } else {
