@@ -181,5 +181,5 @@ The first whole circuit was read as netlists and benches and probed with a few e
    * - R11
      - ``sense`` would break the 30 minute CI once the core is extracted.
      - serious
-     - ``sense`` runs the whole circuit once, at the best code, and applies its extra draw over the front end alone to the neighbours.
-     - the sign-off wall time that ``.ci/run`` prints
+     - ``sense`` runs the whole circuit once, at the best code, and applies its extra draw over the front end alone to the neighbours. Its VMID passes start from an operating point, two at most, and the last pass of each code is its front-end run alone. The other long benches were cut too (``doc/design_notes.md``, "Sign-off over its CPU budget").
+     - the sign-off wall time and CPU time that ``.ci/run`` prints
