@@ -107,7 +107,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | Bench | Runs | Figures |
 |---|---|---|
 | coil | AC of the transformer, each winding driven with the other open | largest Q at 5.8 GHz, lower self-resonance over 5.8 GHz |
-| harvest | front end (extracted core) at 0 dBm behind 50 ohm into 1 nF and 5 kohm, a hill climb over the codes in 60 ns runs from 1.0 V (codes 3, 7 and 11, then steps of 4, 2 and 1 toward the better side, seven or eight runs), then the best code and its neighbours for 300 ns from their settled node | worst efficiency of the three, return loss at the best code, best code |
+| harvest | front end (extracted core) at 0 dBm behind 50 ohm into 1 nF and 5 kohm, a hill climb over the codes in 60 ns runs from 1.0 V (codes 3, 7 and 11, then steps of 4, 2 and 1 toward the better side, seven or eight runs), then the best code and its neighbours for 300 ns from their settled node, the best code first so that its correction sets the neighbours' first guesses | worst efficiency of the three, return loss at the best code, best code |
 | sense | front end at -12 dBm into 1 Mohm, node at 1.0 V, every code for 40 ns; VMID at the best code and its neighbours in up to two 300 ns passes from an operating point, a code taken once VMID moves less than 5 mV in a microsecond or the charge that its own capacitance still takes is at most 5% of the node's net current, otherwise taken from the last pass with that bound printed; the last pass stands as the front end alone; then the whole circuit at the best code, whose extra draw over the front end alone is applied to the neighbours | worst net current into the 1 nF over the last 100 cycles over 1 nF, less the logic leakage from an idle transient of the mapped kit-cell netlist at the corner, best code, largest VMID bound |
 | top | the harvest code search and settle at the best code, then the whole circuit released by initial conditions with the code on CODE_IN and CLK at 10 MHz | efficiency over 200 ns to 300 ns from the load behind the switch and the 1 nF's change of energy, READY, switch drop |
 | detector | trim search at 25 C, slow ramps at the corner's temperature, a 0.2 V/us cold start from 0 V | rising threshold (trimmed and untrimmed), hysteresis, VSTORE at BIASOK and at release, release delay after the threshold |

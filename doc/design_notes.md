@@ -222,3 +222,16 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 
 **Bank-bit fault with no passing search row.** The planted fault swaps the capacitors of bank bits 1 and 2 (`tests/faults/bank_bits_swapped.patch`, in the layout and the schematic alike), so the capacitance falls from code 3 to code 4. On the model at tt it moves the search. With LP and LS 8% up the swept best code goes from 4 to 2 and the search lands at 5, so `search_error_0dbm_codes` goes from 1 to 3 (`signoff sim signoff/boxtide.toml model --corner tt --samples 0`, on a patched copy and on the tree). The sign-off's fault check needs a row that passes without the fault, and `search` fails at -12 dBm at every corner while `search_0dbm` fails at ff_hot. The `bank` bench now prints the core's capacitance at every code from an AC run of the extracted core, and the project row `bank_monotonic` holds its smallest step above 0 fF. Clean, the smallest step is 3.05 fF at tt, 3.49 fF at ss_cold and 2.62 fF at ff_hot. With the fault it reads -11.42 fF at tt (`signoff sim signoff/boxtide.toml bank --corner tt`), and the bench takes seconds where the model bench takes minutes.
 
+
+## Sign-off time
+
+**Sign-off over its CPU budget.** A sign-off of both configurations on 8 cores took 232 CPU-minutes and 1890 s of wall time (`boxtide` 12,592 s of CPU, `harvester_core` 1,320 s), against 180 CPU-minutes. Every command bench ran up to three ngspice processes at once on the one core that the sign-off's scheduler gives it, so about 24 processes shared 8 cores and the wall time hid the CPU. By bench, the ngspice runs took 3,699 s in `model`, 3,609 s in `sense`, 1,445 s in `top`, 1,279 s in each configuration's `harvest` and 1,199 s in `comparator`. The changes below keep what each bench measures, and each was checked against that run's figures with `signoff sim signoff/boxtide.toml BENCH` at the corners named.
+
+- Each bench now runs its decks one after another on its own core.
+- The comparator's firing runs lasted 3.8 us, most of it idle. The operating point already holds the sample, so SAMPLE opens at 20 ns and CMP_CLK fires 710 ns after the node step (seven time constants of 100 ohm on 1 nF), 1.16 us a run. The offsets moved by at most one bisection step (0.015 mV) at tt and its samples and at ss_cold. At ff_hot the nominal offset moved by three steps (-0.066 mV to -0.022 mV), because the sample is now held 0.84 us before the firing instead of 1.5 us and HOLD droops at about 50 nV/ns there. The model's firing thresholds did not move at any corner or sample. The hold test had shared every firing run as a second comparator, so it is now a deck of its own (`benches/hold.sp`). Alone it reads -5.31 mV at tt against -6.20 mV inside the old deck, and -158 mV and +2.0 mV at ss_cold and ff_hot as before. These figures are below what the solver resolves at its default ABSTOL, so they are listed, not trusted.
+- The 0 dBm code search is a hill climb from codes 3, 7 and 11 in steps of 4, 2 and 1 (`measure::climb_codes`, with tcltest cases over every single-peaked curve), seven or eight runs in place of ten. It found the same best codes and figures at every corner.
+- `harvest` settles the best code first and scales its neighbours' first guesses by what it found, since the short search runs read every neighbour's net current low by about the same share. At tt this saved one 300 ns run and at ss_cold two. The efficiency moved within the 1% start band: 20.70% at tt (20.80% before), 21.92% at ss_cold (21.81%) and 17.79% at ff_hot (17.82%).
+- `sense` settles VMID in at most two 300 ns passes from an operating point, and the last pass of each code is its run of the front end alone, in place of three UIC passes, two 1.5 us passes and a separate run. Its -12 dBm sweep runs 40 ns a code, which found code 15 at every corner as 60 ns runs did. A code counts as settled once VMID moves less than 5 mV in a microsecond over the last 600 cycles or over the whole pass, or once the charge that VMID's own 2 pF still takes is at most 5% of the node's net current. Otherwise the figure is taken from the last pass with that charge printed as a bound. The bench now gives a figure at tt too: -1.167 mV/us, with ss_cold at -1.085 mV/us and ff_hot at -2.421 mV/us, and bounds of at most 0.263 mV/us. Passes of 200 ns were tried and cut about 100 s a corner, but the bound grew to 0.46 mV/us at tt, so the passes stay at 300 ns.
+- The model's rectifier points run 100 ns in place of 120 ns, and a point stops once a pass ends within 1 mV of where the pass before it ended. Only the unsettled points at 0.5 V of amplitude moved. At 80 ns the agreement did not move either, but three more points stayed unsettled at tt, so 100 ns stays. The agreement runs were tried at 100 ns from the old start, with VMID at half the node. That lowered the transistors' efficiency by up to 0.12 points at ss_cold and took the agreement there from 2.968 to 2.998 points, so that change was dropped.
+- Two more cuts were tried and dropped. The 0 dBm search in 40 ns runs found the same best codes and saved about 50 s at ss_cold and ff_hot, but its poorer guesses cost two more 300 ns runs at tt. The agreement runs at 100 ns started with VMID where the rectifier table puts it at the model's amplitude read the same as from half the node (20.82% against 20.81% at ss_cold, code 8), so the shortfall against 150 ns is not VMID's.
+- The idle logic transient takes steps of up to 200 ns in place of 50 ns. Both gave 25.16 nA at tt (the model bench's tt idle deck, run both ways outside the benches), in three quarters of the time.
