@@ -115,7 +115,7 @@ set series {}
 foreach corner $corners {
     lappend series $corner linespoints [points sense $corner {^sweep code +(\d+): ([-+0-9.]+) mV/us} 16]
 }
-plot rise_by_code "Node rise at -12 dBm into 1 Mohm from 1.0 V, extracted core, 60 ns runs" "tuning code" \
+plot rise_by_code "Node rise at -12 dBm into 1 Mohm from 1.0 V, extracted core, 40 ns runs" "tuning code" \
     "node rise (mV/us)" "-0.5:15.5" $series
 
 # Detector thresholds after trim at each corner

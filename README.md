@@ -18,12 +18,13 @@ Boxtide is a 5.8 GHz RF energy-harvesting front end on IHP SG13G2. It takes the 
 
 ## Results
 
-Every figure below comes from one sign-off run on this tree on 2026-12-22 (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/boxtide.toml` and `signoff run signoff/harvester_core.toml` side by side, 2017 s of sign-off on 8 cores), except where a paragraph names another run. `harvester_core` ends SIGNOFF PASS and `boxtide` SIGNOFF OPEN. The From column says what was simulated: "extracted core" for benches that simulate the drawn harvester core as Magic extracted it (with the transformer model and the other blocks as schematic transistors), "schematic" for schematic transistors, "model" for the harvester model with tables from block runs on the extracted core, and the logic's own views. The tables were made by `doc/results.tcl` from each run's `spec/values.csv`; `doc/datasheet.md` gives them by view.
+Every figure below comes from one sign-off run on this tree on 2026-12-23 (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/boxtide.toml` and `signoff run signoff/harvester_core.toml` side by side, 1519 s of sign-off on 8 cores and 171 CPU-minutes), except where a paragraph names another run. `harvester_core` ends SIGNOFF PASS and `boxtide` SIGNOFF OPEN. The From column says what was simulated: "extracted core" for benches that simulate the drawn harvester core as Magic extracted it (with the transformer model and the other blocks as schematic transistors), "schematic" for schematic transistors, "model" for the harvester model with tables from block runs on the extracted core, and the logic's own views. The tables were made by `doc/results.tcl` from each run's `spec/values.csv`; `doc/datasheet.md` gives them by view.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
-| efficiency | >= 15 | 20.8 | 21.81 | 17.82 | - | % | extracted core |
-| efficiency_stretch | >= 25, (stretch) | 20.8 | - | - | - | % | extracted core |
+| sensitivity | >= 0 | -1.167 | -1.085 | -2.421 | - | mV/us | extracted core |
+| efficiency | >= 15 | 20.7 | 21.92 | 17.79 | - | % | extracted core |
+| efficiency_stretch | >= 25, (stretch) | 20.7 | - | - | - | % | extracted core |
 | return_loss | >= 10 | 13.15 | - | - | - | dB | extracted core |
 | coil_q | <= 12 | 9.101 | 9.99 | 7.844 | - |  | schematic |
 | coil_srf | >= 1.5 | 2.139 | 2.139 | 2.138 | - |  | schematic |
@@ -44,14 +45,15 @@ Every figure below comes from one sign-off run on this tree on 2026-12-22 (`.ci/
 | logic_hold_slack | >= 0 | 0.18 | - | - | - | ns | routed logic |
 | logic_route | <= 0 | 0 | - | - | - |  | routed logic |
 | best_code_0dbm | >= 2, <= 13 | 7 | 5 | 9 | - |  | extracted core |
+| best_code_12dbm | >= 2, <= 13 | 15 | 15 | 15 | - |  | extracted core |
 | bank_monotonic | >= 0 | 3.049 | 3.487 | 2.621 | - | fF | extracted core |
 | search_0dbm | <= 1 | 1 | 1 | 16 | - |  | model, tables from the extracted core |
 | cold_start_bias | <= 0.9 | 1.249 | 1.296 | 0.6824 | - | V | schematic |
 | cold_start_release | <= 1.3 | 1.251 | 1.298 | 1.246 | - | V | schematic |
 | cold_start_release_delay | <= 1 | 2.4 | 6.968 | 2.252 | - | us | schematic |
-| comparator_offset | >= -1, <= 1 | - | - | - | 0.02197 to 1.077 (3) | mV | schematic |
-| comparator_offset_swapped | >= -1, <= 1 | - | - | - | -0.6079 to 1.604 (3) | mV | schematic |
-| hold_droop | >= -1, <= 1 | -6.202 | -158 | 1.978 | - | mV | schematic |
+| comparator_offset | >= -1, <= 1 | - | - | - | 0.03662 to 1.091 (3) | mV | schematic |
+| comparator_offset_swapped | >= -1, <= 1 | - | - | - | -0.6079 to 1.619 (3) | mV | schematic |
+| hold_droop | >= -1, <= 1 | -5.306 | -158.1 | 1.978 | - | mV | schematic |
 | calibration_code | >= 7, <= 7 | 7 | - | - | - |  | schematic |
 | calibration_tie | >= 1 | 1 | - | - | - |  | schematic |
 | calibration_dwell_low | >= 63.5, <= 64.5 | 64 | - | - | - | cycles | schematic |
@@ -60,17 +62,17 @@ Every figure below comes from one sign-off run on this tree on 2026-12-22 (`.ci/
 | calibration_fell | <= 0 | 0 | - | - | - |  | schematic |
 | calibration_step | >= 8, <= 8 | 8 | - | - | - |  | schematic |
 
-Rows that gave no value in that run are not in the table. `sensitivity` and `best_code_12dbm` stopped at tt, where VMID does not settle at code 14 within the bench's passes; at ss_cold and ff_hot they read -1.10 mV/us and -2.42 mV/us with best code 15, and the ss_cold figure is taken at a VMID that the passes' UIC start leaves (`doc/design_notes.md`). `search_mismatch` reads 16 codes off in all three samples, since the -12 dBm runs end in a brown-out.
+`sensitivity` and `best_code_12dbm` are out of reach (the locked row records three attempts) and are printed with their best figures. At tt and ss_cold, and at ff_hot for code 15, VMID still drifts after the `sense` bench's two passes, because the stage-2 pair sits latched, so the figure is taken from the last pass with the bound on what VMID's drift can still move printed beside it (at most 0.263 mV/us, far less than the node's fall). `search_mismatch` reads 16 codes off in all three samples, since the -12 dBm runs end in a brown-out.
 
 The drawn core on its own (`signoff/harvester_core.toml`, kind analog) passes the kit's DRC with no error, matches its schematic in LVS, fails LVS as it must with the planted dropped via, and delivers the efficiency below extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
-| efficiency | >= 15 | 20.8 | 21.81 | 17.82 | - | % | extracted core |
+| efficiency | >= 15 | 20.7 | 21.92 | 17.79 | - | % | extracted core |
 
-The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 21.0% at tt into 5 kohm behind the load switch, with READY held. The harvester model agrees with the front end on transistors within 2.4, 3.0 and 1.3 points at tt, ss_cold and ff_hot, always on the optimistic side. On the model the search lands within one code of the swept best at 0 dBm at tt and ss_cold; at ff_hot with LP and LS 8% down and CLK at 32.768 kHz its first probe below the reset code drops the node through the falling threshold and release repeats. At -12 dBm the node falls at every code, so no search can finish there. `make calibrate` closed the loop once on transistors: released at the reset code at tt with CLK at 10 MHz, the whole circuit with the core extracted went through the first comparison pair, and both firings found c-1 better, as the swept best code 7 says (`doc/calibrate.md`, made before the comparator change below).
+The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 21.0% at tt into 5 kohm behind the load switch, with READY held. The harvester model agrees with the front end on transistors within 2.39, 2.97 and 1.31 points at tt, ss_cold and ff_hot, always on the optimistic side. On the model the search lands within one code of the swept best at 0 dBm at tt and ss_cold; at ff_hot with LP and LS 8% down and CLK at 32.768 kHz its first probe below the reset code drops the node through the falling threshold and release repeats. At -12 dBm the node falls at every code, so no search can finish there. `make calibrate` closed the loop once on transistors: released at the reset code at tt with CLK at 10 MHz, the whole circuit with the core extracted went through the first comparison pair, and both firings found c-1 better, as the swept best code 7 says (`doc/calibrate.md`, made before the comparator change below).
 
-Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12 dBm best code (an honest coil of Q 11.8 gives about 0.45 V of swing at -12 dBm, from which two stages cannot hold 1.0 V), the search at -12 dBm and at ff_hot with LP and LS 8% down, the comparator's offset (1.6 mV at most with mismatch, down from 11 mV, against 1 mV) and droop, the cold start (BIASOK at 1.25 V to 1.30 V, release 2.3 us to 7.0 us after the threshold), the sign-off's time and the calibrate record, which predates the comparator change. The planted bank-bit fault is caught by the project row `bank_monotonic`, not by `search`, which fails without it.
+Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12 dBm best code (an honest coil of Q 11.8 gives about 0.45 V of swing at -12 dBm, from which two stages cannot hold 1.0 V), the search at -12 dBm and at ff_hot with LP and LS 8% down, the comparator's offset (1.6 mV at most with mismatch, down from 11 mV, against 1 mV) and droop, the cold start (BIASOK at 1.25 V to 1.30 V, release 2.3 us to 7.0 us after the threshold) and the calibrate record, which predates the comparator change. The planted bank-bit fault is caught by the project row `bank_monotonic`, not by `search`, which fails without it.
 
 ![Efficiency against code](doc/efficiency_by_code.png)
 
@@ -78,7 +80,7 @@ Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12
 
 ![Harvester core layout](doc/layout.png)
 
-The plots were made by `doc/plots.tcl` from the same run: the model's settled efficiency against code with the extracted core's 60 ns search points, and the extracted core's 60 ns sweep at -12 dBm. The layout picture comes from `doc/layout_png.py`. `doc/datasheet.md` has the rest of the curves.
+The plots were made by `doc/plots.tcl` from the same run: the model's settled efficiency against code with the extracted core's 60 ns search points, and the extracted core's 40 ns sweep at -12 dBm. The layout picture comes from `doc/layout_png.py`. `doc/datasheet.md` has the rest of the curves.
 
 ## Use
 

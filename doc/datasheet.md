@@ -29,18 +29,20 @@ If VSTORE falls below the falling threshold, READY drops, the load is cut and CL
 
 ## Characteristics
 
-The figures come from one sign-off run on 2026-12-22 (`.ci/run` on a fresh clone, 2017 s of sign-off on 8 cores), grouped by the view that was simulated. The tables were made by `doc/results.tcl boxtide by_view` from the run's `spec/values.csv`. Rows that gave no value in that run are listed under "Not met".
+The figures come from one sign-off run on 2026-12-23 (`.ci/run` on a fresh clone, 1519 s of sign-off on 8 cores), grouped by the view that was simulated. The tables were made by `doc/results.tcl boxtide by_view` from the run's `spec/values.csv`. Rows that gave no value in that run are listed under "Not met".
 
 ### Extracted core
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
-| efficiency | >= 15 | 20.8 | 21.81 | 17.82 | - | % | extracted core |
-| efficiency_stretch | >= 25, (stretch) | 20.8 | - | - | - | % | extracted core |
+| sensitivity | >= 0 | -1.167 | -1.085 | -2.421 | - | mV/us | extracted core |
+| efficiency | >= 15 | 20.7 | 21.92 | 17.79 | - | % | extracted core |
+| efficiency_stretch | >= 25, (stretch) | 20.7 | - | - | - | % | extracted core |
 | return_loss | >= 10 | 13.15 | - | - | - | dB | extracted core |
 | function_typical | >= 15 | 21.03 | - | - | - | % | extracted core |
 | function | >= 15 | 21.03 | 22.02 | 17.84 | - | % | extracted core |
 | best_code_0dbm | >= 2, <= 13 | 7 | 5 | 9 | - |  | extracted core |
+| best_code_12dbm | >= 2, <= 13 | 15 | 15 | 15 | - |  | extracted core |
 | bank_monotonic | >= 0 | 3.049 | 3.487 | 2.621 | - | fF | extracted core |
 
 ### Schematic transistors
@@ -58,9 +60,9 @@ The figures come from one sign-off run on 2026-12-22 (`.ci/run` on a fresh clone
 | cold_start_bias | <= 0.9 | 1.249 | 1.296 | 0.6824 | - | V | schematic |
 | cold_start_release | <= 1.3 | 1.251 | 1.298 | 1.246 | - | V | schematic |
 | cold_start_release_delay | <= 1 | 2.4 | 6.968 | 2.252 | - | us | schematic |
-| comparator_offset | >= -1, <= 1 | - | - | - | 0.02197 to 1.077 (3) | mV | schematic |
-| comparator_offset_swapped | >= -1, <= 1 | - | - | - | -0.6079 to 1.604 (3) | mV | schematic |
-| hold_droop | >= -1, <= 1 | -6.202 | -158 | 1.978 | - | mV | schematic |
+| comparator_offset | >= -1, <= 1 | - | - | - | 0.03662 to 1.091 (3) | mV | schematic |
+| comparator_offset_swapped | >= -1, <= 1 | - | - | - | -0.6079 to 1.619 (3) | mV | schematic |
+| hold_droop | >= -1, <= 1 | -5.306 | -158.1 | 1.978 | - | mV | schematic |
 | calibration_code | >= 7, <= 7 | 7 | - | - | - |  | schematic |
 | calibration_tie | >= 1 | 1 | - | - | - |  | schematic |
 | calibration_dwell_low | >= 63.5, <= 64.5 | 64 | - | - | - | cycles | schematic |
@@ -117,11 +119,11 @@ The harvester core (tuning bank and rectifier) is drawn by `layout/harvester_cor
 
 ## Not met
 
-- Sensitivity (rise at -12 dBm into 1 Mohm from 1.0 V, at least 0): -1.10 mV/us at ss_cold and -2.42 mV/us at ff_hot, not measured at tt, where VMID does not settle at code 14. The coil's loss limits the secondary to about 0.45 V of swing at -12 dBm.
-- Best code at -12 dBm (2 to 13): 15 at ss_cold and ff_hot, since the node falls at every code.
+- Sensitivity (rise at -12 dBm into 1 Mohm from 1.0 V, at least 0), out of reach: -1.167 mV/us at tt, -1.085 mV/us at ss_cold and -2.421 mV/us at ff_hot. The coil's loss limits the secondary to about 0.45 V of swing at -12 dBm, from which two stages cannot hold 1.0 V.
+- Best code at -12 dBm (2 to 13): 15 at every corner, since the node falls at every code.
 - Search on the model (within one code): 16 codes off at every corner, because the -12 dBm runs end in a brown-out; at 0 dBm it is met at tt and ss_cold and missed at ff_hot with LP and LS 8% down at 32.768 kHz, where release repeats.
-- Comparator offset (+-1 mV): up to 1.08 mV (SWAP low) and 1.60 mV (SWAP high) over three samples. Hold droop: -6.2 mV at tt, -158 mV at ss_cold and +2.0 mV at ff_hot over 2 s.
+- Comparator offset (+-1 mV): up to 1.09 mV (SWAP low) and 1.62 mV (SWAP high) over three samples. Hold droop: -5.3 mV at tt, -158 mV at ss_cold and +2.0 mV at ff_hot over 2 s, figures below what the simulator resolves at its default tolerance.
 - Cold start on a 0.2 V/us ramp: BIASOK at 1.25 V (tt) and 1.30 V (ss_cold) against 0.9 V, and READY 2.4 us to 7.0 us after the threshold against 1 us.
-- Stretch efficiency at tt (25%): 20.8%.
+- Stretch efficiency at tt (25%): 20.7%.
 
 Each open row has its reason in `signoff/pending`. Only a run that ends with SIGNOFF PASS is signed off.

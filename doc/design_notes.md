@@ -235,3 +235,5 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 - The model's rectifier points run 100 ns in place of 120 ns, and a point stops once a pass ends within 1 mV of where the pass before it ended. Only the unsettled points at 0.5 V of amplitude moved. At 80 ns the agreement did not move either, but three more points stayed unsettled at tt, so 100 ns stays. The agreement runs were tried at 100 ns from the old start, with VMID at half the node. That lowered the transistors' efficiency by up to 0.12 points at ss_cold and took the agreement there from 2.968 to 2.998 points, so that change was dropped.
 - Two more cuts were tried and dropped. The 0 dBm search in 40 ns runs found the same best codes and saved about 50 s at ss_cold and ff_hot, but its poorer guesses cost two more 300 ns runs at tt. The agreement runs at 100 ns started with VMID where the rectifier table puts it at the model's amplitude read the same as from half the node (20.82% against 20.81% at ss_cold, code 8), so the shortfall against 150 ns is not VMID's.
 - The idle logic transient takes steps of up to 200 ns in place of 50 ns. Both gave 25.16 nA at tt (the model bench's tt idle deck, run both ways outside the benches), in three quarters of the time.
+
+With these, `.ci/run` on a fresh clone with an empty HOME took 1519 s of sign-off wall time on 8 cores and 171 CPU-minutes, against 1890 s and 232 before. That leaves 9 CPU-minutes under the limit, and the CPU that a run reports grows by several percent when every core is busy, so the next long bench will need room made for it.
