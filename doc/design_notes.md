@@ -141,7 +141,7 @@ Every other detector figure of these runs stayed inside its row (thresholds 0.90
 
 **Firings lost to the time step.** After the latch change, the model's firing-threshold bisection stopped with "timestep too small" at the first firing of tt sample 1 with SWAP high (`signoff sim signoff/boxtide.toml model --corner tt`), and a comparator bench sample at ss_cold read fell at a 3.75 mV step but rose at 1 mV and at 5 mV. Both decks allowed steps of 20 ns through a firing that takes a few nanoseconds. Both now allow 1 ns at most, as the model must take the thresholds by the comparator bench's own method. The tt sample-1 deck then reads rose at a zero step, in line with the bench's -0.61 mV for that sample, and each firing run takes about 4 s in place of 1.3 s. In the next sign-off run (`.ci/run` on a fresh clone, 1986 s of sign-off on 8 cores) the model's bisection at ff_hot stopped the same way with 1 ns steps, where 0.5 ns, 2 ns, 5 ns and 20 ns all ran, while the tt sample had run only with 1 ns. Which step sizes trip ngspice at a firing looks arbitrary, so the bisection runs such a firing again with 0.5 ns and then 2 ns steps and fails only if all three stop. The comparator bench ran every corner and sample with 1 ns and keeps the one step.
 
-**Logic without ports in a clone under a dotted folder.** A `.ci/run` in a clone at `/work/ci3.ZH7d` stopped every whole-circuit run of `top` and `sense` with "the bank got code 0", and ngspice warned "mismatched XSPICE/co-simulator input counts: 9/0". Icarus through `d_cosim` found no ports in `build/calibration.vvp` when a folder in its path held a dot. The same deck ran with the logic at a path without one, or copied into the run folder and named `./cosim_calibration`, which is how signoff names it in the `calibration` bench. The whole-circuit decks now copy the logic into the bench folder under that plain name, and every ngspice run starts in the bench folder.
+**Logic without ports in a clone under a dotted folder.** A `.ci/run` in a clone under a folder named `ci3.ZH7d` stopped every whole-circuit run of `top` and `sense` with "the bank got code 0", and ngspice warned "mismatched XSPICE/co-simulator input counts: 9/0". Icarus through `d_cosim` found no ports in `build/calibration.vvp` when a folder in its path held a dot. The same deck ran with the logic at a path without one, or copied into the run folder and named `./cosim_calibration`, which is how signoff names it in the `calibration` bench. The whole-circuit decks now copy the logic into the bench folder under that plain name, and every ngspice run starts in the bench folder.
 
 **Whole-circuit runs too slow.** A strap expression `1e12 * floor(trim / 1) % 2` parsed as `(1e12 * floor(trim)) % 2`, which shorted VSTORE through 2 ohm and collapsed it in 2 ns. With that fixed the whole circuit ran at about 1.2 s of CPU per ns, five times the plan's figure. The 32-tap mux tree of the first detector was replaced by five shorted segments (155 to 26 devices), but the logic's 17 kit buffers and the comparator's gates still cost about half of every step. At 10 MHz the search's first pair fires 78 cycles after CODE_LOAD falls and a step needs a second pair, 155 cycles in all, so `top` stops at 300 ns and the decisions are left to the `calibration` bench and `make calibrate`.
 
@@ -225,7 +225,7 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 
 ## Sign-off time
 
-**Sign-off over its CPU budget.** A sign-off of both configurations on 8 cores took 232 CPU-minutes and 1890 s of wall time (`boxtide` 12,592 s of CPU, `harvester_core` 1,320 s), against 180 CPU-minutes. Every command bench ran up to three ngspice processes at once on the one core that the sign-off's scheduler gives it, so about 24 processes shared 8 cores and the wall time hid the CPU. By bench, the ngspice runs took 3,699 s in `model`, 3,609 s in `sense`, 1,445 s in `top`, 1,279 s in each configuration's `harvest` and 1,199 s in `comparator`. The changes below keep what each bench measures, and each was checked against that run's figures with `signoff sim signoff/boxtide.toml BENCH` at the corners named.
+**Sign-off over its CPU budget.** A sign-off of both configurations of the tree at fa89070, side by side on 8 cores, took 232 CPU-minutes and 1890 s of wall time (`boxtide` 12,592 s of CPU, `harvester_core` 1,320 s), against 180 CPU-minutes. Every command bench ran up to three ngspice processes at once on the one core that the sign-off's scheduler gives it, so about 24 processes shared 8 cores and the wall time hid the CPU. By bench, the ngspice runs took 3,699 s in `model`, 3,609 s in `sense`, 1,445 s in `top`, 1,279 s in each configuration's `harvest` and 1,199 s in `comparator`. The changes below keep what each bench measures, and each was checked against that run's figures with `signoff sim signoff/boxtide.toml BENCH` at the corners named.
 
 - Each bench now runs its decks one after another on its own core.
 - The comparator's firing runs lasted 3.8 us, most of it idle. The operating point already holds the sample, so SAMPLE opens at 20 ns and CMP_CLK fires 710 ns after the node step (seven time constants of 100 ohm on 1 nF), 1.16 us a run. The offsets moved by at most one bisection step (0.015 mV) at tt and its samples and at ss_cold. At ff_hot the nominal offset moved by three steps (-0.066 mV to -0.022 mV), because the sample is now held 0.84 us before the firing instead of 1.5 us and HOLD droops at about 50 nV/ns there. The model's firing thresholds did not move at any corner or sample. The hold test had shared every firing run as a second comparator, so it is now a deck of its own (`benches/hold.sp`). Alone it reads -5.31 mV at tt against -6.20 mV inside the old deck, and -158 mV and +2.0 mV at ss_cold and ff_hot as before. These figures are below what the solver resolves at its default ABSTOL, so they are listed, not trusted.
