@@ -313,8 +313,8 @@ proc harvester::whole_circuit_deck {dbm rload trim stop save_from clock_hz load_
         append text ".include $root/spice/$level.spice\n"
     }
     # Icarus through d_cosim finds no ports when the logic's path holds a dot
-    # other than a leading ./ (a clone in a folder such as tmp.X), so the logic is copied
-    # into the bench folder under a plain name
+    # other than a leading ./ (a clone in a folder such as tmp.X), so the
+    # logic is copied into the bench folder under a plain name
     file copy -force [file join $root build calibration.vvp] [file join $dir cosim_calibration]
     append text ".model calibration_logic d_cosim simulation=\"ivlng\" sim_args=\[\"./cosim_calibration\"\]\n"
     append text [rf_source $dbm]
