@@ -370,23 +370,21 @@ proc harvester::whole_circuit_runs {deck cases args} {
 
 # Settle VMID with the node held near VSTART. VMID sits on C_mid fed by a
 # few nanoamps at -12 dBm, so rather than wait out its time constant, each
-# pass runs briefly and the next starts where the drift over the last 600
-# carrier cycles of the last two passes extrapolates to zero (the secant),
-# unless that leaves the VMIDs seen so far. Passes start from an operating
-# point with VMID held by .ic, because a UIC start collapses the secondary's
-# common mode, and VMID with it, within a nanosecond.
+# pass runs briefly and the next starts where the last one ended. Passes start
+# from an operating point with VMID held by .ic, because a UIC start collapses
+# the secondary's common mode, and VMID with it, within a nanosecond.
 #
 # A code is accepted once its drift would move VMID by less than 5 mV in a
 # microsecond, over the last 600 cycles or from the pass's start to its end
 # (each start from an operating point adds a small transient that decays
 # within the pass and can mask a VMID already at balance), or once the
 # charge that C_mid still takes is at most 5% of the net current into the
-# 1 nF over the last 600 cycles. Stage 1 feeds C_mid and
-# stage 2 draws from it, so at balance the current that stage 2 passes to
-# VSTORE lies between the two, and the settled current differs from the
-# measured one by no more than C_mid times the drift. A latched stage-2 pair
-# can keep VMID drifting, which is what the circuit does, so a code still
-# drifting after the last pass is kept with that bound.
+# 1 nF over the last 600 cycles. Stage 1 feeds C_mid and stage 2 draws from
+# it, so at balance the current that stage 2 passes to VSTORE lies between
+# the two, and the settled current differs from the measured one by no more
+# than C_mid times the drift. A latched stage-2 pair can keep VMID drifting,
+# which is what the circuit does, so a code still drifting after the last
+# pass is kept with that bound.
 #
 # CODES is a dict of code to first guess. Returns a dict of code to its last
 # pass: start and end VMID (V), drift (V/s), bound (C_mid times drift on the
@@ -397,8 +395,6 @@ proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 2}} {
     variable cstore
     variable cmid
     set results {}
-    set previous {}
-    set seen {}
     set cycle [expr {1.0 / $f0}]
     for {set pass 0} {$pass < $passes && [dict size $codes] > 0} {incr pass} {
         set cases {}
@@ -428,24 +424,9 @@ proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 2}} {
                 settled $settled table $table]
             if {$settled} {
                 dict unset codes $code
-                continue
+            } else {
+                dict set codes $code $last
             }
-
-            # Next start on the secant, unless it leaves the VMIDs seen so far
-            dict lappend seen $code $vmid $last
-            set next $last
-            if {[dict exists $previous $code]} {
-                lassign [dict get $previous $code] vlast dlast
-                if {$drift != $dlast} {
-                    set zero [expr {$last - $drift * ($last - $vlast) / ($drift - $dlast)}]
-                    set range [dict get $seen $code]
-                    if {$zero >= [tcl::mathfunc::min {*}$range] && $zero <= [tcl::mathfunc::max {*}$range]} {
-                        set next $zero
-                    }
-                }
-            }
-            dict set previous $code [list $last $drift]
-            dict set codes $code [expr {min(max($next, 0.0), $vstart)}]
         }
     }
     dict for {code result} $results {
