@@ -236,4 +236,4 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 - Two more cuts were tried and dropped. The 0 dBm search in 40 ns runs found the same best codes and saved about 50 s at ss_cold and ff_hot, but its poorer guesses cost two more 300 ns runs at tt. The agreement runs at 100 ns started with VMID where the rectifier table puts it at the model's amplitude read the same as from half the node (20.82% against 20.81% at ss_cold, code 8), so the shortfall against 150 ns is not VMID's.
 - The idle logic transient takes steps of up to 200 ns in place of 50 ns. Both gave 25.16 nA at tt (the model bench's tt idle deck, run both ways outside the benches), in three quarters of the time.
 
-With these, `.ci/run` on a fresh clone with an empty HOME took 1519 s of sign-off wall time on 8 cores and 171 CPU-minutes, against 1890 s and 232 before. That leaves 9 CPU-minutes under the limit, and the CPU that a run reports grows by several percent when every core is busy, so the next long bench will need room made for it.
+With these, `.ci/run` on a fresh clone with an empty HOME took 1519 s of sign-off wall time on 8 cores and 171 CPU-minutes, against 1890 s and 232 before. A second run after the VMID passes were tidied, with the same figures, took 1336 s and 149 CPU-minutes, so the CPU that a run reports moves by more than a tenth with the machine's load. The worse of the two leaves 9 CPU-minutes under the limit, so the next long bench will need room made for it.
