@@ -248,7 +248,11 @@ module calibration_search;
   int         cycles_at_fall, cycles_at_rise, moves_at_fall, moves_at_rise;
   logic [3:0] code_at_rise;
 
+  int         ready_falls = 0;
+  string      release_codes;
+
   always @(negedge ready) begin
+    ready_falls++;
     ready_fell = $realtime;
     cycles_at_fall = cycles;
     moves_at_fall = code_moves;
@@ -259,6 +263,7 @@ module calibration_search;
     cycles_at_rise = cycles;
     moves_at_rise = code_moves;
     code_at_rise = code;
+    release_codes = {release_codes, $sformatf(" %0d", code)};
   end
 
   // A draw is raised after the first step, READY falls and CLK stops. The
@@ -379,6 +384,35 @@ module calibration_search;
     model.extra_draw = 0;
   endtask
 
+  // A plant whose reset code cannot hold the load: every release at it ends
+  // in a brown-out before the search can move, so the base code must walk
+  // the coarse sequence, with CLK stopped, until a release holds the load,
+  // and the search must climb from there to within one code of the best
+  task automatic coarse_case(input real rate);
+    int best, landed, falls_before;
+    bit came, stalled;
+    string hold_figures;
+    best = best_settled();
+    check(model.settled_node(8) < model.vth_fall, "the reset code browns out on this plant");
+    power_up(rate, 0);
+    falls_before = ready_falls;
+    release_codes = "";
+    wait_done(came, stalled);
+    landed = code;
+    check(ready_falls > falls_before, "release repeats at least once");
+    check(came, stalled ? "DONE comes (stalled with READY low)" : "DONE comes");
+    check(distance(landed, best) <= 1, "within one code of the best");
+    if (came)
+      watch_hold(hold_figures);
+    else
+      hold_figures = "no hold";
+    close_case($sformatf("reset code browns out, %s, CLK %0.0f Hz", plant(), rate),
+               $sformatf("reset code settles at %.4f V against the falling threshold %.4f V, %0d brown-outs after release, codes at each release after them:%s, code %0d, best %0d (settled %.4f V), %s, %s",
+                         model.settled_node(8), model.vth_fall, ready_falls - falls_before,
+                         release_codes, landed, best, model.settled_node(best),
+                         search_length(came), hold_figures));
+  endtask
+
   // At -12 dBm every code drains the node, so a source into the node holds it
   // where it started at the best code, and the other codes drift off it with
   // the node's own time constant. The run starts the node at 1.2 V, since
@@ -422,6 +456,10 @@ module calibration_search;
     if ($test$plusargs("release")) begin
       release_case(32768);
       release_case(10e6);
+    end
+    if ($test$plusargs("coarse")) begin
+      coarse_case(32768);
+      coarse_case(10e6);
     end
     if ($value$plusargs("brownout=%f", rate)) brownout_case(rate);
     if ($value$plusargs("load=%f", rate)) load_case(rate, stored);

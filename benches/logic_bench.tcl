@@ -64,20 +64,23 @@ puts "unknown_outputs_rtl = $unknown_rtl"
 puts "unknown_outputs_cells = $unknown_cells"
 puts "unknown_outputs = [expr {$unknown_rtl + $unknown_cells}]"
 
-# Search on the harvester model at the typical plant. Each run is one plant
-# with its cases and the number of PASS or FAIL lines it must print.
-set plant [list +tables=$root/tests/cases/plant_tt.txt]
+# Search on the harvester model, at the typical plant and at the fast hot
+# plant with LP and LS 8% low, where the reset code browns out. Each run is
+# one plant table with its cases and the number of PASS or FAIL lines it must
+# print.
 set runs {
-    search_nominal 2 {+dbm=0 +rload=5000 +release}
-    search_low 3 {+dbm=0 +rload=5000 +lp_scale=0.92 +ls_scale=0.92 +release +brownout=32768}
-    search_high 3 {+dbm=0 +rload=5000 +lp_scale=1.08 +ls_scale=1.08 +release +load=10e6 +stored=1}
-    search_dwell 1 {+dbm=-12 +rload=1e6 +vstart=1.2 +dwell=10e6}
+    search_nominal tt 2 {+dbm=0 +rload=5000 +release}
+    search_low tt 3 {+dbm=0 +rload=5000 +lp_scale=0.92 +ls_scale=0.92 +release +brownout=32768}
+    search_high tt 3 {+dbm=0 +rload=5000 +lp_scale=1.08 +ls_scale=1.08 +release +load=10e6 +stored=1}
+    search_dwell tt 1 {+dbm=-12 +rload=1e6 +vstart=1.2 +dwell=10e6}
+    search_coarse ff_hot 2 {+dbm=0 +rload=5000 +lp_scale=0.92 +ls_scale=0.92 +coarse}
 }
 set image [compile search calibration_search [list $root/benches/calibration_search.sv \
     $root/model/harvester.sv $root/rtl/calibration.sv]]
 set failures 0
 set started [clock milliseconds]
-foreach {name expected plusargs} $runs {
+foreach {name corner expected plusargs} $runs {
+    set plant +tables=$root/tests/cases/plant_$corner.txt
     set output [run $name $image [concat $plant $plusargs]]
     set lines [regexp -all -inline -line {^(?:PASS|FAIL) .*$} $output]
     if {[llength $lines] != $expected} {

@@ -413,12 +413,14 @@ module harvester_model (
     READY = ready_state && BIASOK;
   endtask
 
-  // Time for the node to move by a millivolt on its present course
+  // Time for the node to move by a millivolt on its present course, from
+  // 10 ns up to 1 ms, so that a node that has all but settled is still seen
+  // within a millisecond once something moves it
   function automatic real poll_interval();
     real rate;
     rate = charge(code_now, v, ready_state) / cstore;
     if (rate < 0) rate = -rate;
-    if (rate * 1e-3 < 1e-3 * 1e-8) return 1e-3;
+    if (rate < 1.0) return 1e-3;
     if (1e-3 / rate < 1e-8) return 1e-8;
     return 1e-3 / rate;
   endfunction

@@ -9,6 +9,7 @@ module search_tb;
   logic       biasok, ready, rose;
 
   real clk_hz, half_period_ns;
+  int  brownouts = 0;
   int  max_cycles, cycles, best, code_done;
   logic [8*16-1:0] metric;
 
@@ -79,16 +80,15 @@ module search_tb;
       @(posedge clk or posedge done);
       cycles++;
     end
+    #1;
     code_done = code;
-    $display("search done %0d code %0d cycles %0d time_s %.6f lowest_v %.5f vth_fall %.5f",
-             done, code_done, cycles, $realtime * 1e-9, model.v_lowest, model.vth_fall);
+    $display("search done %0d code %0d cycles %0d time_s %.6f lowest_v %.5f vth_fall %.5f brownouts %0d",
+             done, code_done, cycles, $realtime * 1e-9, model.v_lowest, model.vth_fall, brownouts);
     $finish;
   end
 
   // A search whose probes keep dropping the node through the falling threshold
   // releases again and again, so the run ends after a count of brown-outs
-  int brownouts = 0;
-
   always @(negedge ready) begin
     brownouts++;
     if (brownouts > 16) begin

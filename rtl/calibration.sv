@@ -8,7 +8,10 @@
 // doubles the dwell instead, from 32 up to 65536 CLK cycles, as does a step that
 // would reverse the last one. A tie, drift or reversal at the longest dwell, or
 // a step onto a range end, raises DONE with the best code on CODE. BIASOK low
-// resets everything and READY low keeps only the code.
+// resets everything and READY low keeps only the code. A READY fall before the
+// search has moved its base since the release moves the base along a coarse
+// sequence (8, 14, 3, 11) with no CLK, so repeated releases reach a code that
+// holds the load, and the search climbs from there.
 module calibration #(
   parameter int SWAP_SETTLE = 8
 ) (
@@ -54,6 +57,11 @@ module calibration #(
   logic       gated_clk;
 
   logic [3:0] base;
+  logic [3:0] current;
+  logic [1:0] coarse;
+  logic [1:0] taken;
+  logic [3:0] coarse_code;
+  logic       stepped;
   state_t     state;
   logic [15:0] count;
   logic [4:0] dwell_log;
@@ -99,10 +107,39 @@ module calibration #(
 
   assign gated_clk = CLK & clock_enable_latched;
 
+  // Coarse sequence, stepped on each READY fall that comes before the search
+  // has moved its base since the release (a code that browns out at once, or
+  // whose first probe does). READY falls only while the sensor is off, so CLK
+  // is stopped then, and the step must not wait for it. One of the four codes
+  // sits within two codes of any best code in 1 to 15, close enough to hold
+  // the load where the reset code cannot. Code 14 comes first: the best code
+  // moves up the bank when the coil comes out small and at the fast hot
+  // corner, where the reset code fails first. stepped is stable at READY's
+  // fall: it moves only on a decision, two CLK cycles after a firing.
+  always_comb begin
+    case (coarse)
+      2'd0: coarse_code = 4'd8;
+      2'd1: coarse_code = 4'd14;
+      2'd2: coarse_code = 4'd3;
+      default: coarse_code = 4'd11;
+    endcase
+  end
+
+  always_ff @(negedge READY or negedge power_reset_n) begin
+    if (!power_reset_n)
+      coarse <= 2'd0;
+    else if (!stepped)
+      coarse <= coarse + 2'd1;
+  end
+
+  // The base in use: the kept base while it was taken at this coarse step,
+  // else the coarse code, until the first CLK after release copies it in
+  assign current = (taken == coarse) ? base : coarse_code;
+
   // Code under test
   // The search runs on a center kept in 1..14, so both neighbours exist.
-  assign center = (base == 4'd0) ? 4'd1 : (base == 4'd15) ? 4'd14 : base;
-  assign CODE = probe_low ? center - 4'd1 : probe_high ? center + 4'd1 : base;
+  assign center = (current == 4'd0) ? 4'd1 : (current == 4'd15) ? 4'd14 : current;
+  assign CODE = probe_low ? center - 4'd1 : probe_high ? center + 4'd1 : current;
 
   // Verdict of the pairs
   // The second pair compares c-1 against a held c+1, so it reads the opposite
@@ -117,15 +154,27 @@ module calibration #(
   assign at_end = forward_rose ? center == 4'd14 : center == 4'd1;
   assign longest = dwell_log == 5'(MAX_DWELL_LOG);
 
-  // Base code, kept through a brown-out
+  // Base code, kept through a brown-out once the search has moved it
   // At a range end the last step still lands on 0 or 15, the better end code.
+  // A finished search counts as moved, so a brown-out after DONE keeps its code.
   always_ff @(posedge gated_clk or negedge power_reset_n) begin
-    if (!power_reset_n)
+    if (!power_reset_n) begin
       base <= 4'd8;
-    else if (CODE_LOAD)
+      taken <= 2'd0;
+      stepped <= 1'b0;
+    end else if (CODE_LOAD) begin
       base <= CODE_IN;
-    else if (decided && verdict && !reversed)
+      taken <= coarse;
+    end else if (state == IDLE) begin
+      base <= current;
+      taken <= coarse;
+      stepped <= 1'b0;
+    end else if (decided && verdict && !reversed) begin
       base <= forward_rose ? center + 4'd1 : center - 4'd1;
+      stepped <= 1'b1;
+    end else if (decided && (reverse || tie) && (verdict ? (reversed ? longest : at_end) : longest)) begin
+      stepped <= 1'b1;
+    end
   end
 
   // Search
