@@ -3,6 +3,7 @@
 
 source [file join [file dirname [info script]] harvester.tcl]
 source [file join [file dirname [info script]] logic.tcl]
+source [file join [file dirname [info script]] detector_trim.tcl]
 
 namespace eval model {
     variable root $harvester::root
@@ -229,13 +230,18 @@ proc model::own_draw {} {
     return $rows
 }
 
-# Detector at the middle trim code on ramps of 1 mV/us up and down, and the
-# node at which BIASOK falls
-proc model::detector {} {
+# Detector at the trim code of its 25 C trim at this corner, as the detector
+# bench picks it, on ramps of 1 mV/us up and down, and the node at which
+# BIASOK falls
+proc model::detector {code} {
     set text [head "Boxtide model detector"]
     append text "VS src 0 pwl(0 0.6 50u 0.6 650u 1.2 700u 1.2 1500u 0.1)\nRS src vstore 1k\nCSTORE vstore 0 1n\n"
     append text "XREF vstore 0 ibias vref biasok reference\n"
-    append text "XDET vstore 0 ibias vref biasok 0 0 0 0 vstore vload ready detector\n"
+    set straps {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend straps [expr {(($code >> $bit) & 1) ? "vstore" : "0"}]
+    }
+    append text "XDET vstore 0 ibias vref biasok $straps vload ready detector\n"
     append text "RLOAD vload 0 1Meg\nCLOAD vload 0 1p\n"
     append text ".tran 0.1u 1500u 0 0.2u\n.control\nrun\n"
     append text "let half = v(ready) - v(vstore) / 2\nlet bhalf = v(biasok) - v(vstore) / 2\n"
@@ -308,12 +314,14 @@ set passives [model::passives]
 set bank [harvester::bank_admittance]
 set rectifier [model::rectifier]
 set own [model::own_draw]
-lassign [model::detector] vth_rise vth_fall v_biasok
+set trim_code [lindex [trim::search] 0]
+lassign [model::detector $trim_code] vth_rise vth_fall v_biasok
 set fire_low [model::firing_threshold 0]
 set fire_high [model::firing_threshold 1]
 puts [format "fire_low_mv = %.3f" [expr {1e3 * $fire_low}]]
 puts [format "fire_high_mv = %.3f" [expr {1e3 * $fire_high}]]
-puts [format "detector: rising %.4f V, falling %.4f V, BIASOK falls at %.4f V" $vth_rise $vth_fall $v_biasok]
+puts [format "detector at trim code %d: rising %.4f V, falling %.4f V, BIASOK falls at %.4f V" $trim_code \
+    $vth_rise $vth_fall $v_biasok]
 
 set tables [file join $model::dir tables.txt]
 set handle [open $tables w]
@@ -340,12 +348,40 @@ foreach row $own {
 }
 close $handle
 
-# Search: from release to DONE at every shift, load and clock
+# Lowest power, in 0.5 dB steps from -20 dBm, at which the model's node at
+# 1.0 V still rises into 1 Mohm at its best code, with the IP's own draw, with
+# LP and LS scaled by SCALE. Returns the power, the best code and the rise.
+proc model::lowest_rise {vvp tables scale} {
+    set output [run $vvp $tables rise_$scale +dbm=0 +rload=1e6 +lp_scale=$scale +ls_scale=$scale \
+        +metric=rise +sensitivity]
+    if {[regexp -line {^lowest_power none} $output]} {
+        harvester::fail "with LP and LS x$scale the model's node at 1.0 V rises into 1 Mohm at no power up to 0 dBm"
+    }
+    if {![regexp -line {^lowest_power (\S+) code (\d+) rise_mv_per_us (\S+)} $output -> dbm best rise]} {
+        harvester::fail "rise_$scale printed no lowest power"
+    }
+    return [list $dbm $best $rise]
+}
+
 set vvp [model::compile]
-set worst {0 0 -12 0}
+set low_power [dict create]
+foreach scale {0.92 1 1.08} {
+    lassign [model::lowest_rise $vvp $tables $scale] dbm best rise
+    dict set low_power $scale $dbm
+    puts [format "lowest power LP and LS x%.2f: %.1f dBm, node at 1.0 V rises %.4f mV/us into 1 Mohm at code %d" \
+        $scale $dbm $rise $best]
+}
+puts "model_sensitivity_dbm = [dict get $low_power 1]"
+
+# Search: from release to DONE at every shift and clock, at 0 dBm into 5 kohm,
+# at each shift's lowest power above into 1 Mohm, and at -12 dBm into 1 Mohm,
+# where no code holds the node (sensitivity out of reach), printed as its own
+# figure
+set worst [dict create 0 0 low 0 -12 0]
 set lowest_margin 1e9
-foreach {dbm rload metric} {0 5000 settled -12 1e6 rise} {
+foreach {case rload metric} {0 5000 settled low 1e6 rise -12 1e6 rise} {
     foreach scale {0.92 1 1.08} {
+        set dbm [expr {$case eq "low" ? [dict get $low_power $scale] : $case}]
         set lp_scale $scale
         set ls_scale $scale
         foreach clock {32768 10e6} {
@@ -361,10 +397,14 @@ foreach {dbm rload metric} {0 5000 settled -12 1e6 rise} {
             }
             # A search that never reaches DONE counts as 16 codes off
             set error [expr {$done ? abs($code - $best) : 16}]
-            dict set worst $dbm [expr {max([dict get $worst $dbm], $error)}]
-            set lowest_margin [expr {min($lowest_margin, $lowest - $vth_fall)}]
-            puts [format "search %+3d dBm LP %.2f LS %.2f CLK %8.0f Hz: best %2d, DONE %d at code %2d after %d cycles (%.4f s), lowest node %.4f V" \
-                $dbm $lp_scale $ls_scale $clock $best $done $code $cycles $seconds $lowest]
+            dict set worst $case [expr {max([dict get $worst $case], $error)}]
+            if {$case ne "-12"} {
+                set lowest_margin [expr {min($lowest_margin, $lowest - $vth_fall)}]
+            }
+            set brownouts 0
+            regexp -line {brownouts? (\d+)} $output -> brownouts
+            puts [format "search %+5.1f dBm LP %.2f LS %.2f CLK %8.0f Hz: best %2d, DONE %d at code %2d after %d cycles (%.4f s), lowest node %.4f V, brown-outs %d" \
+                $dbm $lp_scale $ls_scale $clock $best $done $code $cycles $seconds $lowest $brownouts]
             if {$lp_scale == 1 && $ls_scale == 1 && $clock == 32768} {
                 foreach line [regexp -all -inline -line {^(?:sweep|step) code.*$} $output] {
                     puts "$dbm dBm $line"
@@ -376,8 +416,9 @@ foreach {dbm rload metric} {0 5000 settled -12 1e6 rise} {
 puts [format "lowest_margin_mv = %.3f" [expr {1e3 * $lowest_margin}]]
 
 puts "search_error_0dbm_codes = [dict get $worst 0]"
+puts "search_error_low_codes = [dict get $worst low]"
 puts "search_error_12dbm_codes = [dict get $worst -12]"
-puts "search_error_codes = [tcl::mathfunc::max {*}[dict values $worst]]"
+puts "search_error_codes = [expr {max([dict get $worst 0], [dict get $worst low])}]"
 
 # Mismatch samples are run for the search alone
 if {$::env(SIGNOFF_SEED) ne ""} {

@@ -16,6 +16,10 @@ set_load 0.01 [all_outputs]
 # BIASOK and READY come from the supply detector, asynchronous to CLK, so they
 # are left untimed. Timed against CLK, the reset into the clock gate's latch
 # reads as a 30 ns hold miss at the gate, which hold repair pads with buffers.
+# The two coarse-sequence flops are clocked by READY's fall, so this also
+# leaves their paths untimed: they change only while READY is low, when the
+# search is held in reset and CLK is stopped, and the search copies them on
+# its first CLK after release.
 set_false_path -from [get_ports {BIASOK READY}]
 
 # Derate

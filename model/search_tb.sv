@@ -53,6 +53,33 @@ module search_tb;
     if (!$value$plusargs("rise_at=%f", rise_at)) rise_at = 1.0;
     #1;
 
+    // Lowest source power, in 0.5 dB steps from -20 dBm, at which the node at
+    // rise_at still rises into the load at its best code: each power is one
+    // solve per code at that node, the charging curve's point there
+    if ($test$plusargs("sensitivity")) begin
+      real p, rise;
+      for (int step = 0; step <= 40; step++) begin
+        p = -20 + 0.5 * step;
+        model.vsrc = $sqrt(8 * model.rsrc * 1e-3 * 10 ** (p / 10));
+        best = 0;
+        best_value = -1e9;
+        for (c = 0; c < 16; c++) begin
+          rise = (model.rectifier_current(c, rise_at) - model.own_draw(rise_at) - rise_at / model.rload)
+                 / model.cstore;
+          if (rise > best_value) begin
+            best_value = rise;
+            best = c;
+          end
+        end
+        if (best_value > 0) begin
+          $display("lowest_power %.1f code %0d rise_mv_per_us %.5f", p, best, 1e-3 * best_value);
+          $finish;
+        end
+      end
+      $display("lowest_power none");
+      $finish;
+    end
+
     // Sweep on the model
     best = 0;
     best_value = -1e9;
