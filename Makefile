@@ -2,7 +2,7 @@
 
 CONFIG := signoff/boxtide.toml
 
-.PHONY: all test harvest layout signoff flow crossings coldstart calibrate clean
+.PHONY: all test harvest layout signoff flow crossings coldstart calibrate sensitivity clean
 
 all: build/calibration.vvp
 
@@ -41,7 +41,7 @@ CROSSING_BENCHES := coil harvest reference detector quiescent comparator hold ca
 CROSSING_CORNERS := ff_hot_low ff_wcs_hot ss_bcs_cold
 COLDSTART_CORNERS := tt
 
-build/crossings.toml build/coldstart.toml build/calibrate.toml: build/%.toml: $(CONFIG) signoff/boxtide.limits.toml extra/config.tcl
+build/crossings.toml build/coldstart.toml build/calibrate.toml build/sensitivity.toml: build/%.toml: $(CONFIG) signoff/boxtide.limits.toml extra/config.tcl
 	tclsh extra/config.tcl $* $@
 
 crossings: all layout build/crossings.toml
@@ -65,6 +65,25 @@ calibrate: all layout build/calibrate.toml
 	cp build/signoff/calibrate.sim.calibrate/spec/calibrate/tt/command.log build/calibrate/calibrate.tt.command.log || status=1; \
 	tclsh extra/calibrate_record.tcl build/calibrate doc/calibrate.md || exit 1; \
 	exit $$status
+
+# Lowest power at which the node still rises into 1 Mohm, the corners side by
+# side, each under a configuration of its own name so that the runs keep apart.
+# Two to four runs of the sense bench a corner, near an hour on a loaded machine.
+SENSITIVITY_CORNERS := tt ss_cold ff_hot
+
+build/sensitivity_%.toml: build/sensitivity.toml
+	cp $< $@
+
+sensitivity: all layout $(SENSITIVITY_CORNERS:%=build/sensitivity_%.toml)
+	for corner in $(SENSITIVITY_CORNERS); do \
+		tclsh extra/runs.tcl build/sensitivity_$$corner.toml build/sensitivity sensitivity $$corner & \
+	done; \
+	wait; \
+	for corner in $(SENSITIVITY_CORNERS); do \
+		cp build/signoff/sensitivity_$$corner.sim.sensitivity/spec/sensitivity/$$corner/command.log \
+			build/sensitivity/sensitivity.$$corner.command.log; \
+	done; \
+	tclsh extra/sensitivity_record.tcl build/sensitivity doc/sensitivity.md "$(SENSITIVITY_CORNERS)"
 
 clean:
 	rm -rf build

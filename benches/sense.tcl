@@ -5,7 +5,11 @@
 source [file join [file dirname [info script]] harvester.tcl]
 source [file join [file dirname [info script]] logic.tcl]
 
+# make sensitivity runs this bench at other powers through SENSE_DBM
 set dbm -12
+if {[info exists ::env(SENSE_DBM)]} {
+    set dbm $::env(SENSE_DBM)
+}
 set rload 1e6
 set vstart 1.0
 set vmid_guess 0.56

@@ -3,6 +3,7 @@
 #     tclsh extra/config.tcl crossings build/crossings.toml
 #     tclsh extra/config.tcl coldstart build/coldstart.toml
 #     tclsh extra/config.tcl calibrate build/calibrate.toml
+#     tclsh extra/config.tcl sensitivity build/sensitivity.toml
 #
 # Each is the sign-off configuration word for word with the crossing corners,
 # the cold-start bench or the calibration bench added, so cells, benches and
@@ -30,8 +31,8 @@ proc corner_text {name settings} {
     return $text
 }
 
-if {$argc != 2 || [lindex $argv 0] ni {crossings coldstart calibrate}} {
-    puts stderr "usage: tclsh extra/config.tcl crossings|coldstart|calibrate OUTPUT"
+if {$argc != 2 || [lindex $argv 0] ni {crossings coldstart calibrate sensitivity}} {
+    puts stderr "usage: tclsh extra/config.tcl crossings|coldstart|calibrate|sensitivity OUTPUT"
     exit 2
 }
 lassign $argv kind output
@@ -65,6 +66,14 @@ switch $kind {
         append text "command = \"tclsh extra/calibrate.tcl\"\n"
         append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"comparator\"\]\n"
         append text "minutes = 480\n"
+    }
+    sensitivity {
+        # Two to four runs of the sense bench, each about 13 CPU-minutes
+        append text "\n# Lowest power at which the node rises into 1 Mohm, run by make sensitivity\n"
+        append text "\[\[bench\]\]\nname = \"sensitivity\"\n"
+        append text "command = \"tclsh extra/sensitivity.tcl\"\n"
+        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"comparator\"\]\n"
+        append text "minutes = 360\n"
     }
 }
 

@@ -1,0 +1,74 @@
+# Lowest source power at which the node at 1.0 V still rises into 1 Mohm at
+# the best code, in 0.5 dB steps, each power one run of the sense bench (code
+# sweep, VMID settled, the whole circuit at the best code)
+
+set root [pwd]
+set dir $env(SIGNOFF_DIR)
+
+# The model puts this power within a decibel of every corner's
+set start -10.0
+set step 0.5
+set floor -20.0
+set ceiling 0.0
+
+proc fail {message} {
+    puts stderr "sensitivity: $message"
+    exit 1
+}
+
+# One run of the sense bench at DBM: its best code and the node's rise
+proc sense_at {dbm} {
+    global root dir
+    set name [format "sense_%+.1f" $dbm]
+    set log [file join $dir $name.out]
+    set ::env(SENSE_DBM) $dbm
+    set status [catch {exec tclsh [file join $root benches sense.tcl] > $log 2>@1} message]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        fail "the sense bench stopped at $dbm dBm (see $log): $message"
+    }
+    if {![regexp -line {^best_code = (\d+)$} $text -> code] ||
+            ![regexp -line {^rise_mv_per_us = (\S+)$} $text -> rise] ||
+            ![regexp -line {^vmid_bound_mv_per_us = (\S+)$} $text -> bound]} {
+        fail "the sense bench printed no result at $dbm dBm (see $log)"
+    }
+    puts [format "power %+.1f dBm: best code %d, rise %+.4f mV/us, VMID bound %.4f mV/us" $dbm $code $rise $bound]
+    return [list $code $rise $bound]
+}
+
+# Step down from a rising start until the node falls, or up from a falling one
+# until it rises
+set results [dict create]
+set dbm $start
+while 1 {
+    dict set results $dbm [sense_at $dbm]
+    set rises [expr {[lindex [dict get $results $dbm] 1] > 0}]
+    set next [expr {$rises ? $dbm - $step : $dbm + $step}]
+    if {[dict exists $results $next]} {
+        break
+    }
+    if {$next < $floor || $next > $ceiling} {
+        fail "no change of sign between $floor dBm and $ceiling dBm"
+    }
+    set dbm $next
+}
+
+# The lowest rising power and the step below it
+set lowest ""
+foreach power [lsort -real [dict keys $results]] {
+    if {[lindex [dict get $results $power] 1] > 0} {
+        set lowest $power
+        break
+    }
+}
+set below [expr {$lowest - $step}]
+lassign [dict get $results $lowest] code rise bound
+puts "sensitivity_dbm = $lowest"
+puts "sensitivity_code = $code"
+puts "sensitivity_rise_mv_per_us = $rise"
+puts "sensitivity_vmid_bound_mv_per_us = $bound"
+puts "below_dbm = $below"
+puts "below_rise_mv_per_us = [lindex [dict get $results $below] 1]"
+puts "runs = [dict size $results]"

@@ -25,7 +25,7 @@ From a cold start the rectifier charges the 1 nF with the load off. The referenc
 
 The sensor then boots on VLOAD and starts CLK. Around the present code c the search tracks VSTORE at c-1 for one dwell and holds it, sets c+1, waits a second dwell and fires the comparator twice with its inputs swapped. It then does the same with c+1 held and c-1 compared. The code steps toward the higher neighbour only when the two pairs read opposite ways. A tie, two pairs that read alike (a node still moving) or a step that would reverse the last one doubles the dwell instead, from 32 up to 65536 CLK cycles, and at the longest dwell the search stops with DONE high and the best code on CODE. At 10 MHz the longest dwell is 6.6 ms, which covers five time constants of the node at -12 dBm into 1 Mohm; at 32.768 kHz it is 2 s. A search that ends at the longest dwell takes about 525000 cycles, 52 ms at 10 MHz and 16 s at 32.768 kHz.
 
-If VSTORE falls below the falling threshold, READY drops, the load is cut and CLK stops. CODE keeps its value, and the next release resumes the search from it. CODE_LOAD starts the search from CODE_IN, for instance a code stored by the sensor from an earlier run.
+If VSTORE falls below the falling threshold, READY drops, the load is cut and CLK stops. Once the search has stepped since the last release, or has finished, CODE keeps its value and the next release resumes the search from it. A brown-out before the search has moved means that the code cannot hold the load, so the logic steps the bank along a coarse sequence (8, 14, 3, 11) on READY's fall, with no CLK, and the next release starts from there. At a power so low that the new code cannot bring the node back to the rising threshold with the load off, no release follows. CODE_LOAD starts the search from CODE_IN, for instance a code stored by the sensor from an earlier run.
 
 ## Characteristics
 

@@ -214,13 +214,21 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 
 **Model optimistic against the transistors.** At 0 dBm the model's efficiency sits 0.5 to 3 points above the front end on transistors at the same node, more so away from the best code: 2.39 points at tt and 2.97 at ss_cold in the worst of the ten comparisons (`signoff sim signoff/boxtide.toml model --corner tt`, `--corner ss_cold`). The model takes the core's differential admittance only and the rectifier's fundamental, while the coil is not balanced (the interwinding capacitance ties RFIN to SECP alone) and the rectifier's harmonic currents flow in the tank. Neither is modelled yet.
 
-**Release repeats at ff_hot with LP and LS 8% down.** On the model at ff_hot with LP and LS at 0.92, the best code at 0 dBm is 15 and the reset code 8 holds the 5 kohm load at 0.753 V, 28 mV above the falling threshold (0.725 V). The search's first probe is c-1, code 7, which settles at 0.700 V. At 32.768 kHz its first dwell of 32 cycles (1 ms) is long enough for the node to fall through the threshold, so READY drops before the first pair, the node recovers with the load off, and the next release probes code 7 again. The testbench stops after 16 brown-outs, and the row `search_0dbm` is missed at ff_hot (`signoff sim signoff/boxtide.toml model --corner ff_hot`). At 10 MHz the dwells are short enough that the node stays 1 mV above the threshold and the search reaches code 15. The reset code holds the load, as planned, but the probe below it does not; a reset code nearer the top of the bank, or a first probe that tracks at c and not at c-1, would have to be weighed against the other corners.
+**Model's detector at the middle trim code.** The model built its detector at trim code 16 at every corner, so its falling threshold was 0.725 V at ff_hot, where the detector bench's 25 C trim picks code 23 and the trimmed detector falls at 0.798 V. The trim search is now one procedure (`benches/detector_trim.tcl`) that the detector bench and the model bench both run at the corner, and the model builds its detector at that code: 23 at ff_hot (falling 0.798 V), 16 at tt (0.774 V) and 7 at ss_cold (0.761 V) (`signoff sim signoff/boxtide.toml model --corner CORNER --samples 0`).
+
+**Release repeats at a reset code that cannot hold the load.** On the model at ff_hot with LP and LS at 0.92 the best code at 0 dBm is 15, and the reset code 8 settles at 0.753 V into 5 kohm, below the trimmed falling threshold (0.798 V), so every release at code 8 ended in a brown-out before the first pair at either CLK. READY falls while the sensor is off, with CLK stopped, so the answer has to need no CLK. A READY fall that comes before the search has moved its base since the release now steps the base along a coarse sequence of four codes, clocked by READY's fall itself, and the next release starts there. A search that has stepped, or finished, keeps its base through a brown-out as before. With the sequence 8, 14, 3, 11 the ff_hot case releases once at 8, once at 14, and lands on 15 at both CLK rates, and the logic bench's new case on the ff_hot plant table (`tests/cases/plant_ff_hot.txt`) passes (`signoff sim signoff/boxtide.toml logic --corner tt`, failures 0). The first sequence tried was 8, 12, 4, 14, which also lands at 0 dBm; 14 comes second in the one kept because the best code climbs the bank when the coil comes out small and at the fast hot corner.
+
+**Search at the edge of sensitivity.** The search also runs at each shift's lowest power at which the model's node at 1.0 V rises into 1 Mohm at its best code (0.5 dB steps from -20 dBm): -10.0, -9.5 and -9.5 dBm at tt, ss_cold and ff_hot with LP and LS nominal, and -9.5 to -10.5 dBm with them shifted (`signoff sim signoff/boxtide.toml model --corner CORNER --samples 0`). It lands within one code there in every case but two: with LP and LS at 1.08 and CLK at 32.768 kHz, at tt (-10.5 dBm, best 4) and ss_cold (-10.0 dBm, best 3). There the reset code cannot hold 1 Mohm, the node falls through the falling threshold within the first 1 ms dwell, and the coarse step goes to 14, where the node cannot climb back to the rising threshold even with the load off, so no release follows. At 10 MHz the search steps down before the node falls. Six orders of the coarse sequence were run on the model tables of the three corners (8, 14, 3, 11; 8, 12, 4, 14; 8, 6, 10, 4; 8, 10, 6, 12; 8, 4, 12, 14; 8, 3, 14, 11), and each missed two to four of the 36 cases at 0 dBm and at the lowest powers: a first step upward strands the low best codes, a first step downward the high ones. A step that needs no release would need a clock while READY is low, which the sensor cannot give, so these two cases bound the row and stay listed.
+
+**Model stalled with READY low.** A poll of the model's node was scheduled for when the node would have moved by a millivolt, and a node within a hair of settling scheduled its next poll hours ahead. With CLK stopped nothing else advanced the node, so after a brown-out the model never released again, and the new logic bench case stalled. Polls now come at least every millisecond.
+
+**Code read at DONE's edge.** The model's search testbench read CODE in the same time step as DONE rose, before the step onto the range end that comes with it, so a search that ended by stepping to code 15 was read as 14. It now reads CODE a nanosecond later.
 
 **Loop closed on transistors.** `make calibrate` runs the whole circuit with the core extracted, released at the reset code 8 at 0 dBm into 5 kohm with CLK at 10 MHz, through the search's first comparison pair, and writes `doc/calibrate.md`. At tt the node rose from 1.018 V to 1.025 V while c-1 (code 7) was tracked and fell to 1.014 V at c+1 (code 9), both firings read fell, and the logic kept c+1 for the second pair with c-1 as the better side, as the swept best code 7 says. The 7.9 us run took 7677 s of CPU, 0.97 s per ns. It was made on the tree before the comparator change above (commit b3ecb55) and has not been repeated since. The node moved about 11 mV between the sample and the firings, some seven times the largest offset left in the comparator's samples.
 
 **Model slow in Icarus.** The first model integrated the node in steps of half its time constant between polls, so a search at 32 kHz with 2 s dwells took 48 s. A step that starts within a millivolt of where the node heads now runs to the next event, the polls come when the node would have moved by a millivolt, and the same search takes 4 s.
 
-**Bank-bit fault with no passing search row.** The planted fault swaps the capacitors of bank bits 1 and 2 (`tests/faults/bank_bits_swapped.patch`, in the layout and the schematic alike), so the capacitance falls from code 3 to code 4. On the model at tt it moves the search. With LP and LS 8% up the swept best code goes from 4 to 2 and the search lands at 5, so `search_error_0dbm_codes` goes from 1 to 3 (`signoff sim signoff/boxtide.toml model --corner tt --samples 0`, on a patched copy and on the tree). The sign-off's fault check needs a row that passes without the fault, and `search` fails at -12 dBm at every corner while `search_0dbm` fails at ff_hot. The `bank` bench now prints the core's capacitance at every code from an AC run of the extracted core, and the project row `bank_monotonic` holds its smallest step above 0 fF. Clean, the smallest step is 3.05 fF at tt, 3.49 fF at ss_cold and 2.62 fF at ff_hot. With the fault it reads -11.42 fF at tt (`signoff sim signoff/boxtide.toml bank --corner tt`), and the bench takes seconds where the model bench takes minutes.
+**Bank-bit fault caught by the bank, not by the search.** The planted fault swaps the capacitors of bank bits 1 and 2 (`tests/faults/bank_bits_swapped.patch`, in the layout and the schematic alike), so the capacitance falls from code 3 to code 4. The `bank` bench prints the core's capacitance at every code from an AC run of the extracted core, and the project row `bank_monotonic` holds its smallest step above 0 fF. Clean, the smallest step is 3.05 fF at tt, 3.49 fF at ss_cold and 2.62 fF at ff_hot. With the fault it reads -11.42 fF at tt (`signoff sim signoff/boxtide.toml bank --corner tt`), and the bench takes seconds. The fault also moves the model's search. On a patched copy at 0 dBm the search lands 3 codes off at tt (LP and LS at 1.08: best 2, landed 5) and at ff_hot (nominal: best 13, landed 10), against 1 and 0 codes on the tree (`signoff sim signoff/boxtide.toml model --corner tt --samples 0` and `--corner ff_hot`), so `search_0dbm` would catch it too. The sign-off's fault check runs the bench of the row it names at every corner, and the model bench at three corners costs more CPU than the sign-off has left, so the fault stays on `bank_monotonic` and the search catch is listed.
 
 
 ## Sign-off time
