@@ -2,7 +2,7 @@
 
 CONFIG := signoff/boxtide.toml
 
-.PHONY: all test harvest layout signoff flow crossings coldstart calibrate sensitivity clean
+.PHONY: all test harvest layout signoff flow crossings coldstart calibrate sensitivity swing clean
 
 all: build/calibration.vvp
 
@@ -84,6 +84,11 @@ sensitivity: all layout $(SENSITIVITY_CORNERS:%=build/sensitivity_%.toml)
 			build/sensitivity/sensitivity.$$corner.command.log; \
 	done; \
 	tclsh extra/sensitivity_record.tcl build/sensitivity doc/sensitivity.md "$(SENSITIVITY_CORNERS)"
+
+# The rectifier's needed swing at 1.0 V into 1 Mohm against the tank's at
+# -12 dBm, one corner after another, a few CPU-minutes each
+swing: all layout build/sensitivity.toml
+	tclsh extra/runs.tcl build/sensitivity.toml build/swing swing "tt ss_cold ff_hot"
 
 clean:
 	rm -rf build

@@ -74,6 +74,11 @@ switch $kind {
         append text "command = \"tclsh extra/sensitivity.tcl\"\n"
         append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"comparator\"\]\n"
         append text "minutes = 360\n"
+        append text "\n# Swing that the rectifier needs against what the tank gives, run by make swing\n"
+        append text "\[\[bench\]\]\nname = \"swing\"\n"
+        append text "command = \"tclsh extra/swing.tcl\"\n"
+        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"comparator\"\]\n"
+        append text "minutes = 60\n"
     }
 }
 

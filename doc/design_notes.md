@@ -68,6 +68,16 @@ Each simulated figure was printed by `signoff sim signoff/boxtide.toml sense` at
 
 Longer channels lower the threshold (reverse short-channel effect) and cut the reverse leakage that drains the node at ff_hot, but they add gate capacitance and on-resistance, and the 0.5 um rectifier misses the 15% efficiency row. None comes near a rise, since about 1 uA of the 1 Mohm load is already more than the rectifier gives from under 0.5 V of swing. The logic's simulated idle leakage at ff_hot (about 1 uA, see below) would need as much again. The as-built 0.13 um rectifier is kept for its 0 dBm efficiency, and the row stays open.
 
+**The bound, measured.** `make swing` drives the rectifier alone, with the core extracted, by an ideal differential sine with VSTORE held at 1.0 V, and finds by bisection the peak differential swing at which its DC current covers 1 Mohm and the IP's own draw at that node (the reference, detector and comparator idle, and the logic's idle leakage). Beside it stands the largest swing that the tuned secondary gives at -12 dBm, V^2 = 2 Pav Qeff / (w Ctank), with Qeff taken as the secondary's own Q at the corner and Ctank as the capacitance that tunes LS at 5.8 GHz (197.6 fF).
+
+| Corner | Own draw at 1.0 V (nA) | Swing needed (V) | QS | Swing the tank gives (V) |
+|---|---|---|---|---|
+| tt | 165 | 0.652 | 10.75 | 0.434 |
+| ss_cold | 91 | 0.697 | 11.80 | 0.455 |
+| ff_hot | 1375 | 0.655 | 9.27 | 0.403 |
+
+The rectifier needs half again the swing that the tank can give at every corner, so no code and no rectifier sizing within the 0 dBm efficiency row reaches the row (`make swing`, three runs of `signoff sim build/sensitivity.toml swing --corner CORNER`). At ff_hot most of the own draw is the logic's idle leakage (about 1 uA). The lowest power at which the node still rises is in `doc/sensitivity.md`.
+
 **Code sweeps too slow on the extracted core.** The extracted core roughly doubled the time of a front-end run, and the three benches that sweep all 16 codes (`harvest` in both configurations, `top`, `sense`) made the sign-off longer than the 30 minute aim. The sweeps now run 60 ns a code instead of 100 ns. The sweep only ranks the codes and gives each a first guess of its settled node, and the figures still come from the 300 ns runs at the settled node. At tt the 60 ns sweep picked the same best codes as the 100 ns one (7 at 0 dBm, `signoff sim signoff/boxtide.toml harvest --corner tt`, 20.80% against 20.75%; 15 at -12 dBm, `sense`).
 
 **Code search at 0 dBm.** The 0 dBm sweeps of `harvest` (in both configurations) and `top` still took about a third of each bench. Efficiency has one peak over the codes, so the search now runs the eight even codes and then the two odd codes beside the best of them, ten runs in place of sixteen. At tt it found the same best code, 7, and the same figures as the full sweep (20.80%, 13.1 dB, `signoff sim signoff/boxtide.toml harvest --corner tt`), and the bench took 6.6 minutes. The `sense` sweep at -12 dBm stays at sixteen codes, since the rise there has no single peak (at ss_cold it steps up at codes 8 and 12).
