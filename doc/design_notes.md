@@ -141,6 +141,8 @@ Every other detector figure of these runs stayed inside its row (thresholds 0.90
 
 **Gate leakage during evaluation.** About 1.4 nA of gate tunnelling at tt costs the held sample 9 mV over half a 32 kHz period if the tail stays on. A one-shot evaluation pulse turns the tail off after the decision.
 
+**Hold droop was leakage, not numerics.** The first hold bench ran a 2 s transient at ngspice's default ABSTOL of 1 pA, far above the 1.2 fA that 1 mV over 2 s on 2.4 pF allows, so its -5.3 mV, -158 mV and +2.0 mV were taken for numerics. The bench now reads the net current into the held node from two operating points, HOLD held 4.5 mV below and above VSTORE with SAMPLE, SWAP and CMP_CLK low, at ABSTOL 1e-15 and GMIN 1e-18 (tighter settings moved it by at most 0.6 fA, and ABSTOL below 1e-15 stalled the operating point at ss_cold). It reads -12.8 pA at tt, -1.06 pA at ss_cold and -332 pA at ff_hot in the worse direction (`signoff sim signoff/boxtide.toml hold --corner CORNER`), so the old transient was right about where HOLD goes. Device by device, the closed swap switch's gate tunnelling leads at tt and ss_cold (8 pA and 1 pA), the open swap switches' subthreshold current leads at ff_hot (about 240 pA with 4.5 mV across them), and the input pair's own gate takes 2 fA at tt and 14 fA at ff_hot, so 1.2 fA is out of reach with thin-oxide input devices. Two things had to be mended in the bench: `reset` in a `.control` block drops the options, so they are set again after it, and the 55 mohm series resistor inside cap_cmim put up to 6 fA of rounding on the current, so it is raised to 1 kohm for the DC points, where it carries no current. Thick-oxide swap switches (1 um and 4 um wide) and sampling switches were tried: they cut the leakage to 24 fA, 0.85 fA and 2.3 pA but raised the offset with mismatch to as much as 4.8 mV, so none was kept and the rows `hold_droop` and `hold_leakage` stay listed. From the two currents HOLD relaxes toward about 8.9 mV below VSTORE with a time constant of about 2.5 ms at tt and 40 us at ff_hot, so at 32.768 kHz the sample is lost within a dwell at ff_hot. The harvester model leaves hold leakage out, so its search rows do not see this.
+
 **Double clock edges.** An adc_bridge with in_low below in_high gives an unknown level in between, so each CLK rise reached Icarus as two edges. The bridges use a single 0.4 V threshold.
 
 **No reset edge at time zero.** A reset held low from time zero gave no edge to the flops. BIASOK passes through a `buf` primitive inside the RTL.
