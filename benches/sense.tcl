@@ -5,43 +5,94 @@
 source [file join [file dirname [info script]] harvester.tcl]
 source [file join [file dirname [info script]] logic.tcl]
 
-# make sensitivity runs this bench at other powers through SENSE_DBM
+# make sensitivity runs this bench at other powers through SENSE_DBM, and
+# with SENSE_SETTLED set it picks the best code from settled runs
 set dbm -12
 if {[info exists ::env(SENSE_DBM)]} {
     set dbm $::env(SENSE_DBM)
 }
+set settled_pick [info exists ::env(SENSE_SETTLED)]
 set rload 1e6
 set vstart 1.0
 set vmid_guess 0.56
 
 # Sweep every code on the front end
-set cases {}
-for {set code 0} {$code < 16} {incr code} {
-    lappend cases [list sweep$code $code $vstart $vmid_guess]
+if {!$settled_pick} {
+    set cases {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend cases [list sweep$code $code $vstart $vmid_guess]
+    }
+    set tables [harvester::front_end_runs sweep $cases $dbm $rload 40e-9]
+    set rises {}
+    for {set code 0} {$code < 16} {incr code} {
+        set figures [harvester::figures [dict get $tables sweep$code] $dbm $rload]
+        lappend rises [dict get $figures rise]
+        puts [format "sweep code %2d: %+.4f mV/us" $code [dict get $figures rise]]
+    }
+    set best [measure::best_index $rises]
 }
-set tables [harvester::front_end_runs sweep $cases $dbm $rload 40e-9]
-set rises {}
-for {set code 0} {$code < 16} {incr code} {
-    set figures [harvester::figures [dict get $tables sweep$code] $dbm $rload]
-    lappend rises [dict get $figures rise]
-    puts [format "sweep code %2d: %+.4f mV/us" $code [dict get $figures rise]]
+
+# VMID settled at the best code and its neighbours. The last pass of each
+# code is its front-end run alone.
+set stop 300e-9
+proc neighbours {code} {
+    set codes {}
+    foreach neighbour [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+        if {$neighbour >= 0 && $neighbour <= 15} {
+            lappend codes $neighbour
+        }
+    }
+    return $codes
 }
-set best [measure::best_index $rises]
+proc settled_rise {result} {
+    set table [dict get $result table]
+    return [measure::rise_mv_per_us [harvester::column $table time] [harvester::column $table i(vistore)] \
+        $harvester::cstore $harvester::f0 100]
+}
+
+# The short sweep ranks codes by the start of VMID's settling as much as by
+# the node, so the record settles every even code and then the odd neighbours
+# of the best of them, and takes the best code from the settled runs
+if {$settled_pick} {
+    set codes {}
+    for {set code 0} {$code < 16} {incr code 2} {
+        dict set codes $code $vmid_guess
+    }
+    set settled [harvester::settle_vmid even $codes $dbm $rload $vstart $stop]
+    set rises {}
+    dict for {code result} $settled {
+        dict set rises $code [settled_rise $result]
+    }
+    set codes {}
+    foreach code [neighbours [measure::best_code $rises]] {
+        if {![dict exists $settled $code]} {
+            dict set codes $code $vmid_guess
+        }
+    }
+    if {[dict size $codes] > 0} {
+        set settled [dict merge $settled [harvester::settle_vmid odd $codes $dbm $rload $vstart $stop]]
+    }
+    set rises {}
+    dict for {code result} $settled {
+        dict set rises $code [settled_rise $result]
+    }
+    set best [measure::best_code $rises]
+    puts "settled best code: $best"
+    set alone {}
+    foreach code [neighbours $best] {
+        dict set alone $code [dict get $settled $code]
+    }
+} else {
+    set codes {}
+    foreach code [neighbours $best] {
+        dict set codes $code $vmid_guess
+    }
+    set alone [harvester::settle_vmid settle $codes $dbm $rload $vstart $stop]
+}
 
 # Logic leakage, idle with the best code loaded and the node as its supply
 set leakage [logic::idle_current_a $harvester::root $harvester::dir $best $vstart]
 puts [format "logic_leakage_na = %.4f" [expr {$leakage * 1e9}]]
-
-# VMID settled at the best code and its neighbours. The last pass of each
-# code is its front-end run alone.
-set codes {}
-foreach code [list [expr {$best - 1}] $best [expr {$best + 1}]] {
-    if {$code >= 0 && $code <= 15} {
-        dict set codes $code $vmid_guess
-    }
-}
-set stop 300e-9
-set alone [harvester::settle_vmid settle $codes $dbm $rload $vstart $stop]
 
 # Whole circuit at the best code from the VMID that its last pass started
 # from, loaded by CODE_LOAD on the one CLK edge of the run (a 32 kHz CLK

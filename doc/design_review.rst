@@ -183,3 +183,53 @@ The first whole circuit was read as netlists and benches and probed with a few e
      - serious
      - ``sense`` runs the whole circuit once, at the best code, and applies its extra draw over the front end alone to the neighbours. Its VMID passes start from an operating point, two at most, and the last pass of each code is its front-end run alone. The other long benches were cut too (``doc/design_notes.md``, "Sign-off over its CPU budget").
      - the sign-off wall time and CPU time that ``.ci/run`` prints
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed tree with the drawn core was read again as netlists, benches and records, its sign-off was repeated on a fresh clone, and the rectifier alone and a sweep of coil geometries were run beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Sensitivity is bounded by the tank, not by the rectifier. The rectifier alone needs more swing to hold 1.0 V against 1 Mohm and the IP's own draw than the tuned secondary gives at -12 dBm, whatever coil leaves room for the rectifier and the bank.
+     - serious
+     - The locked row is out of reach and stays printed with its best figure at every corner; ``sense`` now gives a figure at tt too. ``make swing`` measures the bound on the extracted core: 0.652 V, 0.697 V and 0.655 V of swing needed at tt, ss_cold and ff_hot against 0.434 V, 0.455 V and 0.403 V that the tank gives (``doc/design_notes.md``). ``make sensitivity`` records the lowest power at which the node at 1.0 V still rises (``doc/sensitivity.md``), which the datasheet gives as the harvester's sensitivity.
+     - ``sense`` at every corner (listed); ``make swing``; ``make sensitivity``
+   * - R13
+     - The coil's pi form counts a quarter of each winding's substrate capacitance in differential drive, where the winding's stored energy gives about a twelfth, so the model is pessimistic.
+     - moderate
+     - Not changed: left for the coil's next revision, with a centre node per winding. The error is on the safe side.
+     - ``coil``, ``doc/tank_budget.md``
+   * - R14
+     - The model's detector sat at the middle trim code at every corner, so its falling threshold was 0.725 V at ff_hot against the trimmed 0.798 V. At ff_hot with LP and LS at 0.92 the reset code settles below the real falling threshold and release repeats at the reset code.
+     - serious
+     - The model bench runs the detector's 25 C trim search and builds the model's detector at that code. A READY fall before the search has moved its base steps the base along a coarse sequence (8, 14, 3, 11) with no CLK. At 0 dBm the search lands within one code at every corner and shift. At the lowest powers two cases at 32.768 kHz stay missed, because no clock runs while READY is low (``doc/design_notes.md``).
+     - ``search_0dbm`` (met), ``search`` and ``search_mismatch`` (listed) on the model; the ``logic_bench`` case on ``tests/cases/plant_ff_hot.txt``
+   * - R17
+     - ``hold_droop`` read a 2 s transient at the default ABSTOL of 1 pA, against the 1.2 fA that 1 mV over 2 s on 2.4 pF allows.
+     - moderate
+     - The ``hold`` bench now reads the net current into the held node from operating points 4.5 mV either side of VSTORE, and prints the droop from it. It reads -12.8 pA, -1.06 pA and -332 pA at tt, ss_cold and ff_hot: the closed swap switch's gate tunnelling and, at ff_hot, the open swap switches' subthreshold current. Thick-oxide switches cut it but raised the offset with mismatch to 4.8 mV, so the rows stay listed.
+     - ``hold_droop`` and ``hold_leakage`` at every corner (listed)
+   * - R18
+     - The logic is timed only on the 1.08 V Liberty, while READY stays high down to 0.765 V at ss_cold, where the kit's cells are several times slower.
+     - moderate
+     - Belongs to the calibration work that follows: a run of the mapped kit-cell netlist at ss_cold and 0.765 V with CLK at 10 MHz against the RTL, or a lower CLK limit at low VSTORE. Not built yet.
+     - listed in ``signoff/pending``
+   * - R19
+     - The calibration logic leaks about 1 uA idle at ff_hot, as much as the 1 Mohm load.
+     - moderate
+     - Belongs to the calibration work that follows: CODE and DONE held in a few always-on flops and the rest of the logic switched off after DONE. Not built yet.
+     - listed in ``signoff/pending``
+   * - R20
+     - CI took 2201 s on 8 cores and 260 CPU-minutes, with ``sense`` the long pole and no value at tt.
+     - moderate
+     - Each bench runs its decks one after another, and the comparator, ``sense``, ``harvest``, the model and the idle logic run were cut without weakening what they measure (``doc/design_notes.md``, "Sign-off time").
+     - the sign-off wall time and CPU time that ``.ci/run`` prints

@@ -1,12 +1,14 @@
 # Lowest source power at which the node at 1.0 V still rises into 1 Mohm at
-# the best code, in 0.5 dB steps, each power one run of the sense bench (code
-# sweep, VMID settled, the whole circuit at the best code)
+# the best code, in 0.5 dB steps, each power one run of the sense bench with
+# its best code taken from settled runs (every even code, then the odd
+# neighbours of the best), and the whole circuit at the best code
 
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
 
-# The model puts this power within a decibel of every corner's
-set start -10.0
+# The model puts the sensitivity at -10 dBm to -9.5 dBm, and the front end on
+# transistors delivers a little less than the model
+set start -9.5
 set step 0.5
 set floor -20.0
 set ceiling 0.0
@@ -22,6 +24,7 @@ proc sense_at {dbm} {
     set name [format "sense_%+.1f" $dbm]
     set log [file join $dir $name.out]
     set ::env(SENSE_DBM) $dbm
+    set ::env(SENSE_SETTLED) 1
     set status [catch {exec tclsh [file join $root benches sense.tcl] > $log 2>@1} message]
     set handle [open $log]
     set text [read $handle]

@@ -26,8 +26,9 @@ append text "The harvester's sensitivity is the lowest source power at which the
 append text "The specification asks for -12 dBm. That row is out of reach with an honest coil (doc/design_notes.md), and this record gives the power that the harvester does reach.\n\n"
 append text "## Testbench\n\n"
 append text "The bench `extra/sensitivity.tcl` runs the `sense` bench (`benches/sense.tcl`) at one source power after another, 0.5 dB apart. "
-append text "It starts at -10 dBm, steps down while the node rises and up while it falls, and stops at the first change of sign. "
-append text "At each power the `sense` bench sweeps the sixteen codes on the front end with the core extracted, settles VMID at the best code and its neighbours, and runs the whole circuit at the best code for the draw of the reference, detector, comparator and logic. "
+append text "It starts at -9.5 dBm, steps down while the node rises and up while it falls, and stops at the first change of sign. "
+append text "At each power the `sense` bench runs the front end with the core extracted from 1.0 V into 1 Mohm, settles VMID at every even code and then at the odd neighbours of the best of them, and takes the best code from these settled runs. "
+append text "It then runs the whole circuit at the best code for the draw of the reference, detector, comparator and logic, and applies that draw to the neighbours. The figure is the worst of the best code and its two neighbours, since the search lands within one code. "
 append text "`signoff sim` runs it as the command bench `sensitivity` of `build/sensitivity_CORNER.toml`, which is `signoff/boxtide.toml` with the bench added (`extra/config.tcl`).\n\n"
 
 append text "## Results\n\n"
