@@ -52,6 +52,8 @@ module calibration #(
 
   wire        power_reset_n;
   wire        search_reset_n;
+  wire        code_load_n;
+  wire        coarse_reset_n;
   logic       clock_enable;
   logic       clock_enable_latched;
   logic       gated_clk;
@@ -91,6 +93,8 @@ module calibration #(
   // first. Synthesis drops the delay.
   buf #1 power_reset_buffer (power_reset_n, BIASOK);
   and #1 search_reset_gate (search_reset_n, BIASOK, READY);
+  not #1 code_load_inverter (code_load_n, CODE_LOAD);
+  and #1 coarse_reset_gate (coarse_reset_n, BIASOK, code_load_n);
 
   // Clock gate
   // The enable is latched while CLK is low, so gated_clk carries only whole
@@ -125,8 +129,10 @@ module calibration #(
     endcase
   end
 
-  always_ff @(negedge READY or negedge power_reset_n) begin
-    if (!power_reset_n)
+  // A stored code clears the sequence, so CODE_LOAD alone sets the code even
+  // where BIASOK never reset the logic
+  always_ff @(negedge READY or negedge coarse_reset_n) begin
+    if (!coarse_reset_n)
       coarse <= 2'd0;
     else if (!stepped)
       coarse <= coarse + 2'd1;
@@ -164,7 +170,7 @@ module calibration #(
       stepped <= 1'b0;
     end else if (CODE_LOAD) begin
       base <= CODE_IN;
-      taken <= coarse;
+      taken <= 2'd0;
     end else if (state == IDLE) begin
       base <= current;
       taken <= coarse;
