@@ -1,6 +1,12 @@
-# Front end at 0 dBm into 5 kohm: code search, then the best code and its neighbours settled
+# Front end at 0 dBm into 5 kohm: code search, then the best code and its neighbours settled,
+# then device voltages at the best code near 1.3 V
 
 source [file join [file dirname [info script]] harvester.tcl]
+
+# Largest voltage between two nets over a run's saved points
+proc apart {a b} {
+    return [tcl::mathfunc::max {*}[lmap x $a y $b {expr {abs($x - $y)}}]]
+}
 
 set dbm 0
 set rload 5000.0
@@ -26,3 +32,89 @@ set worst [measure::worst [lmap {code figures} $results {dict get $figures eff}]
 puts "eff_pct = $worst"
 puts "return_loss_db = [dict get $results $best rl]"
 puts "best_code = $best"
+
+# Off bank plates and device voltages with the node near the top of its range,
+# at the best code into a lighter load, where the secondary swings widest. The
+# kit's model card allows sg13_lv 1.6 V between any two terminals, and an off
+# plate must stay above VSS to keep its switch and junctions reverse biased.
+# Only the outer corners are run: the plates swing widest at ss_cold, and
+# ff_hot has the fastest devices.
+if {$::env(SIGNOFF_CORNER) in {ss_cold ff_hot}} {
+    set node 1.3
+
+    # Near balance at 1.3 V at both corners, so the node moves little
+    set light_load 7000.0
+
+    # VMID starts near where it settles there, about 0.68 of the node
+    set bank [string map {xrect xbank} $harvester::rect]
+    set signals [list v(xfe.secp) v(xfe.secn) v(xfe.xcore.${harvester::rect}ap) v(xfe.xcore.${harvester::rect}an)]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend signals v(code$bit) v(xfe.xcore.${bank}b${bit}p) v(xfe.xcore.${bank}b${bit}n)
+    }
+    set tables [harvester::front_end_runs probe [list [list probe $best $node [expr {0.68 * $node}] $signals]] \
+        $dbm $light_load 150e-9]
+    set table [dict get $tables probe]
+    set t [harvester::column $table time]
+    set window [measure::window $t 100 $harvester::f0]
+    foreach {name column} [list vstore v(vstore) vmid v(xfe.xcore.vmid) secp v(xfe.secp) secn v(xfe.secn) \
+        ap v(xfe.xcore.${harvester::rect}ap) an v(xfe.xcore.${harvester::rect}an)] {
+        set wave($name) [harvester::column $table $column]
+    }
+    set wave(vss) [lrepeat [llength $t] 0.0]
+    set figures [harvester::figures $table $dbm $light_load]
+    lassign $window start end
+    set cycle [expr {1.0 / $harvester::f0}]
+    set first [measure::mean $t $wave(vmid) $start [expr {$start + $cycle}]]
+    set last [measure::mean $t $wave(vmid) [expr {$end - $cycle}] $end]
+    set drift [expr {($last - $first) / ($end - $start - $cycle)}]
+    puts [format "probe code %d into %.0f ohm: VSTORE %.3f V, VMID %.3f V, VMID drift %+.2f mV/us, net %+.2f mV/us" \
+        $best $light_load [dict get $figures v] [dict get $figures vmid] [expr {$drift * 1e-3}] [dict get $figures rise]]
+
+    # Rectifier devices: drain, gate, source, body. Drain and source trade
+    # places over the cycle, so the gate is taken to both.
+    set rect_vds {}
+    set rect_vgd {}
+    set rect_vdb {}
+    foreach {device drain gate source body} {
+        mn1 secp secn vss vss      mn2 secn secp vss vss
+        mp1 secp secn vmid vmid    mp2 secn secp vmid vmid
+        mn3 ap an vmid vss         mn4 an ap vmid vss
+        mp3 ap an vstore vstore    mp4 an ap vstore vstore
+    } {
+        set vds [apart $wave($drain) $wave($source)]
+        set vgd [expr {max([apart $wave($gate) $wave($drain)], [apart $wave($gate) $wave($source)])}]
+        set vdb [expr {max([apart $wave($drain) $wave($body)], [apart $wave($source) $wave($body)])}]
+        puts [format "probe %s: VDS %.3f V, VGD %.3f V, VDB %.3f V" $device $vds $vgd $vdb]
+        lappend rect_vds $vds
+        lappend rect_vgd $vgd
+        lappend rect_vdb $vdb
+    }
+
+    # Off bank switches: plates on either side, gate on the code line, body VSS
+    set plates {}
+    set switch_vds {}
+    set switch_vgd {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        if {($best >> $bit) & 1} {
+            continue
+        }
+        set gate [harvester::column $table v(code$bit)]
+        set left [harvester::column $table v(xfe.xcore.${bank}b${bit}p)]
+        set right [harvester::column $table v(xfe.xcore.${bank}b${bit}n)]
+        set low [tcl::mathfunc::min {*}$left {*}$right]
+        set high [tcl::mathfunc::max {*}$left {*}$right]
+        set vds [apart $left $right]
+        set vgd [expr {max([apart $gate $left], [apart $gate $right])}]
+        puts [format "probe bit %d off: plates %.3f V to %.3f V, VDS %.3f V, VGD %.3f V" $bit $low $high $vds $vgd]
+        lappend plates $low $high
+        lappend switch_vds $vds
+        lappend switch_vgd $vgd
+    }
+    puts "plate_high_v = [measure::worst $plates max]"
+    puts "plate_low_v = [measure::worst $plates min]"
+    puts "switch_vds_v = [measure::worst $switch_vds max]"
+    puts "switch_vgd_v = [measure::worst $switch_vgd max]"
+    puts "rectifier_vds_v = [measure::worst $rect_vds max]"
+    puts "rectifier_vgd_v = [measure::worst $rect_vgd max]"
+    puts "rectifier_vdb_v = [measure::worst $rect_vdb max]"
+}

@@ -13,10 +13,12 @@ namespace eval harvester {
     # extracted wiring, rounded up
     variable cmid 2e-12
 
-    # Rectifier nets inside the core: flat names once the core is extracted
+    # Rectifier nets inside the core: flat names once the core is extracted.
+    # VMID is the core's own net (the bank's plate bias sits on it), xcore.vmid
+    # in either view.
     variable rect xrect.
     set handle [open $::env(SIGNOFF_NETLIST)]
-    if {[regexp {\mxrect_vmid\M} [read $handle]]} {
+    if {[regexp {\mxrect_ap\M} [read $handle]]} {
         set rect xrect_
     }
     close $handle
@@ -154,10 +156,11 @@ proc harvester::column {table name} {
 }
 
 # Front end at DBM into RLOAD: Cser, transformer, core, 1 nF and load. One
-# deck runs several cases of CASES, a list of {name code vstart ?vmid?}, so the
-# kit's libraries are read once. VMID defaults to half the node, and the
-# secondary and stage-2 inputs start at their DC levels. With UIC at 0 the
-# other nodes start from an operating point, as in the whole circuit.
+# deck runs several cases of CASES, a list of {name code vstart ?vmid?
+# ?signals?}, so the kit's libraries are read once. SIGNALS are saved beside
+# the usual columns. VMID defaults to half the node, and the secondary and
+# stage-2 inputs start at their DC levels. With UIC at 0 the other nodes start
+# from an operating point, as in the whole circuit.
 # front_end_decks returns the decks as a list of name and text.
 proc harvester::front_end_decks {deck cases dbm rload stop {saved_cycles 102} {lp_scale 1} {ls_scale 1} {uic 1}} {
     variable f0
@@ -170,7 +173,7 @@ proc harvester::front_end_decks {deck cases dbm rload stop {saved_cycles 102} {l
     append text ".param vstart=1.0 vmid=0.5\n"
     append text "CSTORE vstore istore 1n\nVISTORE istore 0 0\n"
     append text "RLOAD vstore 0 $rload\n"
-    append text ".ic v(vstore)={vstart} v(xfe.xcore.${rect}vmid)={vmid}\n"
+    append text ".ic v(vstore)={vstart} v(xfe.xcore.vmid)={vmid}\n"
     append text ".ic v(xfe.secp)={vmid / 2} v(xfe.secn)={vmid / 2}\n"
     append text ".ic v(xfe.xcore.${rect}ap)={(vmid + vstart) / 2} v(xfe.xcore.${rect}an)={(vmid + vstart) / 2}\n"
     append text ".tran 1p $stop $window_start 5p[expr {$uic ? { uic} : {}}]\n"
@@ -180,12 +183,12 @@ proc harvester::front_end_decks {deck cases dbm rload stop {saved_cycles 102} {l
 proc harvester::front_end_control {item} {
     variable dir
     variable rect
-    lassign $item name code vstart vmid
+    lassign $item name code vstart vmid signals
     if {$vmid eq ""} {
         set vmid [expr {$vstart / 2.0}]
     }
     set lines "alterparam code=$code\nalterparam vstart=$vstart\nalterparam vmid=$vmid\nreset\nrun\n"
-    append lines "wrdata [file join $dir $name.dat] v(rfin) i(vsrc) v(vstore) i(vistore) v(xfe.xcore.${rect}vmid)\n"
+    append lines "wrdata [file join $dir $name.dat] v(rfin) i(vsrc) v(vstore) i(vistore) v(xfe.xcore.vmid) $signals\n"
     append lines "destroy all\n"
     return $lines
 }
@@ -213,7 +216,7 @@ proc harvester::figures {table dbm rload} {
     set net [measure::rise_mv_per_us $t [column $table i(vistore)] $cstore $f0 100]
     set window [measure::window $t 100 $f0]
     set vmean [measure::mean $t $vstore {*}$window]
-    set vmid [measure::mean $t [column $table v(xfe.xcore.${harvester::rect}vmid)] {*}$window]
+    set vmid [measure::mean $t [column $table v(xfe.xcore.vmid)] {*}$window]
     return [dict create eff $efficiency rl $return_loss z $impedance rise $net v $vmean vmid $vmid]
 }
 
@@ -333,7 +336,7 @@ proc harvester::whole_circuit_deck {dbm rload trim stop save_from clock_hz load_
 
     append text "CSTORE vstore istore 1n\nVISTORE istore 0 0\n"
     append text "RLOAD vload 0 $rload\n"
-    append text ".ic v(vstore)={vstart} v(xtop.xfe.xcore.${rect}vmid)={vmid}\n"
+    append text ".ic v(vstore)={vstart} v(xtop.xfe.xcore.vmid)={vmid}\n"
     append text ".ic v(ready)={vstart} v(xtop.biasok)={vstart}\n"
     append text ".ic v(xtop.xfe.secp)={vmid / 2} v(xtop.xfe.secn)={vmid / 2}\n"
     append text ".ic v(xtop.xfe.xcore.${rect}ap)={(vmid + vstart) / 2} v(xtop.xfe.xcore.${rect}an)={(vmid + vstart) / 2}\n"
@@ -406,7 +409,7 @@ proc harvester::settle_vmid {deck codes dbm rload vstart stop {passes 2}} {
             lassign $item name code - vmid
             set table [dict get $tables $name]
             set t [column $table time]
-            set v [column $table v(xfe.xcore.${harvester::rect}vmid)]
+            set v [column $table v(xfe.xcore.vmid)]
 
             # Drift and net current over the last 600 cycles
             lassign [measure::window $t 600 $f0] start end

@@ -59,13 +59,16 @@ proc model::passives {} {
 # The rectifier's part of the core: in the extracted core every device and
 # wire of the bank carries a net named xbank_*, so the rest is the rectifier
 # with its own wiring. The schematic keeps the rectifier as its own cell.
+# Returns the instance, its prefix, where VMID is, and the rectifier's own
+# prefix inside it, where AP and AN are.
 proc model::rectifier_part {} {
     variable dir
     set handle [open $::env(SIGNOFF_NETLIST)]
     set text [read $handle]
     close $handle
-    if {[regexp -line {^\.subckt rectifier SECP SECN VSTORE VSS} $text]} {
-        return [list "XRP secp secn vstore 0 rectifier\n" xrp.]
+    if {[regexp -line {^\.subckt rectifier SECP SECN VSTORE VMID VSS} $text]} {
+        set part ".subckt rectifier_part SECP SECN VSTORE VSS\nXRECT SECP SECN VSTORE VMID VSS rectifier\n.ends rectifier_part\n"
+        return [list "${part}XRP secp secn vstore 0 rectifier_part\n" xrp. xrect.]
     }
     regsub -all {\n\+} $text " " text
     if {![regexp {\n\.subckt harvester_core ([^\n]*)\n(.*?)\n\.ends} $text -> ports body]} {
@@ -77,14 +80,14 @@ proc model::rectifier_part {} {
             lappend kept $line
         }
     }
-    if {![regexp {xrect_vmid} [join $kept]]} {
+    if {![regexp {xrect_ap} [join $kept]]} {
         harvester::fail "the core's rectifier nets are not named xrect_*"
     }
     set path [file join $dir rectifier_part.spice]
     set handle [open $path w]
     puts $handle ".subckt rectifier_part $ports\n[join $kept \n]\n.ends rectifier_part"
     close $handle
-    return [list ".include $path\nXRP secp secn 0 0 0 0 vstore 0 rectifier_part\n" xrp.xrect_]
+    return [list ".include $path\nXRP secp secn 0 0 0 0 vstore 0 rectifier_part\n" xrp. xrect_]
 }
 
 # Control lines of one rectifier point {name amplitude node vmid}
@@ -107,7 +110,7 @@ proc model::rectifier {} {
     variable rect_amplitudes
     variable rect_nodes
     variable dir
-    lassign [rectifier_part] instance prefix
+    lassign [rectifier_part] instance prefix inner
     set f0 $harvester::f0
     set omega [expr {2 * acos(-1) * $f0}]
     set stop 100e-9
@@ -137,7 +140,7 @@ proc model::rectifier {} {
         append text "VP secp cm sin(0 {amp / 2} $f0)\nVN cm secn sin(0 {amp / 2} $f0)\nRCM cm 0 1g\n"
         append text "VST vstore 0 {vst}\n$instance"
         append text ".ic v(${prefix}vmid)={vmid}\n"
-        append text ".ic v(${prefix}ap)={(vmid + vst) / 2} v(${prefix}an)={(vmid + vst) / 2}\n"
+        append text ".ic v(${prefix}${inner}ap)={(vmid + vst) / 2} v(${prefix}${inner}an)={(vmid + vst) / 2}\n"
         append text ".tran 1p $stop [expr {$stop - ($cycles + 2) * $cycle}] 5p uic\n"
         set index 0
         set names {}

@@ -364,10 +364,17 @@ foreach side {-1 1} {
     via 6 [expr {$side * $trunk_x}] $couple_y
 }
 
-# Plate bias drivers in a row on VSTORE, VSS rail above them. Each output
+# VMID rail for the plate bias drivers, fed from the lower VMID rail up the
+# axis on TopMetal1, over stage 2 and the VSTORE rail
+set vmid_high [expr {$vstore_low + 2.5 + 0.6}]
+rect metal3 -9.0 $vmid_high 9.0 [expr {$vmid_high + 1.5}]
+rect metal6 -1.1 [expr {$vmid_low + 0.5}] 1.1 [expr {$vmid_high + 1.5}]
+stack 0 [expr {$vmid_high + 0.75}] 3 6 0.62 0.62
+
+# Plate bias drivers in a row on VMID, VSS rail above them. Each output
 # rises on metal 4 to its bias line, and each gate on metal 4 to its code line.
 set driver_pitch 4.6
-set driver_p_y [expr {$vstore_low + 2.5 + 0.6 + [half_height [dict get $size driver_p]]}]
+set driver_p_y [expr {$vmid_high + 1.5 + 0.6 + [half_height [dict get $size driver_p]]}]
 set driver_n_y [expr {$driver_p_y + [half_height [dict get $size driver_p]] + [half_height [dict get $size driver_n]] + 1.2}]
 set vss_high [expr {$driver_n_y + [half_height [dict get $size driver_n]] + 0.8}]
 rect metal3 [expr {-$edge_x - 0.5}] $vss_high [expr {$edge_x + 0.5}] [expr {$vss_high + 2.5}]
@@ -383,7 +390,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     wire metal2 0.3 $gx $gy $gx [lindex [dict get $n gate] 1]
     ring_tie [dict get $p other_side] {*}[dict get $p source]
     ring_tie [dict get $n other_side] {*}[dict get $n source]
-    drop $p [expr {$vstore_low + 1.25}]
+    drop $p [expr {$vmid_high + 0.75}]
     drop $n [expr {$vss_high + 1.25}]
 
     set bias_y($bit) [expr {$bias_low + 0.8 * $bit}]

@@ -3,6 +3,6 @@
 .include rectifier.spice
 
 .subckt harvester_core SECP SECN CODE0 CODE1 CODE2 CODE3 VSTORE VSS
-XBANK SECP SECN CODE0 CODE1 CODE2 CODE3 VSTORE VSS tuning_bank
-XRECT SECP SECN VSTORE VSS rectifier
+XBANK SECP SECN CODE0 CODE1 CODE2 CODE3 VMID VSS tuning_bank
+XRECT SECP SECN VSTORE VMID VSS rectifier
 .ends harvester_core

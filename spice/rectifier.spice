@@ -1,5 +1,5 @@
 * Boxtide two-stage cross-coupled differential-drive rectifier
-.subckt rectifier SECP SECN VSTORE VSS
+.subckt rectifier SECP SECN VSTORE VMID VSS
 
 * Stage 1, DC-coupled to the floating secondary
 * Widths trade on-resistance at 0 dBm against the tank capacitance they add.

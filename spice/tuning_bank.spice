@@ -1,17 +1,19 @@
 * Boxtide 4-bit differential tuning bank
 * Bit b is 2^b unit cells in parallel. A unit is a cap_cmim from each of SECP
 * and SECN to its own bottom plate, with an NMOS switch between the plates.
-* The plates of a bit are biased through rhigh from the bit's inverted code, so
-* an off bit holds its plates at VSTORE. The off switch then sees a gate at
-* least VSTORE below its source and drain, and its junctions stay reverse
-* biased over the whole swing.
-.subckt tuning_bank SECP SECN CODE0 CODE1 CODE2 CODE3 VSTORE VSS
+* The plates of a bit are biased through rhigh from the bit's inverted code on
+* VMID, so an off bit holds its plates at VMID. The plates swing about 0.44 V
+* either way, which on VSTORE would pass the 1.6 V that sg13_lv allows. On
+* VMID they run from 0.46 V to 1.34 V with the node at 1.3 V (signoff sim
+* signoff/boxtide.toml harvest --corner ss_cold), so the off switch's gate sits
+* below both plates and its junctions stay reverse biased over the whole swing.
+.subckt tuning_bank SECP SECN CODE0 CODE1 CODE2 CODE3 VMID VSS
 
-* Plate bias, inverted code on VSTORE
-XIN0 BIAS0 CODE0 VSTORE VSS tuning_inv
-XIN1 BIAS1 CODE1 VSTORE VSS tuning_inv
-XIN2 BIAS2 CODE2 VSTORE VSS tuning_inv
-XIN3 BIAS3 CODE3 VSTORE VSS tuning_inv
+* Plate bias, inverted code on VMID
+XIN0 BIAS0 CODE0 VMID VSS tuning_inv
+XIN1 BIAS1 CODE1 VMID VSS tuning_inv
+XIN2 BIAS2 CODE2 VMID VSS tuning_inv
+XIN3 BIAS3 CODE3 VMID VSS tuning_inv
 
 * 109 kohm against 260 ohm of bit 3's plate capacitance at 5.8 GHz, and an
 * 11 ns time constant for a code change
@@ -55,7 +57,8 @@ XCN SECN BN cap_cmim w=2.9u l=2.9u
 XM BP GATE BN VSS sg13_lv_nmos w=7u l=0.13u ng=2    ; bank Q 34 all on at tt (doc/tank_budget.md), 43 at code 7
 .ends tuning_unit
 
-* Plate bias driver, minimum size
+* Plate bias driver, minimum size. At -12 dBm VMID can sit near the PMOS
+* threshold, but the plates draw no DC current.
 .subckt tuning_inv Y A VDD VSS
 XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
