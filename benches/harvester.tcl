@@ -9,8 +9,8 @@ namespace eval harvester {
     variable cstore 1e-9
 
     # VMID's own capacitance: the rectifier's 1.35 pF MIM (10% more at its
-    # corners) plus stage 1's PMOS, stage 2's NMOS sources and about 21 fF of
-    # extracted wiring, rounded up
+    # corners) plus stage 1's PMOS, stage 2's NMOS sources, the plate bias
+    # drivers and about 31 fF of extracted wiring, rounded up
     variable cmid 2e-12
 
     # Rectifier nets inside the core: flat names once the core is extracted.
