@@ -1,5 +1,4 @@
-# Front end at 0 dBm into 5 kohm: code search, then the best code and its neighbours settled,
-# then device voltages at the best code near 1.3 V
+# Front end at 0 dBm into 5 kohm: code search, best code and neighbours settled, device voltages near 1.3 V
 
 source [file join [file dirname [info script]] harvester.tcl]
 
@@ -45,24 +44,29 @@ if {$::env(SIGNOFF_CORNER) in {ss_cold ff_hot}} {
     # Near balance at 1.3 V at both corners, so the node moves little
     set light_load 7000.0
 
-    # VMID starts near where it settles there, about 0.68 of the node
+    # Secondary, stage-2 inputs, code lines and plates
     set bank [string map {xrect xbank} $harvester::rect]
     set signals [list v(xfe.secp) v(xfe.secn) v(xfe.xcore.${harvester::rect}ap) v(xfe.xcore.${harvester::rect}an)]
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend signals v(code$bit) v(xfe.xcore.${bank}b${bit}p) v(xfe.xcore.${bank}b${bit}n)
     }
+
+    # VMID starts near where it settles there, about 0.68 of the node
     set tables [harvester::front_end_runs probe [list [list probe $best $node [expr {0.68 * $node}] $signals]] \
         $dbm $light_load 150e-9]
     set table [dict get $tables probe]
+
+    # Rectifier nets by name
     set t [harvester::column $table time]
-    set window [measure::window $t 100 $harvester::f0]
     foreach {name column} [list vstore v(vstore) vmid v(xfe.xcore.vmid) secp v(xfe.secp) secn v(xfe.secn) \
         ap v(xfe.xcore.${harvester::rect}ap) an v(xfe.xcore.${harvester::rect}an)] {
         set wave($name) [harvester::column $table $column]
     }
     set wave(vss) [lrepeat [llength $t] 0.0]
+
+    # Node, VMID and its drift over the last 100 cycles
     set figures [harvester::figures $table $dbm $light_load]
-    lassign $window start end
+    lassign [measure::window $t 100 $harvester::f0] start end
     set cycle [expr {1.0 / $harvester::f0}]
     set first [measure::mean $t $wave(vmid) $start [expr {$start + $cycle}]]
     set last [measure::mean $t $wave(vmid) [expr {$end - $cycle}] $end]
