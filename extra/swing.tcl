@@ -21,12 +21,12 @@ puts [format "own draw at %.2f V: %.2f nA, rectifier must deliver %.4f uA" $node
 
 # DC current into the node at one amplitude, VMID settled in up to three
 # 100 ns passes as the model bench settles its table points
-lassign [model::rectifier_part] instance prefix
+lassign [model::rectifier_part] instance prefix inner
 set stop 100e-9
 set cycle [expr {1.0 / $f0}]
 
 proc rectifier_current {amplitude} {
-    global instance prefix stop cycle node f0
+    global instance prefix inner stop cycle node f0
     set vmid [expr {min(max(0.7 * $amplitude - 0.1, 0.05), $node)}]
     set last ""
     for {set pass 0} {$pass < 3} {incr pass} {
@@ -36,7 +36,7 @@ proc rectifier_current {amplitude} {
         append text "VP secp cm sin(0 {amp / 2} $f0)\nVN cm secn sin(0 {amp / 2} $f0)\nRCM cm 0 1g\n"
         append text "VST vstore 0 {vst}\n$instance"
         append text ".ic v(${prefix}vmid)={vmid}\n"
-        append text ".ic v(${prefix}ap)={(vmid + vst) / 2} v(${prefix}an)={(vmid + vst) / 2}\n"
+        append text ".ic v(${prefix}${inner}ap)={(vmid + vst) / 2} v(${prefix}${inner}an)={(vmid + vst) / 2}\n"
         append text ".tran 1p $stop [expr {$stop - 302 * $cycle}] 5p uic\n"
         harvester::run_all [harvester::grouped_decks $name $text [list [list $name $amplitude $node $vmid]] \
             [list model::rectifier_control $prefix]]
