@@ -213,6 +213,11 @@ The landed tree with the drawn core was read again as netlists, benches and reco
      - serious
      - The model bench runs the detector's 25 C trim search and builds the model's detector at that code. A READY fall before the search has moved its base steps the base along a coarse sequence (8, 14, 3, 11) with no CLK. At 0 dBm the search lands within one code at every corner and shift. At the lowest powers two cases at 32.768 kHz stay missed, because no clock runs while READY is low (``doc/design_notes.md``).
      - ``search_0dbm`` (met), ``search`` and ``search_mismatch`` (listed) on the model; the ``logic_bench`` case on ``tests/cases/plant_ff_hot.txt``
+   * - R15
+     - Off bank bits held their plates at VSTORE, so with the node at 1.3 V at 0 dBm the off switch's gate-to-drain and the plate junction reached 1.73 V at ss_cold and 1.65 V at ff_hot, over the 1.6 V of the kit's model card.
+     - serious
+     - The plate bias inverters run from VMID, the rectifier's intermediate node, on a rail of their own in the redrawn core. With the node near 1.3 V the off plates stay between 0.46 V and 1.34 V at ss_cold and ff_hot, so they stay above VSS and under 1.6 V. DRC is clean, LVS matches, and the dropped via still fails LVS. The probe also shows stage 2's NMOS at 1.72 V drain-to-body at ss_cold, which the change did not cause and which is listed.
+     - ``harvest`` probe at ss_cold and ff_hot, rows ``plate_high``, ``plate_low``, ``bank_switch_vds``, ``bank_switch_vgd``, ``rectifier_vds`` and ``rectifier_vgd``; ``signoff/harvester_core.toml``
    * - R17
      - ``hold_droop`` read a 2 s transient at the default ABSTOL of 1 pA, against the 1.2 fA that 1 mV over 2 s on 2.4 pF allows.
      - moderate

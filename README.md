@@ -95,7 +95,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | transformer | `spice/transformer.spice` | Lumped 1:2 model of a stated coil: six interleaved TopMetal2 rings (four secondary, two primary turns), 5 um wide at 6 um spacing, about 245 um across. LP 1.21 nH, LS 3.81 nH and k 0.746 from coaxial-loop formulas, QP 9.5 and QS 11.8 at 0 C with 3.9e-3/K metal loss, and its substrate (118.9 fF and 41.3 fF), interwinding (67.0 fF) and self-capacitances worked out from the kit's extraction rules, with `lp_scale` and `ls_scale` |
 | front_end | `spice/front_end.spice` | Cser of 220 fF (cap_cmim) in series with the primary, the transformer and the core |
 | harvester_core | `spice/harvester_core.spice`, `layout/harvester_core.tcl` | tuning_bank and rectifier on the floating secondary, drawn in Magic from the kit's device generators and simulated extracted |
-| tuning_bank | `spice/tuning_bank.spice` | 15 unit cells (two 2.9 um cap_cmim plates and a 7 um NMOS switch each) in binary groups, 27.8 fF to 98.0 fF differential at tt, 4.7 fF a step. Each bit's plates are biased from its inverted code through rhigh, so an off bit sits at VSTORE |
+| tuning_bank | `spice/tuning_bank.spice` | 15 unit cells (two 2.9 um cap_cmim plates and a 7 um NMOS switch each) in binary groups, 27.8 fF to 98.0 fF differential at tt, 4.7 fF a step. Each bit's plates are biased through rhigh from its inverted code, driven from VMID, so an off bit sits at VMID, reverse-biased at the trough and under 1.6 V at the peak |
 | rectifier | `spice/rectifier.spice` | Two cross-coupled differential-drive stages, stage 1 DC-coupled, stage 2 on VMID through 150 fF |
 | reference | `spice/reference.spice` | Beta multiplier in weak inversion with start-up, BIASOK, VREF near 0.43 V and IBIAS near 5 nA at tt (scratch operating points, not a bench) |
 | detector | `spice/detector.spice` | rhigh divider with a 5-bit trim, hysteresis by a shorted top segment while READY is high, READY gated by BIASOK, PMOS load switch |
