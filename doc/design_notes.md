@@ -52,6 +52,8 @@ Each simulated figure was printed by `signoff sim signoff/boxtide.toml sense` at
 
 **Off bank bits conducting.** The first bank held its off bottom plates at VSS through rhigh, so at 0 dBm they swung about 0.45 V below VSS, where the off switch (gate at VSS) turned on and its junctions were forward-biased. Each bit's plates are now biased through rhigh from the inverted code bit, so an off bit's plates sit at VSTORE and its switch sees a gate well below them. At 0 dBm into 5 kohm with the extracted core, started at 1.15 V (150 ns front-end runs outside the benches, plates probed over the last 100 ns), the off plates stay between 0.56 V and 1.58 V at ss_cold (code 5, bits 1 and 3 off) and between 0.79 V and 1.50 V at ff_hot (code 9, bits 1 and 2 off). Their switches therefore see at least 0.56 V of reverse gate bias and reverse-biased junctions. The top of the swing puts up to 1.58 V from drain to gate, under the 1.65 V that the thin oxide allows. The on plates swing within 65 mV of VSS.
 
+**Off plates over the safe area at the top of the node's range.** With the off plates held at VSTORE, a node at 1.3 V at 0 dBm put the off switches' gate-to-drain and the plate junctions at 1.73 V at ss_cold and 1.65 V at ff_hot (a probe of the front end at the best code, started at 1.3 V into 7 kohm, 150 ns, core extracted), over the 1.6 V that the kit's model card gives sg13_lv. The plate bias inverters now run from VMID on a metal3 rail of their own under the driver row, so an off plate sits at VMID and swings between 0.46 V and 1.34 V at ss_cold and between 0.48 V and 1.19 V at ff_hot: still reverse-biased at the trough, and under 1.6 V at the peak (`signoff sim signoff/boxtide.toml harvest --corner ss_cold` and `--corner ff_hot`). The plates draw no DC current, so the minimum-size drivers still hold them. Efficiency moved from 20.71% to 20.63% at tt, 21.92% to 21.18% at ss_cold (the 60 ns search now ties codes 4 and 5 and settles on 4) and 17.79% to 17.76% at ff_hot. Three things had to be mended on the way. The via stack's TopMetal1 pad stuck out 10 nm past the new VMID strip (TM1.a), so the strip now runs up to the rail's edge. VMID, now shared by bank and rectifier, is extracted under the core's own name, `vmid`, not `xrect_vmid`, so the benches find the rectifier by `xrect_ap` and VMID as `xcore.vmid` in both views. The probe's first load of 10 kohm let the node rise 69 mV/us, so it uses 7 kohm with VMID started at 0.68 of the node, which agrees with a 300 ns run within 10 mV in 150 ns.
+
 **Bank step too small for the spread.** With 2.6 um unit plates and 6 um switches (3.7 fF a step) the swept best code on the extracted core ran from 2 (ss_cold, LP and LS +8%) to 15 (ff_hot, -8%), 13 codes, more than the 11 between codes 2 and 13 (100 ns sweeps of every code at each corner and shift, outside the benches). The unit plates went to 2.9 um and the switches to 7 um, 4.7 fF a step and 27.8 fF to 98.0 fF at tt. The spread then ran from 3 to 15 with the best codes at nominal LP and LS at 8 (tt), 6 (ss_cold) and 10 (ff_hot), and the coil's last 1 um (119 um to 120 um) put the nominal codes at 7, 5 and 9 (`signoff sim signoff/boxtide.toml harvest --corner tt,ss_cold,ff_hot`). LP and LS at -8% still want the top of the bank at ff_hot. The bank's all-on Q is 34 at tt and 15 at ss_cold, where the switches see only 0.8 V of gate drive, against the 40 planned; the best codes keep most bits off, so little of that loss is seen.
 
 **Extracted wiring put the best code at 0.** The first drawn core ran SECP and SECN on 190 um trunks past a one-column bank, and its extraction gave each 53 fF (27 fF of it to VSS). On that core the harvest bench's best code at tt fell to 0 (`signoff sim signoff/harvester_core.toml harvest --corner tt`, efficiency falling from 23.5% at code 0 to 6.2% at code 15). The bank was redrawn as five rows beside the rectifier, which halved the wiring to 26.6 fF a side.
