@@ -234,6 +234,8 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 
 **Search at the edge of sensitivity.** The search also runs at each shift's lowest power at which the model's node at 1.0 V rises into 1 Mohm at its best code (0.5 dB steps from -20 dBm): -10.0, -9.5 and -9.5 dBm at tt, ss_cold and ff_hot with LP and LS nominal, and -9.5 to -10.5 dBm with them shifted (`signoff sim signoff/boxtide.toml model --corner CORNER --samples 0`). It lands within one code there in every case but two: with LP and LS at 1.08 and CLK at 32.768 kHz, at tt (-10.5 dBm, best 4) and ss_cold (-10.0 dBm, best 3). There the reset code cannot hold 1 Mohm, the node falls through the falling threshold within the first 1 ms dwell, and the coarse step goes to 14, where the node cannot climb back to the rising threshold even with the load off, so no release follows. At 10 MHz the search steps down before the node falls. Six orders of the coarse sequence were run on the model tables of the three corners (8, 14, 3, 11; 8, 12, 4, 14; 8, 6, 10, 4; 8, 10, 6, 12; 8, 4, 12, 14; 8, 3, 14, 11), and each missed two to four of the 36 cases at 0 dBm and at the lowest powers: a first step upward strands the low best codes, a first step downward the high ones. A step that needs no release would need a clock while READY is low, which the sensor cannot give, so these two cases bound the row and stay listed.
 
+**Stored code lost where BIASOK gave no reset.** The whole-circuit benches start with BIASOK high by initial condition and set the code through CODE_LOAD, so the logic never sees a reset. With the coarse sequence the code on the bank came from the coarse index, which stayed unknown, and a run of the `sense` bench at -9.5 dBm got code 11 on the bank where 8 was loaded. CODE_LOAD now clears the coarse index asynchronously and marks the stored code as taken at index 0, so a stored code sets CODE with or without a reset. `top` at tt gives 21.06% with the loaded code 7 on the bank (`signoff sim signoff/boxtide.toml top --corner tt`), and the logic bench passes (failures 0).
+
 **Model stalled with READY low.** A poll of the model's node was scheduled for when the node would have moved by a millivolt, and a node within a hair of settling scheduled its next poll hours ahead. With CLK stopped nothing else advanced the node, so after a brown-out the model never released again, and the new logic bench case stalled. Polls now come at least every millisecond.
 
 **Code read at DONE's edge.** The model's search testbench read CODE in the same time step as DONE rose, before the step onto the range end that comes with it, so a search that ended by stepping to code 15 was read as 14. It now reads CODE a nanosecond later.
