@@ -42,31 +42,48 @@ proc sense_at {dbm} {
 }
 
 # Step down from a rising start until the node falls, or up from a falling one
-# until it rises
+# until it rises, in steps of COARSE, then halve the last step down to 0.5 dB
+# about the change of sign. The node's rise grows with the power at the best
+# code, so one change of sign is all there is.
+set coarse 0.5
+if {[info exists ::env(SENSITIVITY_STEP)]} {
+    set coarse $::env(SENSITIVITY_STEP)
+}
 set results [dict create]
-set dbm $start
-while 1 {
-    dict set results $dbm [sense_at $dbm]
-    set rises [expr {[lindex [dict get $results $dbm] 1] > 0}]
-    set next [expr {$rises ? $dbm - $step : $dbm + $step}]
-    if {[dict exists $results $next]} {
-        break
+proc rises {dbm} {
+    global results
+    if {![dict exists $results $dbm]} {
+        dict set results $dbm [sense_at $dbm]
     }
+    return [expr {[lindex [dict get $results $dbm] 1] > 0}]
+}
+set dbm $start
+set up [expr {![rises $dbm]}]
+while 1 {
+    set next [expr {$up ? $dbm + $coarse : $dbm - $coarse}]
     if {$next < $floor || $next > $ceiling} {
         fail "no change of sign between $floor dBm and $ceiling dBm"
     }
+    if {[rises $next] == $up} {
+        break
+    }
     set dbm $next
+}
+# Falling at low, rising at high
+set low [expr {$up ? $dbm : $next}]
+set high [expr {$up ? $next : $dbm}]
+while {$high - $low > $step} {
+    set middle [expr {$low + $step * round(($high - $low) / $step / 2.0)}]
+    if {[rises $middle]} {
+        set high $middle
+    } else {
+        set low $middle
+    }
 }
 
 # The lowest rising power and the step below it
-set lowest ""
-foreach power [lsort -real [dict keys $results]] {
-    if {[lindex [dict get $results $power] 1] > 0} {
-        set lowest $power
-        break
-    }
-}
-set below [expr {$lowest - $step}]
+set lowest $high
+set below $low
 lassign [dict get $results $lowest] code rise bound
 puts "sensitivity_dbm = $lowest"
 puts "sensitivity_code = $code"
