@@ -5,6 +5,9 @@
 
 XFE RFIN RFGND CODE0 CODE1 CODE2 CODE3 VSTORE VSS front_end lp_scale={lp_scale} ls_scale={ls_scale}
 
+* Overvoltage clamp
+XSH VSTORE VSS shunt
+
 * Bias, release and load switch
 XREF VSTORE VSS IBIAS VREF BIASOK reference
 XDET VSTORE VSS IBIAS VREF BIASOK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VLOAD READY detector
