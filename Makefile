@@ -39,7 +39,7 @@ flow:
 # even when a run fails, and the target then fails.
 CROSSING_BENCHES := coil harvest reference detector quiescent comparator hold calibration
 CROSSING_CORNERS := ff_hot_low ff_wcs_hot ss_bcs_cold
-COLDSTART_CORNERS := tt
+COLDSTART_CORNERS := tt ss_cold ff_hot
 
 build/crossings.toml build/coldstart.toml build/calibrate.toml: build/%.toml: $(CONFIG) signoff/boxtide.limits.toml extra/config.tcl
 	tclsh extra/config.tcl $* $@

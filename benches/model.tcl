@@ -196,9 +196,9 @@ proc model::rectifier {} {
     return $results
 }
 
-# IP's own draw against the node: reference, detector and comparator idle
-# with the load off, plus the logic's leakage at the reset code. The supplies
-# ramp up over 20 us, since an operating point at 0.7 V fails at ss_cold.
+# IP's own draw against the node: reference, detector, comparator and shunt
+# idle with the load off, plus the logic's leakage at the reset code. The
+# supplies ramp up over 20 us, since an operating point at 0.7 V fails at ss_cold.
 proc model::own_draw {} {
     variable own_nodes
     variable root
@@ -211,6 +211,7 @@ proc model::own_draw {} {
         append text "XDET$index vs$index 0 ibias$index vref$index biasok$index 0 0 0 0 vs$index vload$index ready$index detector\n"
         append text "RLOAD$index vload$index 0 1T\n"
         append text "XCMP$index vs$index 0 0 0 0 rose$index comparator\n"
+        append text "XSH$index vs$index 0 shunt\n"
         incr index
     }
     append text ".tran 0.1u 200u 0 1u\n.control\nrun\n"

@@ -60,8 +60,8 @@ if {$bank != $best} {
     harvester::fail "the bank got code $bank in the whole circuit, not the loaded code $best"
 }
 
-# Extra draw of the reference, detector, comparator and logic buffers over the
-# front end alone, taken at the best code and applied to the neighbours
+# Extra draw of the reference, detector, comparator, shunt and logic buffers
+# over the front end alone, taken at the best code and applied to the neighbours
 set table [dict get $alone $best table]
 set extra [measure::extra_draw_a [harvester::column $table time] [harvester::column $table i(vistore)] \
     $t_whole $i_whole $harvester::f0 100]

@@ -1,4 +1,4 @@
-# Cold start at 0 dBm: front end, reference and detector from VSTORE at 0 V
+# Cold start at 0 dBm: front end, shunt, reference and detector from VSTORE at 0 V
 
 source [file join [file dirname [info script]] .. benches harvester.tcl]
 source [file join [file dirname [info script]] edges.tcl]
@@ -8,7 +8,7 @@ set dbm 0
 
 # Run length a corner. The run is not stopped on READY: a paused transient
 # drops its interpolated vectors in ngspice, so the length is fixed ahead.
-set stop_us [dict create tt 12 ss_cold 25 ff_hot 10]
+set stop_us [dict create tt 14 ss_cold 30 ff_hot 14]
 if {[dict exists $stop_us $corner]} {
     set stop [expr {[dict get $stop_us $corner] * 1e-6}]
 } else {
@@ -22,6 +22,7 @@ append text [harvester::rf_source $dbm]
 append text "XFE rfin 0 code0 code1 code2 code3 vstore 0 front_end\n"
 append text [harvester::code_straps]
 append text "CSTORE vstore 0 1n\n"
+append text "XSH vstore 0 shunt\n"
 append text "XREF vstore 0 ibias vref biasok reference\n"
 append text "XDET vstore 0 ibias vref biasok trim0 trim1 trim2 trim3 trim4 vload ready detector\n"
 

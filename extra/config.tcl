@@ -55,15 +55,15 @@ switch $kind {
         append text "\n# Cold start at 0 dBm, run by make coldstart\n"
         append text "\[\[bench\]\]\nname = \"coldstart\"\n"
         append text "command = \"tclsh extra/coldstart.tcl\"\n"
-        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\"\]\n"
-        append text "minutes = 240\n"
+        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"shunt\"\]\n"
+        append text "minutes = 360\n"
     }
     calibrate {
         # About 8 us of whole circuit at some 1.2 s of CPU per ns
         append text "\n# Calibration loop on transistors, run by make calibrate\n"
         append text "\[\[bench\]\]\nname = \"calibrate\"\n"
         append text "command = \"tclsh extra/calibrate.tcl\"\n"
-        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"comparator\"\]\n"
+        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"comparator\", \"shunt\"\]\n"
         append text "minutes = 480\n"
     }
 }
