@@ -56,15 +56,15 @@ switch $kind {
         append text "\n# Cold start at 0 dBm, run by make coldstart\n"
         append text "\[\[bench\]\]\nname = \"coldstart\"\n"
         append text "command = \"tclsh extra/coldstart.tcl\"\n"
-        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\"\]\n"
-        append text "minutes = 240\n"
+        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"shunt\"\]\n"
+        append text "minutes = 360\n"
     }
     calibrate {
         # About 8 us of whole circuit at some 1.2 s of CPU per ns
         append text "\n# Calibration loop on transistors, run by make calibrate\n"
         append text "\[\[bench\]\]\nname = \"calibrate\"\n"
         append text "command = \"tclsh extra/calibrate.tcl\"\n"
-        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"comparator\"\]\n"
+        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"comparator\", \"shunt\"\]\n"
         append text "minutes = 480\n"
     }
     sensitivity {
@@ -72,12 +72,12 @@ switch $kind {
         append text "\n# Lowest power at which the node rises into 1 Mohm, run by make sensitivity\n"
         append text "\[\[bench\]\]\nname = \"sensitivity\"\n"
         append text "command = \"tclsh extra/sensitivity.tcl\"\n"
-        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"comparator\"\]\n"
+        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"comparator\", \"shunt\"\]\n"
         append text "minutes = 360\n"
         append text "\n# Swing that the rectifier needs against what the tank gives, run by make swing\n"
         append text "\[\[bench\]\]\nname = \"swing\"\n"
         append text "command = \"tclsh extra/swing.tcl\"\n"
-        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"comparator\"\]\n"
+        append text "cell = \[\"transformer\", \"harvester_core\", \"reference\", \"detector\", \"comparator\", \"shunt\"\]\n"
         append text "minutes = 60\n"
     }
 }
