@@ -86,6 +86,8 @@ The rectifier needs half again the swing that the tank can give at every corner,
 
 **Best code at -12 dBm where nothing rises.** With the node falling at every code, the sweep at -12 dBm ranks codes by how slowly the node falls, and the slowest is code 15 at tt (-1.010 mV/us against -1.44 mV/us at code 6), where the detuned secondary's small swing lets the rectifier leak least back from VSTORE. The code of largest swing is 7 (0.46 V peak, a 300 ns front-end run outside the benches). The search on transistors would go the same way, since it also follows the node, so the bench keeps its rule and the best-code row at -12 dBm stays open with the sensitivity row. At tt VMID does not settle at the best code's neighbour, code 14, within the bench's five 300 ns passes (`signoff sim signoff/boxtide.toml sense --corner tt`): it ends every pass near 0.127 V wherever the pass started, still rising by about 25 mV/us over its last 600 cycles. A trial that carried the stage-2 inputs and the secondary's mean from one pass to the next, outside the benches, showed why: the cross-coupled stage-2 pair sits latched with one input near VSTORE (0.97 V) and the other near VMID (0.16 V), and VMID falls from 0.12 V to 0.03 V over the next microsecond. The bench therefore stops with its error at such a corner, and both rows of the bench stay open.
 
+**Overvoltage shunt.** A cold start at 0 dBm drove VSTORE to 2.02 V at tt, with nothing to stop it before the reference and detector were up. The shunt (`spice/shunt.spice`) needs neither: two diode stacks of long PMOS divide the node to half and to four fifths, with MIM capacitors that set the division on a fast edge, and a pair of an hv and an lv NMOS compares the taps. The pair balances where the difference of the taps, 0.3 of the node, equals the hv device's extra threshold over the lv one, about 0.41 V, and process and temperature move both thresholds alike, so the knee moves by about 15 mV over the corners (1.353 V at tt, 1.347 V at ss_cold, 1.339 V at ff_hot). The pair's tail takes its gate from the half tap, so it passes 2.3 nA at 1.0 V and 90 nA at 1.3 V at tt, and a 10 um by 0.3 um lv PMOS does the shunting (0.3 um leaks far less than 0.13 um at ff_hot). With the front end at code 8, 0 dBm and no load, the node settles at 1.369 V at tt (`signoff sim signoff/boxtide.toml shunt --corner tt`), and the shunt draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot (`shunt` at each corner, on the core before the plates moved to VMID). On a cold start at 0 dBm the node now peaks at 1.439 V at tt and 1.420 V at ff_hot (`make coldstart`, `doc/coldstart.md`).
+
 ## Reference and detector
 
 **VREF took about 50 us to settle.** A 26 Mohm resistor in the VREF branch has about 0.2 pF to substrate, and READY released early, at 0.69 V. The VREF branch now runs at four units with 10.9 Mohm, and BIASOK is taken from a mirror of the VREF diode so that it waits for VREF.
