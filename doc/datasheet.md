@@ -29,21 +29,39 @@ If VSTORE falls below the falling threshold, READY drops, the load is cut and CL
 
 ## Characteristics
 
-The figures come from one sign-off run on 2026-12-23 (`.ci/run` on a fresh clone, 1519 s of sign-off on 8 cores), grouped by the view that was simulated. The tables were made by `doc/results.tcl boxtide by_view` from the run's `spec/values.csv`. Rows that gave no value in that run are listed under "Not met".
+The figures come from one sign-off run of commit 9bcf093 on 2026-12-23 (`.ci/run` on a fresh clone), grouped by the view that was simulated. The tables were made by `doc/results.tcl boxtide by_view` from the run's `spec/values.csv`. Rows that gave no value in that run are listed under "Not met".
+
+### Sensitivity
+
+The lowest source power at which the stored node, started at 1.0 V, still rises into 1 Mohm at the best code with every block of the IP drawing from it is -9.0 dBm at tt (code 7) and -8.5 dBm at ss_cold (code 5), on transistors with the core extracted (`make sensitivity`, `doc/sensitivity.md`, commit 1b16246). At ff_hot it lies between -9.5 dBm, where the node falls at every code, and -7.5 dBm, where the front end alone rises by up to 6 mV/us; that run was not finished. The model puts it at -10.0 dBm (tt) and -9.5 dBm (ss_cold and ff_hot).
+
+### Overvoltage shunt
+
+The shunt holds VSTORE at 1.37 V (tt), 1.35 V (ss_cold) and 1.35 V (ff_hot) with the whole 0 dBm output and no load, and draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot. On a cold start at 0 dBm VSTORE peaks at 1.439 V at tt and 1.420 V at ff_hot (`make coldstart`, `doc/coldstart.md`; ss_cold was not finished).
 
 ### Extracted core
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
-| sensitivity | >= 0 | -1.167 | -1.085 | -2.421 | - | mV/us | extracted core |
-| efficiency | >= 15 | 20.7 | 21.92 | 17.79 | - | % | extracted core |
-| efficiency_stretch | >= 25, (stretch) | 20.7 | - | - | - | % | extracted core |
-| return_loss | >= 10 | 13.15 | - | - | - | dB | extracted core |
-| function_typical | >= 15 | 21.03 | - | - | - | % | extracted core |
-| function | >= 15 | 21.03 | 22.02 | 17.84 | - | % | extracted core |
-| best_code_0dbm | >= 2, <= 13 | 7 | 5 | 9 | - |  | extracted core |
-| best_code_12dbm | >= 2, <= 13 | 15 | 15 | 15 | - |  | extracted core |
-| bank_monotonic | >= 0 | 3.049 | 3.487 | 2.621 | - | fF | extracted core |
+| sensitivity | >= 0 | -1.243 | -1.146 | -2.493 | - | mV/us | extracted core |
+| efficiency | >= 15 | 20.63 | 21.18 | 17.76 | - | % | extracted core |
+| efficiency_stretch | >= 25, (stretch) | 20.63 | - | - | - | % | extracted core |
+| return_loss | >= 10 | 13.26 | - | - | - | dB | extracted core |
+| function_typical | >= 15 | 21.06 | - | - | - | % | extracted core |
+| function | >= 15 | 21.06 | 21.96 | 17.84 | - | % | extracted core |
+| best_code_0dbm | >= 2, <= 13 | 7 | 4 | 9 | - |  | extracted core |
+| best_code_12dbm | >= 2, <= 13 | 3 | 0 | 0 | - |  | extracted core |
+| bank_monotonic | >= 0 | 3.01 | 3.445 | 2.586 | - | fF | extracted core |
+| plate_high | <= 1.5 | - | 1.339 | 1.187 | - | V | extracted core |
+| plate_low | >= 0.1 | - | 0.4644 | 0.48 | - | V | extracted core |
+| bank_switch_vds | <= 1.5 | - | 0.799 | 0.6487 | - | V | extracted core |
+| bank_switch_vgd | <= 1.5 | - | 1.324 | 1.181 | - | V | extracted core |
+| rectifier_vds | <= 1.5 | - | 1.237 | 1.099 | - | V | extracted core |
+| rectifier_vgd | <= 1.5 | - | 1.368 | 1.233 | - | V | extracted core |
+| shunt_clamp | <= 1.45 | 1.369 | 1.35 | 1.353 | - | V | extracted core |
+| shunt_draw | <= 10 | 2.317 | - | - | - | nA | extracted core |
+| shunt_draw_hot | <= 50 | - | - | 28.64 | - | nA | extracted core |
+| shunt_draw_top | <= 1000 | 90.03 | 20.66 | 287.9 | - | nA | extracted core |
 
 ### Schematic transistors
 
@@ -62,7 +80,8 @@ The figures come from one sign-off run on 2026-12-23 (`.ci/run` on a fresh clone
 | cold_start_release_delay | <= 1 | 2.4 | 6.968 | 2.252 | - | us | schematic |
 | comparator_offset | >= -1, <= 1 | - | - | - | 0.03662 to 1.091 (3) | mV | schematic |
 | comparator_offset_swapped | >= -1, <= 1 | - | - | - | -0.6079 to 1.619 (3) | mV | schematic |
-| hold_droop | >= -1, <= 1 | -5.306 | -158.1 | 1.978 | - | mV | schematic |
+| hold_droop | >= -1, <= 1 | -10620.0 | -804.6 | -306400.0 | - | mV | schematic |
+| hold_leakage | >= -1.2, <= 1.2 | -12780.0 | -1064 | -331900.0 | - | fA | schematic |
 | calibration_code | >= 7, <= 7 | 7 | - | - | - |  | schematic |
 | calibration_tie | >= 1 | 1 | - | - | - |  | schematic |
 | calibration_dwell_low | >= 63.5, <= 64.5 | 64 | - | - | - | cycles | schematic |
@@ -75,10 +94,11 @@ The figures come from one sign-off run on 2026-12-23 (`.ci/run` on a fresh clone
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
-| search | <= 1 | 16 | 16 | 16 | - |  | model, tables from the extracted core |
-| search_mismatch | <= 1 | - | - | - | 16 to 16 (3) |  | model, tables from the extracted core |
-| model_agreement | <= 3 | 2.39 | 2.968 | 1.305 | - | points | model, tables from the extracted core |
-| search_0dbm | <= 1 | 1 | 1 | 16 | - |  | model, tables from the extracted core |
+| search | <= 1 | 16 | 16 | 1 | - |  | model, tables from the extracted core |
+| search_mismatch | <= 1 | - | - | - | 1 to 16 (3) |  | model, tables from the extracted core |
+| model_agreement | <= 3 | 2.382 | 2.749 | 1.307 | - | points | model, tables from the extracted core |
+| search_0dbm | <= 1 | 1 | 1 | 0 | - |  | model, tables from the extracted core |
+| search_12dbm | <= 1 | 16 | 16 | 16 | - |  | model, tables from the extracted core |
 
 ### Calibration logic
 
@@ -91,8 +111,8 @@ The figures come from one sign-off run on 2026-12-23 (`.ci/run` on a fresh clone
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
-| logic_setup_slack | >= 0 | 30.09 | - | - | - | ns | routed logic |
-| logic_hold_slack | >= 0 | 0.18 | - | - | - | ns | routed logic |
+| logic_setup_slack | >= 0 | 29.92 | - | - | - | ns | routed logic |
+| logic_hold_slack | >= 0 | 0.155 | - | - | - | ns | routed logic |
 | logic_route | <= 0 | 0 | - | - | - |  | routed logic |
 
 ## Curves
@@ -119,11 +139,12 @@ The harvester core (tuning bank and rectifier) is drawn by `layout/harvester_cor
 
 ## Not met
 
-- Sensitivity (rise at -12 dBm into 1 Mohm from 1.0 V, at least 0), out of reach: -1.167 mV/us at tt, -1.085 mV/us at ss_cold and -2.421 mV/us at ff_hot. The coil's loss limits the secondary to about 0.45 V of swing at -12 dBm, from which two stages cannot hold 1.0 V.
-- Best code at -12 dBm (2 to 13): 15 at every corner, since the node falls at every code.
-- Search on the model (within one code): 16 codes off at every corner, because the -12 dBm runs end in a brown-out; at 0 dBm it is met at tt and ss_cold and missed at ff_hot with LP and LS 8% down at 32.768 kHz, where release repeats.
-- Comparator offset (+-1 mV): up to 1.09 mV (SWAP low) and 1.62 mV (SWAP high) over three samples. Hold droop: -5.3 mV at tt, -158 mV at ss_cold and +2.0 mV at ff_hot over 2 s, figures below what the simulator resolves at its default tolerance.
+- Sensitivity (rise at -12 dBm into 1 Mohm from 1.0 V, at least 0), out of reach: -1.243 mV/us at tt, -1.146 mV/us at ss_cold and -2.493 mV/us at ff_hot. The rectifier needs about 0.65 V to 0.70 V of swing to hold 1.0 V into 1 Mohm, and the coil's loss limits the secondary to 0.40 V to 0.46 V at -12 dBm.
+- Best code at -12 dBm (2 to 13): 3 at tt and 0 at ss_cold and ff_hot, since the node falls at every code.
+- Search on the model (within one code): met at 0 dBm at every corner and shift. At each shift's lowest power into 1 Mohm, with LP and LS 8% up and CLK at 32.768 kHz, the search does not finish at tt and ss_cold, because the reset code's node falls through the falling threshold within the first dwell and the coarse step cannot bring it back without a clock. At -12 dBm every search ends in a brown-out.
+- Comparator offset (+-1 mV): up to 1.09 mV (SWAP low) and 1.62 mV (SWAP high) over three samples. Hold leakage: -12.8 pA at tt, -1.06 pA at ss_cold and -332 pA at ff_hot into the held node, against 1.2 fA, so the held sample relaxes toward the node within milliseconds at tt and within a 32.768 kHz dwell at ff_hot.
 - Cold start on a 0.2 V/us ramp: BIASOK at 1.25 V (tt) and 1.30 V (ss_cold) against 0.9 V, and READY 2.4 us to 7.0 us after the threshold against 1 us.
-- Stretch efficiency at tt (25%): 20.7%.
+- Stage 2's NMOS see 1.72 V drain-to-body at ss_cold with the node near 1.3 V, over the kit's 1.6 V.
+- Stretch efficiency at tt (25%): 20.6%.
 
 Each open row has its reason in `signoff/pending`. Only a run that ends with SIGNOFF PASS is signed off.
