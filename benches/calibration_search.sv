@@ -221,14 +221,9 @@ module calibration_search;
                         strobes - strobes_before);
   endtask
 
-  // Cases
-
-  task automatic release_case(input real rate);
-    int best, landed;
-    bit came, stalled;
-    string hold_figures;
-    best = best_settled();
-    power_up(rate, 0);
+  // DONE within one code of BEST, then the hold after it
+  task automatic land(input int best, output int landed, output bit came, output string hold_figures);
+    bit stalled;
     wait_done(came, stalled);
     landed = code;
     check(came, stalled ? "DONE comes (stalled with READY low)" : "DONE comes");
@@ -237,6 +232,17 @@ module calibration_search;
       watch_hold(hold_figures);
     else
       hold_figures = "no hold";
+  endtask
+
+  // Cases
+
+  task automatic release_case(input real rate);
+    int best, landed;
+    bit came;
+    string hold_figures;
+    best = best_settled();
+    power_up(rate, 0);
+    land(best, landed, came, hold_figures);
     close_case($sformatf("release, %s, CLK %0.0f Hz", plant(), rate),
                $sformatf("code %0d, best %0d (settled %.4f V against %.4f V), %s, lowest node %.4f V, %s",
                          landed, best, model.settled_node(landed), model.settled_node(best),
@@ -390,22 +396,15 @@ module calibration_search;
   // and the search must climb from there to within one code of the best
   task automatic coarse_case(input real rate);
     int best, landed, falls_before;
-    bit came, stalled;
+    bit came;
     string hold_figures;
     best = best_settled();
     check(model.settled_node(8) < model.vth_fall, "the reset code browns out on this plant");
     power_up(rate, 0);
     falls_before = ready_falls;
     release_codes = "";
-    wait_done(came, stalled);
-    landed = code;
+    land(best, landed, came, hold_figures);
     check(ready_falls > falls_before, "release repeats at least once");
-    check(came, stalled ? "DONE comes (stalled with READY low)" : "DONE comes");
-    check(distance(landed, best) <= 1, "within one code of the best");
-    if (came)
-      watch_hold(hold_figures);
-    else
-      hold_figures = "no hold";
     close_case($sformatf("reset code browns out, %s, CLK %0.0f Hz", plant(), rate),
                $sformatf("reset code settles at %.4f V against the falling threshold %.4f V, %0d brown-outs after release, codes at each release after them:%s, code %0d, best %0d (settled %.4f V), %s, %s",
                          model.settled_node(8), model.vth_fall, ready_falls - falls_before,

@@ -13,12 +13,7 @@ if {$argc != 2} {
 lassign $argv dir output
 set corner tt
 
-proc figure {run name {format %.3f}} {
-    if {![dict exists $run figures $name]} {
-        return "-"
-    }
-    return [format $format [dict get $run figures $name]]
-}
+interp alias {} figure {} logs::figure
 
 set run [logs::run $dir calibrate $corner]
 set state [dict get $run state]

@@ -2,6 +2,14 @@
 
 namespace eval logs {}
 
+# A figure of RUN as FORMAT, or "-" where the run did not print it
+proc logs::figure {run name {format %.3f}} {
+    if {![dict exists $run figures $name]} {
+        return "-"
+    }
+    return [format $format [dict get $run figures $name]]
+}
+
 proc logs::slurp {path} {
     set handle [open $path]
     set text [read $handle]
