@@ -24,8 +24,9 @@ set output [harvester::run alone $text]
 puts [format "draw_1v0_na = %.4f" [expr {-1e9 * [harvester::value $output draw_low]}]]
 puts [format "draw_1v3_na = %.4f" [expr {-1e9 * [harvester::value $output draw_high]}]]
 
-# Static curve: the node at 1 uA and at 180 uA, about the rectifier's output
-# at code 8 near the clamp
+# Static curve: the node at 1 uA, and at 180 uA to start the front end from,
+# within 7 uA of the rectifier's output at code 8 at every corner (clamp_net_ua,
+# signoff sim signoff/boxtide.toml shunt)
 set handle [open [file join $harvester::dir static.dat]]
 set rows [lrange [split [string trim [read $handle]] \n] 1 end]
 close $handle
@@ -62,9 +63,9 @@ puts [format "knee_v = %.4f" $knee]
 puts [format "static_180ua_v = %.4f" $vstart]
 
 # Front end at code 8, the reset code that a cold start charges at, with no
-# load: the load resistor's line becomes the shunt. VMID starts near 0.63 of
-# the node, where it sits at 0 dBm with no load. The run starts from an
-# operating point, so the shunt's taps start divided.
+# load: the load resistor's line becomes the shunt. VMID starts at 0.63 of the
+# node and ends at 0.63 to 0.68 of it (clamp_vmid_v). The run starts from an
+# operating point, since at UIC the shunt's taps would start at 0 V.
 lassign [harvester::front_end_decks clamp [list [list clamp $code $vstart [expr {0.63 * $vstart}]]] \
     $dbm 1e12 $stop 102 1 1 0] deck text
 set load "RLOAD vstore 0 1e12\n"
