@@ -161,8 +161,8 @@ The first whole circuit was read as netlists and benches and probed with a few e
    * - R7
      - ``top`` holds CODE_LOAD high through its 300 ns, so the loop of comparator, logic and bank never closes on transistors.
      - moderate
-     - ``make calibrate`` runs the whole circuit with the core extracted from release at the reset code, CLK at 10 MHz, through the first comparison pair (7.9 us, about 2.1 CPU hours). At tt both firings read c-1 better, as the swept best code says. The run predates the comparator change of R6 and is listed until it is repeated.
-     - ``doc/calibrate.md``; listed in ``signoff/pending``
+     - ``make calibrate`` runs the whole circuit with the core extracted from release at the reset code, CLK at 10 MHz, through the first comparison pair (7.9 us, about 2.1 CPU hours). At tt both firings read c-1 better, as the swept best code says. The run was made on commit 1b16246, after the comparator change of R6; the tree since adds only the shunt, which draws 2.3 nA at 1.0 V.
+     - ``doc/calibrate.md`` (``make calibrate``)
    * - R8
      - The search stops at the reset code, because settling ends on the first tie of a 4-cycle dwell and a short dwell always ties.
      - serious

@@ -94,7 +94,11 @@ if {[llength $firing_events] > 0} {
 
 set command [dict get $run command]
 if {$command ne ""} {
-    append text "\nThe run was made by `$command` and took [format %.0f [dict get $run seconds]] s of wall time.\n"
+    set on ""
+    if {[dict get $run commit] ne ""} {
+        set on " on commit [dict get $run commit]"
+    }
+    append text "\nThe run was made by `$command`$on and took [format %.0f [dict get $run seconds]] s of wall time.\n"
 }
 
 if {[llength $failures] > 0} {

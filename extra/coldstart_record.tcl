@@ -94,6 +94,9 @@ foreach corner {tt ss_cold ff_hot} {
         continue
     }
     append text "- $corner: `$command`"
+    if {[dict get $run commit] ne ""} {
+        append text " on commit [dict get $run commit]"
+    }
 
     # A copy of the configuration under another name lets two corners run side by side
     set used [lindex $command 2]

@@ -18,12 +18,12 @@ proc logs::slurp {path} {
 }
 
 # One run as a dict: state (passed, failed or not run), exit, seconds, command,
-# reasons (why it failed), figures (name to value, in printed order),
+# commit (of the tree it ran on, empty where the status file has none), reasons (why it failed), figures (name to value, in printed order),
 # mismatch (the printed ranges over the samples) and rows (row to a dict of
 # verdict, value, limit and state met, missed, reported or failed)
 proc logs::run {dir bench corner} {
     set result [dict create state "not run" exit "" seconds "" command "" reasons {"no log, the run was not made"} \
-        figures {} mismatch "" rows {}]
+        figures {} mismatch "" rows {} commit ""]
     set log [file join $dir $bench.$corner.log]
     set status [file join $dir $bench.$corner.status]
     if {![file exists $log] || ![file exists $status]} {
@@ -34,6 +34,9 @@ proc logs::run {dir bench corner} {
     dict set result seconds [dict get [slurp $status] seconds]
     if {[dict exists [slurp $status] command]} {
         dict set result command [dict get [slurp $status] command]
+    }
+    if {[dict exists [slurp $status] commit]} {
+        dict set result commit [dict get [slurp $status] commit]
     }
     set text [slurp $log]
     set reasons {}

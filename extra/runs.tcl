@@ -3,7 +3,8 @@
 #     tclsh extra/runs.tcl CONFIG OUTPUT_DIR "BENCH ..." "CORNER ..."
 #
 # Every run leaves BENCH.CORNER.log (what signoff sim printed) and
-# BENCH.CORNER.status (exit code, wall seconds and command) for the record scripts,
+# BENCH.CORNER.status (exit code, wall seconds, command and the tree's commit)
+# for the record scripts,
 # which tell missed rows from failed runs. Exits non-zero when a run printed
 # no figures.
 
@@ -14,6 +15,13 @@ if {$argc != 4} {
 lassign $argv config output benches corners
 set name [file rootname [file tail $config]]
 file mkdir $output
+
+# The commit that the run was made on, with a mark where the tree differs from it
+if {[catch {exec git rev-parse --short HEAD} commit]} {
+    set commit "unknown"
+} elseif {![catch {exec git status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+    append commit " with changes"
+}
 
 set failed 0
 foreach bench $benches {
@@ -35,7 +43,7 @@ foreach bench $benches {
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
         set handle [open $status w]
-        puts $handle [list exit $code seconds $seconds command "signoff sim $config $bench --corner $corner"]
+        puts $handle [list exit $code seconds $seconds command "signoff sim $config $bench --corner $corner" commit $commit]
         close $handle
 
         # signoff sim exits 1 on a missed row as well as on a failed run

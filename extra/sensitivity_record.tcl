@@ -54,14 +54,15 @@ foreach corner $asked {
 }
 append text $lines
 append text "\nThe rise is the node's at 1.0 V, net of the whole circuit's draw at the best code and of the logic's idle leakage. Where VMID still drifts after the bench's two passes, the figure is taken from the last pass, with the bound on what VMID's drift can still move beside it.\n"
-if {[catch {exec git -C $dir rev-parse --short HEAD} commit]} {
-    set commit "an unknown commit"
-}
-append text "\nThe runs were made on commit $commit by these commands:\n\n"
+append text "\nThe runs were made by these commands:\n\n"
 foreach corner $asked {
     set run [logs::run $dir sensitivity $corner]
     if {[dict get $run command] ne ""} {
-        append text "- $corner: `[dict get $run command]`\n"
+        append text "- $corner: `[dict get $run command]`"
+        if {[dict get $run commit] ne ""} {
+            append text " on commit [dict get $run commit]"
+        }
+        append text "\n"
     }
 }
 

@@ -244,7 +244,7 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 
 **Code read at DONE's edge.** The model's search testbench read CODE in the same time step as DONE rose, before the step onto the range end that comes with it, so a search that ended by stepping to code 15 was read as 14. It now reads CODE a nanosecond later.
 
-**Loop closed on transistors.** `make calibrate` runs the whole circuit with the core extracted, released at the reset code 8 at 0 dBm into 5 kohm with CLK at 10 MHz, through the search's first comparison pair, and writes `doc/calibrate.md`. At tt the node rose from 1.018 V to 1.025 V while c-1 (code 7) was tracked and fell to 1.014 V at c+1 (code 9), both firings read fell, and the logic kept c+1 for the second pair with c-1 as the better side, as the swept best code 7 says. The 7.9 us run took 7677 s of CPU, 0.97 s per ns. It was made on the tree before the comparator change above (commit b3ecb55) and has not been repeated since. The node moved about 11 mV between the sample and the firings, some seven times the largest offset left in the comparator's samples.
+**Loop closed on transistors.** `make calibrate` runs the whole circuit with the core extracted, released at the reset code 8 at 0 dBm into 5 kohm with CLK at 10 MHz, through the search's first comparison pair, and writes `doc/calibrate.md`. The run now in the record was made on commit 1b16246, which has the comparator's latch change, the coarse sequence and the plates on VMID; the tree since then adds the shunt, which draws 2.3 nA at 1.0 V at tt against the 200 uA of the 5 kohm load. At tt the node went from 1.017 V to 1.025 V while c-1 (code 7) was tracked and fell to 1.013 V and 1.010 V at the two firings at c+1 (code 9). Both firings read fell, and the logic kept c+1 for the second pair with c-1 as the better side, as the swept best code 7 says. The 7.9 us run took 10336 s of ngspice CPU, 1.31 s per ns, on a machine loaded with other runs (0.97 s per ns on commit b3ecb55, before the latch change). The node moved about 11 mV between the sample and the firings, some ten times the largest offset left in the comparator's samples.
 
 **Model slow in Icarus.** The first model integrated the node in steps of half its time constant between polls, so a search at 32 kHz with 2 s dwells took 48 s. A step that starts within a millivolt of where the node heads now runs to the next event, the polls come when the node would have moved by a millivolt, and the same search takes 4 s.
 
