@@ -248,9 +248,11 @@ module harvester_model (
   endfunction
 
   // Nodes: 0 RFIN, 1 primary, 2 primary loss, 3 SECP, 4 secondary loss,
-  // 5 SECN; 6 and 7 are the currents of LP and LS. RFGND is ground.
-  function automatic void solve_network(input real g_load, input real c_load);
-    real w, lp_now, ls_now, m_now, iin_re, iin_im, den, dr, di;
+  // 5 SECN; 6 and 7 are the currents of LP and LS. RFGND is ground. The
+  // source drives RFIN with VS behind its 50 ohm, and G_LOAD and C_LOAD sit
+  // across the secondary.
+  function automatic void build_network(input real g_load, input real c_load, input real vs);
+    real w, lp_now, ls_now, m_now;
     int k;
     w = 2 * PI * f0;
     lp_now = lp * lp_scale;
@@ -261,7 +263,7 @@ module harvester_model (
 
     // Source behind its 50 ohm, as a current into RFIN
     stamp(0, -1, 1 / rsrc, 0);
-    br[0] = vsrc / rsrc;
+    br[0] = vs / rsrc;
 
     stamp(0, 1, 0, w * cser);
     stamp(1, -1, 0, w * cpri);
@@ -281,7 +283,13 @@ module harvester_model (
     mi[6*NODES+6] = -w * lp_now; mi[6*NODES+7] = -w * m_now;
     mr[7*NODES+3] = 1; mr[7*NODES+4] = -1;
     mi[7*NODES+6] = -w * m_now; mi[7*NODES+7] = -w * ls_now;
+  endfunction
 
+  // The whole network with its load: the secondary amplitude, the power
+  // into RFIN and the input impedance
+  function automatic void solve_network(input real g_load, input real c_load);
+    real iin_re, iin_im, den, dr, di;
+    build_network(g_load, c_load, vsrc);
     solve_matrix();
 
     dr = xr[3] - xr[5];
@@ -296,9 +304,43 @@ module harvester_model (
     pload_solved = 0.5 * g_load * amp_solved * amp_solved;
   endfunction
 
+  // Thevenin equivalent of the network at the secondary, per volt of
+  // source: E is the open-circuit voltage from SECP to SECN, Z the impedance
+  // seen there with the source at 0 V. The network is linear, so a load Y
+  // across the secondary sees vsrc * E / (1 + Z * Y), as the whole solve
+  // gives. Solved again whenever LP or LS is scaled anew.
+  real th_er, th_ei, th_zr, th_zi;
+  real th_lp_scale = 0, th_ls_scale = 0;
+
+  function automatic void thevenin();
+    build_network(0, 0, 1);
+    solve_matrix();
+    th_er = xr[3] - xr[5];
+    th_ei = xi[3] - xi[5];
+    // One ampere into SECP and out of SECN
+    build_network(0, 0, 0);
+    br[3] = 1;
+    br[5] = -1;
+    solve_matrix();
+    th_zr = xr[3] - xr[5];
+    th_zi = xi[3] - xi[5];
+    th_lp_scale = lp_scale;
+    th_ls_scale = ls_scale;
+  endfunction
+
+  // Secondary amplitude with G_LOAD and C_LOAD across it
+  function automatic real port_amplitude(input real g_load, input real c_load);
+    real b, dr, di;
+    if (lp_scale != th_lp_scale || ls_scale != th_ls_scale) thevenin();
+    b = 2 * PI * f0 * c_load;
+    dr = 1 + th_zr * g_load - th_zi * b;
+    di = th_zr * b + th_zi * g_load;
+    return vsrc * $sqrt((th_er * th_er + th_ei * th_ei) / (dr * dr + di * di));
+  endfunction
+
   // Secondary amplitude at a code and node voltage. The rectifier's excess
-  // admittance follows the amplitude, so the solve is repeated to a fixed
-  // point by the secant, from the last amplitude found.
+  // admittance follows the amplitude, so the amplitude is repeated to a
+  // fixed point by the secant, from the last amplitude found.
   real amp_guess = 0.5;
 
   function automatic real secondary_amplitude(input int code, input real node);
@@ -308,7 +350,7 @@ module harvester_model (
     last = 0;
     last_error = 0;
     for (pass = 0; pass < 60; pass++) begin
-      solve_network(bank_g[code] + rect_at(amp, node, 0), bank_c[code] + rect_at(amp, node, 1));
+      amp_solved = port_amplitude(bank_g[code] + rect_at(amp, node, 0), bank_c[code] + rect_at(amp, node, 1));
       error = amp_solved - amp;
       if (error * error < 1e-12) break;
       if (pass == 0 || error == last_error)
@@ -322,6 +364,16 @@ module harvester_model (
       amp = next;
     end
     amp_guess = amp;
+    return amp;
+  endfunction
+
+  // The operating point at a code and node: the amplitude's fixed point,
+  // then the whole network at it, which sets amp_solved, pin_solved and the
+  // input impedance
+  function automatic real operating_point(input int code, input real node);
+    real amp;
+    amp = secondary_amplitude(code, node);
+    solve_network(bank_g[code] + rect_at(amp, node, 0), bank_c[code] + rect_at(amp, node, 1));
     return amp;
   endfunction
 

@@ -85,7 +85,7 @@ module search_tb;
     best_value = -1e9;
     for (c = 0; c < 16; c++) begin
       value = merit(c);
-      void'(model.secondary_amplitude(c, model.settled_node(c)));
+      void'(model.operating_point(c, model.settled_node(c)));
       $display("sweep code %0d settled_v %.5f rise_mv_per_us %.5f amplitude_v %.4f pin_mw %.5f rl_db %.3f",
                c, model.settled_node(c), 1e-3 * model.charge(c, rise_at, 1) / model.cstore,
                model.amp_solved, 1e3 * model.pin_solved, model.return_loss_db());
