@@ -265,3 +265,5 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 - The idle logic transient takes steps of up to 200 ns in place of 50 ns. Both gave 25.16 nA at tt (the model bench's tt idle deck, run both ways outside the benches), in three quarters of the time.
 
 With these, `.ci/run` on a fresh clone with an empty HOME took 1519 s of sign-off wall time on 8 cores and 171 CPU-minutes, against 1890 s and 232 before. A second run after the VMID passes were tidied, with the same figures, took 1336 s and 149 CPU-minutes, so the CPU that a run reports moves by more than a tenth with the machine's load. The worse of the two leaves 9 CPU-minutes under the limit, so the next long bench will need room made for it.
+
+**Model's set-up in Icarus.** After the model bench gained its trim, low-power and -12 dBm searches, a sign-off on a quiet machine (commit 1ee4361, with one long record beside it) took 1592 s of wall time and 167 CPU-minutes. The model bench ran 34 Icarus runs at each nominal corner and 21 at each sample, and each spent about 3.5 s filling its charging tables before the search began: 16 codes by 81 node voltages, each a fixed point of the secondary amplitude with a whole 8-node phasor solve at every pass. The network is linear and only the load across the secondary changes from pass to pass, so the model now solves the network once for its Thevenin equivalent there (its open-circuit voltage per volt of source, and the impedance seen there with the source at 0 V) and takes each pass's amplitude from it. Whole solves remain where the input power and return loss are printed. On the tables of an earlier sign-off run (commit 9a010f9) eight runs at tt, ss_cold and ff_hot (searches at 0 dBm, at -12 dBm and at the lowest power, a power point and the lowest-power search) printed the same to the last digit, and the model bench at tt gave the same figures (`signoff sim signoff/boxtide.toml model --corner tt --samples 0`) with its Icarus part down from 130 s to 26 s. Over the three corners and three samples this saves about 8 CPU-minutes.
