@@ -41,29 +41,29 @@ CROSSING_BENCHES := coil harvest reference detector quiescent comparator hold ca
 CROSSING_CORNERS := ff_hot_low ff_wcs_hot ss_bcs_cold
 COLDSTART_CORNERS := tt ss_cold ff_hot
 
-build/crossings.toml build/coldstart.toml build/calibrate.toml build/sensitivity.toml: build/%.toml: $(CONFIG) signoff/boxtide.limits.toml extra/config.tcl
-	tclsh extra/config.tcl $* $@
+build/crossings.toml build/coldstart.toml build/calibrate.toml build/sensitivity.toml: build/%.toml: $(CONFIG) signoff/boxtide.limits.toml records/config.tcl
+	tclsh records/config.tcl $* $@
 
 crossings: all layout build/crossings.toml
-	tclsh extra/runs.tcl build/crossings.toml build/crossings "$(CROSSING_BENCHES)" "$(CROSSING_CORNERS)"; \
+	tclsh records/runs.tcl build/crossings.toml build/crossings "$(CROSSING_BENCHES)" "$(CROSSING_CORNERS)"; \
 	status=$$?; \
-	tclsh extra/crossings_record.tcl build/crossings.toml build/crossings doc/crossings.md || exit 1; \
+	tclsh records/crossings_record.tcl build/crossings.toml build/crossings doc/crossings.md || exit 1; \
 	exit $$status
 
 coldstart: all layout build/coldstart.toml
 	tclsh tests/edges.test
-	tclsh extra/runs.tcl build/coldstart.toml build/coldstart coldstart "$(COLDSTART_CORNERS)"; \
+	tclsh records/runs.tcl build/coldstart.toml build/coldstart coldstart "$(COLDSTART_CORNERS)"; \
 	status=$$?; \
-	tclsh extra/coldstart_record.tcl build/coldstart doc/coldstart.md "$(COLDSTART_CORNERS)" || exit 1; \
+	tclsh records/coldstart_record.tcl build/coldstart doc/coldstart.md "$(COLDSTART_CORNERS)" || exit 1; \
 	exit $$status
 
 # The whole circuit through the search's first comparison pair, near three
 # CPU hours. The bench's own log holds the event lines of the record.
 calibrate: all layout build/calibrate.toml
-	tclsh extra/runs.tcl build/calibrate.toml build/calibrate calibrate tt; \
+	tclsh records/runs.tcl build/calibrate.toml build/calibrate calibrate tt; \
 	status=$$?; \
 	cp build/signoff/calibrate.sim.calibrate/spec/calibrate/tt/command.log build/calibrate/calibrate.tt.command.log || status=1; \
-	tclsh extra/calibrate_record.tcl build/calibrate doc/calibrate.md || exit 1; \
+	tclsh records/calibrate_record.tcl build/calibrate doc/calibrate.md || exit 1; \
 	exit $$status
 
 # Lowest power at which the node still rises into 1 Mohm, the corners side by
@@ -76,19 +76,19 @@ build/sensitivity_%.toml: build/sensitivity.toml
 
 sensitivity: all layout $(SENSITIVITY_CORNERS:%=build/sensitivity_%.toml)
 	for corner in $(SENSITIVITY_CORNERS); do \
-		tclsh extra/runs.tcl build/sensitivity_$$corner.toml build/sensitivity sensitivity $$corner & \
+		tclsh records/runs.tcl build/sensitivity_$$corner.toml build/sensitivity sensitivity $$corner & \
 	done; \
 	wait; \
 	for corner in $(SENSITIVITY_CORNERS); do \
 		cp build/signoff/sensitivity_$$corner.sim.sensitivity/spec/sensitivity/$$corner/command.log \
 			build/sensitivity/sensitivity.$$corner.command.log; \
 	done; \
-	tclsh extra/sensitivity_record.tcl build/sensitivity doc/sensitivity.md "$(SENSITIVITY_CORNERS)"
+	tclsh records/sensitivity_record.tcl build/sensitivity doc/sensitivity.md "$(SENSITIVITY_CORNERS)"
 
 # The rectifier's needed swing at 1.0 V into 1 Mohm against the tank's at
 # -12 dBm, one corner after another, a few CPU-minutes each
 swing: all layout build/sensitivity.toml
-	tclsh extra/runs.tcl build/sensitivity.toml build/swing swing "tt ss_cold ff_hot"
+	tclsh records/runs.tcl build/sensitivity.toml build/swing swing "tt ss_cold ff_hot"
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
-# Tests of extra/edges.tcl, the edge and peak measures of the cold-start record
+# Tests of records/edges.tcl, the edge and peak measures of the cold-start record
 
 package require tcltest 2.5
 namespace import ::tcltest::test
 
-source [file join [file dirname [info script]] .. extra edges.tcl]
+source [file join [file dirname [info script]] .. records edges.tcl]
 
 # Peak
 test peak-known "largest value and its time" -body {

@@ -1,6 +1,6 @@
 # Benches at corners through signoff sim, one run at a time
 #
-#     tclsh extra/runs.tcl CONFIG OUTPUT_DIR "BENCH ..." "CORNER ..."
+#     tclsh records/runs.tcl CONFIG OUTPUT_DIR "BENCH ..." "CORNER ..."
 #
 # Every run leaves BENCH.CORNER.log (what signoff sim printed) and
 # BENCH.CORNER.status (exit code, wall seconds, command and the tree's commit)
@@ -9,7 +9,7 @@
 # no figures.
 
 if {$argc != 4} {
-    puts stderr "usage: tclsh extra/runs.tcl CONFIG OUTPUT_DIR \"BENCH ...\" \"CORNER ...\""
+    puts stderr "usage: tclsh records/runs.tcl CONFIG OUTPUT_DIR \"BENCH ...\" \"CORNER ...\""
     exit 2
 }
 lassign $argv config output benches corners

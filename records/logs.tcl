@@ -1,4 +1,4 @@
-# Reading what extra/runs.tcl kept of each signoff sim run
+# Reading what records/runs.tcl kept of each signoff sim run
 
 namespace eval logs {}
 

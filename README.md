@@ -142,4 +142,4 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | logic | reset test on the RTL and on the mapped kit cells; the search on the harvester model (plant tables `tests/cases/plant_tt.txt` and `plant_ff_hot.txt`) from release at 32.768 kHz and 10 MHz with LP and LS at 0.92, 1 and 1.08, a brown-out that stops CLK, a stored code with BIASOK low, a long dwell at -12 dBm into 1 Mohm, and a reset code that browns out at ff_hot with LP and LS 8% down | unknown outputs, failed checks |
 | flow | the calibration logic through the kit's stock OpenROAD flow at the slow (1.08 V) and fast Liberty corners, CLK at 10 MHz, 5% derate | worst setup and hold slack, router violations |
 
-The benches are in `benches/`, the measurement procedures in `measure/` and their tests in `tests/`. Design failures met while building are kept in `doc/design_notes.md`, and the review of the plan and of the first circuit in `doc/design_review.rst`. `doc/tank_budget.md` sets the secondary's capacitances against what the network needs at each corner and at LP and LS +-8% (made by `doc/tank_budget.tcl`), `doc/crossings.md` records the blocks' shortest benches at the crossings of process, supply, temperature and passives (`make crossings`), and `doc/coldstart.md` records a cold start from 0 V at 0 dBm (`make coldstart`).
+The benches are in `benches/`, the measurement procedures in `measure/` and their tests in `tests/`. The long records that run outside CI (crossings, cold start, calibrate, sensitivity and swing), with the scripts that write their pages in `doc/`, are in `records/`. Design failures met while building are kept in `doc/design_notes.md`, and the review of the plan and of the first circuit in `doc/design_review.rst`. `doc/tank_budget.md` sets the secondary's capacitances against what the network needs at each corner and at LP and LS +-8% (made by `doc/tank_budget.tcl`), `doc/crossings.md` records the blocks' shortest benches at the crossings of process, supply, temperature and passives (`make crossings`), and `doc/coldstart.md` records a cold start from 0 V at 0 dBm (`make coldstart`).
