@@ -250,11 +250,17 @@ proc model::detector {code} {
     append text ".tran 0.1u 1500u 0 0.2u\n.control\nrun\n"
     append text "let half = v(ready) - v(vstore) / 2\nlet bhalf = v(biasok) - v(vstore) / 2\n"
     append text "meas tran trise when half=0 rise=1\nmeas tran tfall when half=0 fall=1\n"
-    append text "meas tran tbias when bhalf=0 fall=1 td=700u\n"
     append text "meas tran vth_rise find v(vstore) at=trise\nmeas tran vth_fall find v(vstore) at=tfall\n"
-    append text "meas tran v_biasok find v(vstore) at=tbias\n"
+    # Where BIASOK has not fallen by the ramp's end at 0.1 V, the model's
+    # reset is placed there, above where the reference would drop it
+    append text "meas tran bhalf_min min bhalf from=700u to=1500u\n"
+    append text "if bhalf_min > 0\nlet v_biasok = 0.1\nprint v_biasok\necho biasok_held_to_ramp_end\n"
+    append text "else\nmeas tran tbias when bhalf=0 fall=1 td=700u\nmeas tran v_biasok find v(vstore) at=tbias\nend\n"
     append text ".endc\n.end\n"
     set output [harvester::run detector $text]
+    if {[string match "*biasok_held_to_ramp_end*" $output]} {
+        puts "model detector: BIASOK stays high down to the ramp's end at 0.1 V, so the model resets the code at 0.1 V"
+    }
     return [list [value $output vth_rise] [value $output vth_fall] [value $output v_biasok]]
 }
 
