@@ -238,8 +238,9 @@ proc model::own_draw {} {
 # bench picks it, on ramps of 1 mV/us up and down, and the node at which
 # BIASOK falls
 proc model::detector {code} {
+    set ramp_end 0.1
     set text [head "Boxtide model detector"]
-    append text "VS src 0 pwl(0 0.6 50u 0.6 650u 1.2 700u 1.2 1500u 0.1)\nRS src vstore 1k\nCSTORE vstore 0 1n\n"
+    append text "VS src 0 pwl(0 0.6 50u 0.6 650u 1.2 700u 1.2 1500u $ramp_end)\nRS src vstore 1k\nCSTORE vstore 0 1n\n"
     append text "XREF vstore 0 ibias vref biasok reference\n"
     set straps {}
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -251,15 +252,15 @@ proc model::detector {code} {
     append text "let half = v(ready) - v(vstore) / 2\nlet bhalf = v(biasok) - v(vstore) / 2\n"
     append text "meas tran trise when half=0 rise=1\nmeas tran tfall when half=0 fall=1\n"
     append text "meas tran vth_rise find v(vstore) at=trise\nmeas tran vth_fall find v(vstore) at=tfall\n"
-    # Where BIASOK has not fallen by the ramp's end at 0.1 V, the model's
-    # reset is placed there, above where the reference would drop it
+    # Where BIASOK has not fallen by the ramp's end, the model's reset is
+    # placed there, above where the reference would drop it
     append text "meas tran bhalf_min min bhalf from=700u to=1500u\n"
-    append text "if bhalf_min > 0\nlet v_biasok = 0.1\nprint v_biasok\necho biasok_held_to_ramp_end\n"
+    append text "if bhalf_min > 0\nlet v_biasok = $ramp_end\nprint v_biasok\necho biasok_held_to_ramp_end\n"
     append text "else\nmeas tran tbias when bhalf=0 fall=1 td=700u\nmeas tran v_biasok find v(vstore) at=tbias\nend\n"
     append text ".endc\n.end\n"
     set output [harvester::run detector $text]
     if {[string match "*biasok_held_to_ramp_end*" $output]} {
-        puts "model detector: BIASOK stays high down to the ramp's end at 0.1 V, so the model resets the code at 0.1 V"
+        puts "model detector: BIASOK stays high down to the ramp's end at $ramp_end V, so the model resets the code there"
     }
     return [list [value $output vth_rise] [value $output vth_fall] [value $output v_biasok]]
 }

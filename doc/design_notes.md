@@ -157,7 +157,7 @@ Every other detector figure of these runs stayed inside its row (thresholds 0.90
 
 **Comparator offset from the latch pair.** Scratch decks at tt with mismatch on one group of devices at a time put the offset on XM3 and XM4: up to 18 mV from them alone, against 1.5 mV to 3.6 mV from the input pair alone, 3.9 mV from the swap switches and under 2 mV from every other group. A 10 mV threshold step on XM3 moved the offset by 16 mV. With VSTORE as the common mode, P and Q fell to within a few tens of mV of TAIL before XM3 and XM4 conducted, so the input pair was in triode at the decision and gave no gain ahead of the latch. 400 fF on P and on Q (XCP, XCQ) lets them integrate the pair's current while it is still saturated, which brings XM3's weight down to about 0.45. XM3 and XM4 went to 16 um by 1 um and the input pair to 24 um by 1 um, and XMR3 and XMR4 were widened to 0.6 um to keep about 15 ns of precharge on the new capacitors. A longer XM3 alone does not help, since the kit's NMOS threshold falls with length and it then conducts earlier. Over the three tt samples the offset went from 11.4 mV at most to 1.6 mV (SWAP low 1.08, 0.02 and 0.37 mV, SWAP high -0.61, 0.55 and 1.60 mV, `signoff sim signoff/boxtide.toml comparator --corner tt`), so it is below half the smallest step between neighbouring codes but still above the 1 mV row. The droop (-6.2 mV at tt) and the idle current (1.13 nA at tt against 1.09 nA) barely moved. The input pair and the swap switches' kick now set most of what is left, and during a firing HOLD dips about 70 mV rather than 36 mV, recovering at reset. The attempts, as the rms and largest offset over seeds 1 to 6 at tt in scratch decks (seeds 1 to 3 give the bench's samples exactly): 400 fF with XM3 at 8 um by 1 um 1.79 and 3.83 mV, the same with the pair at 24 um 1.69 and 3.64 mV, with 800 fF 1.76 and 3.55 mV, XM3 at 16 um (kept) 1.52 and 2.57 mV, XM3 at 32 um 1.33 and 2.23 mV, and the pair at 48 um 1.47 and 2.42 mV. The larger ones gain little for their area and a slower decision.
 
-**Comparator offset at ss_cold.** The offset had been measured with mismatch only at tt. At ss_cold, where the 0.8 V node leaves the input pair the least headroom, the same three seeds give 0.26, -0.39 and -0.04 mV with SWAP low and -0.80, 1.06 and 1.09 mV with SWAP high (`signoff sim signoff/boxtide.toml comparator --corner ss_cold --samples 3`, schematic), so the slow cold corner is no worse than tt (1.62 mV at most). The offset rows keep their samples at tt, since the sign-off has no CPU to spare. The model's search with these firing thresholds first did not run, because the model bench's detector deck with mismatch at ss_cold stopped: in sample 1 BIASOK stays above half the node down to the deck's ramp end at 0.1 V (it still reads 0.118 V with the node at 0.110 V), so there was no falling point to take. The bench now resets the model's code at the ramp's end in that case and says so; BIASOK then drops later than the model assumes, which only matters once the node has fallen far below READY's falling threshold. With that, sample 1 gave firing thresholds of +0.352 mV and -0.820 mV and the search landed within one code at 0 dBm in all six cases, while at the lowest powers with CLK at 32.768 kHz three of six cases ended in a brown-out at code 14, as in the `search` row (`signoff sim signoff/boxtide.toml model --corner ss_cold --samples 3`, outside CI, on commit db91ccd, whose core had stage 2 in the isolated p-well that was later taken out). Samples 2 and 3 stopped in the detector's trim with BIASOK low before the trim ramp, the reference's late start that `crossing_detector` lists at ss_bcs_cold. A reference whose BIASOK never falls on a slow brown-out also leaves the logic without a reset when the node comes back; that stays listed with the cold-start rows.
+**Comparator offset at ss_cold.** The offset had been measured with mismatch only at tt. At ss_cold, where the 0.8 V node leaves the input pair the least headroom, the same three seeds give 0.26, -0.39 and -0.04 mV with SWAP low and -0.80, 1.06 and 1.09 mV with SWAP high (`signoff sim signoff/boxtide.toml comparator --corner ss_cold --samples 3`, schematic), so the slow cold corner is no worse than tt (1.62 mV at most). The offset rows keep their samples at tt, since the sign-off has no CPU to spare. The model's search with these firing thresholds first did not run, because the model bench's detector deck with mismatch at ss_cold stopped: in sample 1 BIASOK stays above half the node down to the deck's ramp end at 0.1 V (it still reads 0.118 V with the node at 0.110 V), so there was no falling point to take. The bench now resets the model's code at the ramp's end in that case and says so; BIASOK then drops later than the model assumes, which only matters once the node has fallen far below READY's falling threshold. With that, sample 1 gave firing thresholds of +0.352 mV and -0.820 mV and the search landed within one code at 0 dBm in all six cases, while at the lowest powers with CLK at 32.768 kHz three of six cases ended in a brown-out at code 14, as in the `search` row (`signoff sim signoff/boxtide.toml model --corner ss_cold --samples 3`, outside CI, on commit db91ccd, whose core had stage 2 in the isolated p-well that was later taken out). Samples 2 and 3 stopped in the detector's trim with BIASOK low before the trim ramp, the reference's late start that `crossing_detector` lists at ss_bcs_cold. A reference whose BIASOK never falls on a slow brown-out also leaves the logic without a reset when the node comes back; that stays listed (`biasok_brown_out`).
 
 **Firings lost to the time step.** After the latch change, the model's firing-threshold bisection stopped with "timestep too small" at the first firing of tt sample 1 with SWAP high (`signoff sim signoff/boxtide.toml model --corner tt`), and a comparator bench sample at ss_cold read fell at a 3.75 mV step but rose at 1 mV and at 5 mV. Both decks allowed steps of 20 ns through a firing that takes a few nanoseconds. Both now allow 1 ns at most, as the model must take the thresholds by the comparator bench's own method. The tt sample-1 deck then reads rose at a zero step, in line with the bench's -0.61 mV for that sample, and each firing run takes about 4 s in place of 1.3 s. In the next sign-off run (`.ci/run` on a fresh clone, 1986 s of sign-off on 8 cores) the model's bisection at ff_hot stopped the same way with 1 ns steps, where 0.5 ns, 2 ns, 5 ns and 20 ns all ran, while the tt sample had run only with 1 ns. Which step sizes trip ngspice at a firing looks arbitrary, so the bisection runs such a firing again with 0.5 ns and then 2 ns steps and fails only if all three stop. The comparator bench ran every corner and sample with 1 ns and keeps the one step.
 
@@ -204,7 +204,7 @@ The table gives the wiring capacitance of each net in `build/extracted/harvester
 
 SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of each is to VSS, mostly along the spine, which is 54 um long because the drivers, the upper VSS rail and the bias lines lie between stage 2 and the bank. Placing the bank directly above the VSTORE rail, with the drivers above it, would shorten each spine by about 25 um. The next largest parts are 4.0 fF to xrect_vmid, 2.5 fF to the bit-3 plate under the TopMetal2 plate, 1.8 fF between SECP and SECN and 1.7 fF to the stage-2 plate. Of the bit-3 plates' 29.9 fF, 14.0 fF is between b3p and b3n inside the row switches, whose interleaved source and drain straps couple across each finger. That part sits in series with the off capacitors rather than on SECP.
 
-**Stage 2 in its own p-well, tried and taken out.** Stage 2's NMOS (MN3, MN4) have their bodies on the substrate, and with the node near 1.3 V at 0 dBm the harvest probe reads 1.72 V drain-to-body at ss_cold, over the kit's 1.6 V. Commit 533528a put them in an isolated p-well on VMID inside a deep n-well on VSTORE. DRC was clean, LVS matched, the dropped via still failed LVS, the largest voltage from any terminal to a rectifier device's body fell to 1.21 V at ss_cold and 1.08 V at ff_hot, and with no body effect on stage 2 the extracted efficiency rose to 23.2 %, 24.0 % and 20.1 % at tt, ss_cold and ff_hot (`signoff run signoff/harvester_core.toml` on that commit, SIGNOFF PASS). On that core the sensitivity record gave -9.0 dBm at tt and ss_cold and -8.0 dBm at ff_hot (`make sensitivity`), and cold starts at 0 dBm peaked at 1.437 V (tt) and 1.422 V (ff_hot). But every transient on it ran far slower: a cold start took 13,819 s of CPU at tt against 5,637 s on the old core, and a sign-off of both configurations (`.ci/run` on a fresh clone of 006faf6, with long records beside it) took 364 CPU-minutes and 4516 s, with `harvest` at ss_cold, `top` and `model` stopped by signoff's time limits. Why the isolated well slows ngspice so much was not found in the time left, so the change was reverted and the drain-to-body item stays listed with these figures.
+**Stage 2 in its own p-well, tried and taken out.** Stage 2's NMOS (MN3, MN4) have their bodies on the substrate, and with the node near 1.3 V at 0 dBm the harvest probe reads 1.72 V drain-to-body at ss_cold, over the kit's 1.6 V. Commit 533528a put them in an isolated p-well on VMID inside a deep n-well on VSTORE. DRC was clean, LVS matched, the dropped via still failed LVS, the largest voltage from any terminal to a rectifier device's body fell to 1.21 V at ss_cold and 1.08 V at ff_hot, and with no body effect on stage 2 the extracted efficiency rose to 23.2 %, 24.0 % and 20.1 % at tt, ss_cold and ff_hot (`signoff run signoff/harvester_core.toml` on that commit, SIGNOFF PASS). On that core the sensitivity record gave -9.0 dBm at tt and ss_cold and -8.0 dBm at ff_hot (`make sensitivity`), and cold starts at 0 dBm peaked at 1.437 V (tt) and 1.422 V (ff_hot). But it ran far slower: a cold start took 13,819 s of CPU at tt against 5,637 s on the old core, and a sign-off of both configurations (`.ci/run` on a fresh clone of 006faf6, with long records beside it) took 364 CPU-minutes and 4516 s, with `harvest` at ss_cold, `top` and `model` stopped by signoff's time limits. Why the isolated well slows ngspice so much was not found in the time left, so the change was reverted and the drain-to-body item stays listed with these figures.
 
 **Resistors missing from LVS.** Magic wrote the eight rhigh resistors without EXTBlock (111/0) and nSD (7/0), so the extraction found no resistors and every bias net was open. The script now adds both layers to each rhigh cell of the GDS through KLayout's Python module. Growing only the poly heads by 0.18 um left the body uncovered and failed Rhi.a and Rhi.f, so the script copies the kit's own rhigh cell: poly heads and body grown by 0.18 um, plus the salicide block.
 
