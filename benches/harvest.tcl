@@ -75,20 +75,22 @@ if {$::env(SIGNOFF_CORNER) in {ss_cold ff_hot}} {
         $best $light_load [dict get $figures v] [dict get $figures vmid] [expr {$drift * 1e-3}] [dict get $figures rise]]
 
     # Rectifier devices: drain, gate, source, body. Drain and source trade
-    # places over the cycle, so the gate is taken to both.
+    # places over the cycle, so the gate is taken to both. Stage 2's NMOS sit
+    # in their own p-well on VMID. VDB takes every terminal to the body.
     set rect_vds {}
     set rect_vgd {}
     set rect_vdb {}
     foreach {device drain gate source body} {
         mn1 secp secn vss vss      mn2 secn secp vss vss
         mp1 secp secn vmid vmid    mp2 secn secp vmid vmid
-        mn3 ap an vmid vss         mn4 an ap vmid vss
+        mn3 ap an vmid vmid        mn4 an ap vmid vmid
         mp3 ap an vstore vstore    mp4 an ap vstore vstore
     } {
         set vds [apart $wave($drain) $wave($source)]
         set vgd [expr {max([apart $wave($gate) $wave($drain)], [apart $wave($gate) $wave($source)])}]
-        set vdb [expr {max([apart $wave($drain) $wave($body)], [apart $wave($source) $wave($body)])}]
-        puts [format "probe %s: VDS %.3f V, VGD %.3f V, VDB %.3f V" $device $vds $vgd $vdb]
+        set vgb [apart $wave($gate) $wave($body)]
+        set vdb [expr {max([apart $wave($drain) $wave($body)], [apart $wave($source) $wave($body)], $vgb)}]
+        puts [format "probe %s: VDS %.3f V, VGD %.3f V, VDB %.3f V, VGB %.3f V" $device $vds $vgd $vdb $vgb]
         lappend rect_vds $vds
         lappend rect_vgd $vgd
         lappend rect_vdb $vdb

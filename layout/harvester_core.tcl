@@ -344,13 +344,41 @@ stack 0 [expr {$vmid_low + 1.25}] 3 6 0.62 0.62
 
 # Stage 2 between VMID and VSTORE, outputs on the coupling capacitors' plates
 set stage2_base [expr {$vmid_low + 2.5 + 0.6}]
-lassign [stage $stage2_base $plate_x {3 5} {0 1}] stage2_top stage2
+lassign [stage $stage2_base $plate_x {3 5} {1 1}] stage2_top stage2
 set vstore_low [expr {$stage2_top + 0.8}]
 rect metal3 -11.0 $vstore_low 11.0 [expr {$vstore_low + 2.5}]
 foreach side {-1 1} {
     lassign [dict get $stage2 $side] n p
     drop $n [expr {$vmid_low + 1.25}]
     drop $p [expr {$vstore_low + 1.25}]
+}
+
+# Isolated p-well under stage 2's NMOS, tied to VMID by their rings: nBuLay
+# (Magic's dnwell) 1.24 um past the rings' Activ, inside an NWell ring at
+# least 0.39 um from it. The ring is kept under 3 um wide and joins the PMOS
+# wells on VSTORE through a narrow bridge on each side, because the process
+# generates nBuLay under any wider NWell and NBL.b wants 1.5 um to it.
+set iso_rings {}
+foreach side {-1 1} {
+    lassign [dict get $stage2 $side] n p
+    lassign [dict get $n ring] x1 y1 x2 y2
+    lappend iso_rings [list [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2]
+
+    # The PMOS well's outer edge, 0.38 um past its ring's contacts
+    lassign [dict get $p ring] x1 pmos_ring_low x2
+    set pmos_well_edge($side) [expr {$side * (max($side * $x1, $side * $x2) + 0.38)}]
+}
+lassign [bounds $iso_rings] iso_x1 iso_y1 iso_x2 iso_y2
+set buried 1.4
+set well_gap 0.5
+set well_out [expr {$buried + 0.4}]
+rect dnwell [expr {$iso_x1 - $buried}] [expr {$iso_y1 - $buried}] [expr {$iso_x2 + $buried}] [expr {$iso_y2 + $buried}]
+rect nwell [expr {$iso_x1 - $well_out}] [expr {$iso_y1 - $well_out}] [expr {$iso_x2 + $well_out}] [expr {$iso_y1 - $well_gap}]
+rect nwell [expr {$iso_x1 - $well_out}] [expr {$iso_y2 + $well_gap}] [expr {$iso_x2 + $well_out}] [expr {$iso_y2 + $well_out}]
+rect nwell [expr {$iso_x1 - $well_out}] [expr {$iso_y1 - $well_out}] [expr {$iso_x1 - $well_gap}] [expr {$iso_y2 + $well_out}]
+rect nwell [expr {$iso_x2 + $well_gap}] [expr {$iso_y1 - $well_out}] [expr {$iso_x2 + $well_out}] [expr {$iso_y2 + $well_out}]
+foreach side {-1 1} {
+    rect nwell $pmos_well_edge($side) [expr {$iso_y2 + $well_out}] [expr {$pmos_well_edge($side) - $side * 0.8}] $pmos_ring_low
 }
 
 # Coupling capacitors beside stage 2, top plates onto the SECP and SECN spines
