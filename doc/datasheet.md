@@ -33,7 +33,7 @@ The figures come from one sign-off run of commit 9bcf093 on 2026-12-23 (`.ci/run
 
 ### Sensitivity
 
-The lowest source power at which the stored node, started at 1.0 V, still rises into 1 Mohm at the best code with every block of the IP drawing from it is -9.0 dBm at tt (code 7) and -8.5 dBm at ss_cold (code 5), on transistors with the core extracted (`make sensitivity`, `doc/sensitivity.md`, commit 1b16246). At ff_hot it lies between -9.5 dBm, where the node falls at every code, and -7.5 dBm, where the front end alone rises by up to 6 mV/us; that run was not finished. The model puts it at -10.0 dBm (tt) and -9.5 dBm (ss_cold and ff_hot).
+The lowest source power at which the stored node, started at 1.0 V, still rises into 1 Mohm at the best code with every block of the IP drawing from it is -9.0 dBm at tt (code 7), -9.0 dBm at ss_cold (code 5) and -8.0 dBm at ff_hot (code 10), on transistors with the core extracted (`make sensitivity`, `doc/sensitivity.md`, commit 533528a). The model puts it at -10.0 dBm (tt) and -9.5 dBm (ss_cold and ff_hot).
 
 ### Overvoltage shunt
 
