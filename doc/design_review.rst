@@ -201,7 +201,7 @@ The landed tree with the drawn core was read again as netlists, benches and reco
    * - R12
      - Sensitivity is bounded by the tank, not by the rectifier. The rectifier alone needs more swing to hold 1.0 V against 1 Mohm and the IP's own draw than the tuned secondary gives at -12 dBm, whatever coil leaves room for the rectifier and the bank.
      - serious
-     - The locked row is out of reach and stays printed with its best figure at every corner; ``sense`` now gives a figure at tt too. ``make swing`` measures the bound on the extracted core: 0.652 V, 0.697 V and 0.655 V of swing needed at tt, ss_cold and ff_hot against 0.434 V, 0.455 V and 0.403 V that the tank gives (``doc/design_notes.md``). ``make sensitivity`` records the lowest power at which the node at 1.0 V still rises (``doc/sensitivity.md``), which the datasheet gives as the harvester's sensitivity.
+     - The locked row is out of reach and stays printed with its best figure at every corner; ``sense`` now gives a figure at tt too. ``make swing`` measures the bound on the extracted core: 0.627 V, 0.662 V and 0.648 V of swing needed at tt, ss_cold and ff_hot against 0.434 V, 0.455 V and 0.403 V that the tank gives (``doc/design_notes.md``). ``make sensitivity`` records the lowest power at which the node at 1.0 V still rises (``doc/sensitivity.md``), which the datasheet gives as the harvester's sensitivity.
      - ``sense`` at every corner (listed); ``make swing``; ``make sensitivity``
    * - R13
      - The coil's pi form counts a quarter of each winding's substrate capacitance in differential drive, where the winding's stored energy gives about a twelfth, so the model is pessimistic.

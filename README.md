@@ -74,7 +74,7 @@ Every figure below comes from one sign-off run of commit 9bcf093 on 2026-12-23 (
 | calibration_fell | <= 0 | 0 | - | - | - |  | schematic |
 | calibration_step | >= 8, <= 8 | 8 | - | - | - |  | schematic |
 
-`sensitivity` and `best_code_12dbm` are out of reach (the locked row records three attempts) and are printed with their best figures. The rectifier alone needs about 0.63 V to 0.66 V of swing to hold 1.0 V into 1 Mohm, and the tuned secondary gives 0.40 V to 0.46 V at -12 dBm (`make swing`). The harvester's sensitivity, the lowest power at which the node at 1.0 V still rises into 1 Mohm with the whole circuit's draw, is -9.0 dBm at tt and ss_cold and -8.0 dBm at ff_hot (`make sensitivity` on commit 533528a, `doc/sensitivity.md`). Where VMID still drifts after the `sense` bench's two passes, the figure is taken from the last pass with the bound on what VMID's drift can still move printed beside it (at most 0.297 mV/us). `hold_droop` and `hold_leakage` come from the net current into the held node, which gate tunnelling and the open swap switches set far above the 1.2 fA that the row allows.
+`sensitivity` and `best_code_12dbm` are out of reach (the locked row records three attempts) and are printed with their best figures. The rectifier alone needs about 0.63 V to 0.66 V of swing to hold 1.0 V into 1 Mohm, and the tuned secondary gives 0.40 V to 0.46 V at -12 dBm (`make swing`). The harvester's sensitivity, the lowest power at which the node at 1.0 V still rises into 1 Mohm with the whole circuit's draw, is -9.0 dBm at tt and -8.5 dBm at ss_cold, and lies between -9.5 dBm and -7.5 dBm at ff_hot (`make sensitivity`, `doc/sensitivity.md`). Where VMID still drifts after the `sense` bench's two passes, the figure is taken from the last pass with the bound on what VMID's drift can still move printed beside it (at most 0.297 mV/us). `hold_droop` and `hold_leakage` come from the net current into the held node, which gate tunnelling and the open swap switches set far above the 1.2 fA that the row allows.
 
 The drawn core on its own (`signoff/harvester_core.toml`, kind analog) passes the kit's DRC with no error, matches its schematic in LVS, fails LVS as it must with the planted dropped via, and delivers the efficiency below extracted.
 

@@ -139,7 +139,7 @@ The harvester core (tuning bank and rectifier) is drawn by `layout/harvester_cor
 
 ## Not met
 
-- Sensitivity (rise at -12 dBm into 1 Mohm from 1.0 V, at least 0), out of reach: -1.243 mV/us at tt, -1.146 mV/us at ss_cold and -2.493 mV/us at ff_hot. The rectifier needs about 0.65 V to 0.70 V of swing to hold 1.0 V into 1 Mohm, and the coil's loss limits the secondary to 0.40 V to 0.46 V at -12 dBm.
+- Sensitivity (rise at -12 dBm into 1 Mohm from 1.0 V, at least 0), out of reach: -1.243 mV/us at tt, -1.146 mV/us at ss_cold and -2.493 mV/us at ff_hot. The rectifier needs about 0.63 V to 0.66 V of swing to hold 1.0 V into 1 Mohm, and the coil's loss limits the secondary to 0.40 V to 0.46 V at -12 dBm.
 - Best code at -12 dBm (2 to 13): 3 at tt and 0 at ss_cold and ff_hot, since the node falls at every code.
 - Search on the model (within one code): met at 0 dBm at every corner and shift. At each shift's lowest power into 1 Mohm, with LP and LS 8% up and CLK at 32.768 kHz, the search does not finish at tt and ss_cold, because the reset code's node falls through the falling threshold within the first dwell and the coarse step cannot bring it back without a clock. At -12 dBm every search ends in a brown-out.
 - Comparator offset (+-1 mV): up to 1.09 mV (SWAP low) and 1.62 mV (SWAP high) over three samples. Hold leakage: -12.8 pA at tt, -1.06 pA at ss_cold and -332 pA at ff_hot into the held node, against 1.2 fA, so the held sample relaxes toward the node within milliseconds at tt and within a 32.768 kHz dwell at ff_hot.

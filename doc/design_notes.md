@@ -74,11 +74,11 @@ Longer channels lower the threshold (reverse short-channel effect) and cut the r
 
 | Corner | Own draw at 1.0 V (nA) | Swing needed (V) | QS | Swing the tank gives (V) |
 |---|---|---|---|---|
-| tt | 165 | 0.652 | 10.75 | 0.434 |
-| ss_cold | 91 | 0.697 | 11.80 | 0.455 |
-| ff_hot | 1375 | 0.655 | 9.27 | 0.403 |
+| tt | 169 | 0.627 | 10.75 | 0.434 |
+| ss_cold | 184 | 0.662 | 11.80 | 0.455 |
+| ff_hot | 1402 | 0.648 | 9.27 | 0.403 |
 
-The rectifier needs half again the swing that the tank can give at every corner, so no code and no rectifier sizing within the 0 dBm efficiency row reaches the row (`make swing`, three runs of `signoff sim build/sensitivity.toml swing --corner CORNER`). At ff_hot most of the own draw is the logic's idle leakage (about 1 uA). The lowest power at which the node still rises is in `doc/sensitivity.md`.
+The rectifier needs half again the swing that the tank can give at every corner, so no code and no rectifier sizing within the 0 dBm efficiency row reaches the row (`make swing`, three runs of `signoff sim build/sensitivity.toml swing --corner CORNER`, on the core with stage 2's NMOS in their own p-well; with their bodies on the substrate the swings needed were 0.652 V, 0.697 V and 0.655 V). At ff_hot most of the own draw is the logic's idle leakage (about 1 uA). The lowest power at which the node still rises is in `doc/sensitivity.md`.
 
 **Sensitivity on transistors.** `make sensitivity` runs the `sense` bench at one power after another. Its 40 ns sweep ranks the codes by the start of VMID's settling as much as by the node (at -10 dBm every code read -1.3 to -5 mV/us there, and code 15 came out best at every corner), so the record takes its best code from settled runs of every even code and the odd neighbours of the best of them. The node at 1.0 V still rises into 1 Mohm, with the whole circuit's draw, at -9.0 dBm at tt (code 7, +0.069 mV/us) and -8.5 dBm at ss_cold (code 5, +0.161 mV/us), against -10.0 and -9.5 dBm on the model (`doc/sensitivity.md`, commit 1b16246, before the shunt). At ff_hot the rectifier at 70 C leaks back more as the swing grows at a detuned code, and at -9.5 dBm the node fell at every settled code (best code 0, -2.92 mV/us). A first ff_hot run was stopped to free the machine for the sign-off. With stage 2's NMOS in their own p-well (commit 533528a) the record gives -9.0 dBm at tt (code 7, +0.986 mV/us), -9.0 dBm at ss_cold (code 5, +0.371 mV/us) and -8.0 dBm at ff_hot (code 10, +1.816 mV/us), where -8.5 dBm still falls by 1.55 mV/us. The CI bench `sense` keeps its 40 ns sweep at -12 dBm, where no code rises, so its best codes reflect that ranking and not a settled best: 15 at every corner before the plates moved to VMID, and 3, 0 and 0 at tt, ss_cold and ff_hot after (`.ci/run` on commit 9bcf093).
 
