@@ -216,8 +216,8 @@ The landed tree with the drawn core was read again as netlists, benches and reco
    * - R15
      - Off bank bits held their plates at VSTORE, so with the node at 1.3 V at 0 dBm the off switch's gate-to-drain and the plate junction reached 1.73 V at ss_cold and 1.65 V at ff_hot, over the 1.6 V of the kit's model card.
      - serious
-     - The plate bias inverters run from VMID, the rectifier's intermediate node, on a rail of their own in the redrawn core. With the node near 1.3 V the off plates stay between 0.46 V and 1.34 V at ss_cold and ff_hot, so they stay above VSS and under 1.6 V. DRC is clean, LVS matches, and the dropped via still fails LVS. The probe also shows stage 2's NMOS at 1.72 V drain-to-body at ss_cold, which the change did not cause and which is listed.
-     - ``harvest`` probe at ss_cold and ff_hot, rows ``plate_high``, ``plate_low``, ``bank_switch_vds``, ``bank_switch_vgd``, ``rectifier_vds`` and ``rectifier_vgd``; ``signoff/harvester_core.toml``
+     - The plate bias inverters run from VMID, the rectifier's intermediate node, on a rail of their own in the redrawn core. With the node near 1.3 V the off plates stay between 0.46 V and 1.34 V at ss_cold and ff_hot, so they stay above VSS and under 1.6 V. DRC is clean, LVS matches, and the dropped via still fails LVS. The probe also showed stage 2's NMOS at 1.72 V drain-to-body at ss_cold, with their bodies on the substrate. They now sit in an isolated p-well on VMID inside a deep n-well on VSTORE, and no rectifier device sees more than 1.21 V from any terminal to its body (1.08 V at ff_hot).
+     - ``harvest`` probe at ss_cold and ff_hot, rows ``plate_high``, ``plate_low``, ``bank_switch_vds``, ``bank_switch_vgd``, ``rectifier_vds``, ``rectifier_vgd`` and ``rectifier_vdb``; ``signoff/harvester_core.toml``
    * - R16
      - A cold start at 0 dBm drove VSTORE to 2.02 V at tt and past 1.6 V at ff_hot, since nothing bounded the node before the reference and detector were up.
      - serious

@@ -144,7 +144,6 @@ The harvester core (tuning bank and rectifier) is drawn by `layout/harvester_cor
 - Search on the model (within one code): met at 0 dBm at every corner and shift. At each shift's lowest power into 1 Mohm, with LP and LS 8% up and CLK at 32.768 kHz, the search does not finish at tt and ss_cold, because the reset code's node falls through the falling threshold within the first dwell and the coarse step cannot bring it back without a clock. At -12 dBm every search ends in a brown-out.
 - Comparator offset (+-1 mV): up to 1.09 mV (SWAP low) and 1.62 mV (SWAP high) over three samples. Hold leakage: -12.8 pA at tt, -1.06 pA at ss_cold and -332 pA at ff_hot into the held node, against 1.2 fA, so the held sample relaxes toward the node within milliseconds at tt and within a 32.768 kHz dwell at ff_hot.
 - Cold start on a 0.2 V/us ramp: BIASOK at 1.25 V (tt) and 1.30 V (ss_cold) against 0.9 V, and READY 2.4 us to 7.0 us after the threshold against 1 us.
-- Stage 2's NMOS see 1.72 V drain-to-body at ss_cold with the node near 1.3 V, over the kit's 1.6 V.
 - Stretch efficiency at tt (25%): 20.6%.
 
 Each open row has its reason in `signoff/pending`. Only a run that ends with SIGNOFF PASS is signed off.

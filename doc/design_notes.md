@@ -204,7 +204,7 @@ The table gives the wiring capacitance of each net in `build/extracted/harvester
 
 SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of each is to VSS, mostly along the spine, which is 54 um long because the drivers, the upper VSS rail and the bias lines lie between stage 2 and the bank. Placing the bank directly above the VSTORE rail, with the drivers above it, would shorten each spine by about 25 um. The next largest parts are 4.0 fF to xrect_vmid, 2.5 fF to the bit-3 plate under the TopMetal2 plate, 1.8 fF between SECP and SECN and 1.7 fF to the stage-2 plate. Of the bit-3 plates' 29.9 fF, 14.0 fF is between b3p and b3n inside the row switches, whose interleaved source and drain straps couple across each finger. That part sits in series with the off capacitors rather than on SECP.
 
-**Stage 2 in its own p-well, tried and taken out.** Stage 2's NMOS (MN3, MN4) have their bodies on the substrate, and with the node near 1.3 V at 0 dBm the harvest probe reads 1.72 V drain-to-body at ss_cold, over the kit's 1.6 V. Commit 533528a put them in an isolated p-well on VMID inside a deep n-well on VSTORE. DRC was clean, LVS matched, the dropped via still failed LVS, the largest voltage from any terminal to a rectifier device's body fell to 1.21 V at ss_cold and 1.08 V at ff_hot, and with no body effect on stage 2 the extracted efficiency rose to 23.2 %, 24.0 % and 20.1 % at tt, ss_cold and ff_hot (`signoff run signoff/harvester_core.toml` on that commit, SIGNOFF PASS). On that core the sensitivity record gave -9.0 dBm at tt and ss_cold and -8.0 dBm at ff_hot (`make sensitivity`), and cold starts at 0 dBm peaked at 1.437 V (tt) and 1.422 V (ff_hot). But the runs on it were far slower: a cold start took 13,819 s of CPU at tt against 5,637 s on the old core in an earlier session, and a sign-off of both configurations (`.ci/run` on a fresh clone of 006faf6, with long records beside it) took 364 CPU-minutes and 4516 s, with `harvest` at ss_cold, `top` and `model` stopped by signoff's time limits. The change was reverted for that. A sign-off of the reverted tree (`.ci/run` on a fresh clone of 5251bb9, nothing else running) then took 368.5 CPU-minutes and 3267 s with the `model` bench at tt stopped by the same limit, against 167 CPU-minutes for the same circuit on commit 1ee4361 in an earlier session. So the machine ran about twice as slowly as before, and the slowdown was not shown to come from the p-well. The p-well stays out until a run of both cores on one machine compares their times, and the drain-to-body item stays listed with these figures.
+**Stage 2's NMOS over 1.6 V to their bodies.** With the node near 1.3 V at 0 dBm, AP and AN peak about 0.42 V above VSTORE, and stage 2's NMOS (MN3, MN4) had their bodies on the substrate, so the harvest probe read 1.72 V drain-to-body at ss_cold (1.66 V at tt, 1.58 V at ff_hot), over the 1.6 V of the kit's model card. Both now sit in an isolated p-well tied to VMID, their own source, by their guard rings, inside a deep n-well (Magic's dnwell, the kit's nBuLay) ringed by NWell on VSTORE, so the well junctions stay reverse-biased by VSTORE less VMID and by VSTORE. The NWell ring is kept under 3 um wide and joins the PMOS wells through a narrow bridge on each side, because the process generates nBuLay under any wider NWell and NBL.b wants 1.5 um to it. With the body on the source, stage 2 also loses its body effect, and the extracted efficiency at 0 dBm rose from 20.6 %, 21.2 % and 17.8 % to 23.2 %, 24.0 % and 20.1 % at tt, ss_cold and ff_hot. The probe now takes every terminal, the gate too, to each device's own body: the largest is 1.21 V at ss_cold and 1.08 V at ff_hot, on stage 1's NMOS (project row `rectifier_vdb`, at most 1.5 V). DRC is clean, LVS matches, and the dropped via still fails LVS (`signoff run signoff/harvester_core.toml` on commit 533528a, SIGNOFF PASS). Magic's extraction gives no well diodes, so the p-well to deep n-well and deep n-well to substrate junctions are not in the netlist; both sit between DC nodes (VMID, VSTORE and VSS, with 1.35 pF and 1 nF on them), so they add no load at the carrier, and their reverse leakage is left out of the quiescent figures.
 
 **Resistors missing from LVS.** Magic wrote the eight rhigh resistors without EXTBlock (111/0) and nSD (7/0), so the extraction found no resistors and every bias net was open. The script now adds both layers to each rhigh cell of the GDS through KLayout's Python module. Growing only the poly heads by 0.18 um left the body uncovered and failed Rhi.a and Rhi.f, so the script copies the kit's own rhigh cell: poly heads and body grown by 0.18 um, plus the salicide block.
 
