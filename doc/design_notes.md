@@ -204,7 +204,7 @@ The table gives the wiring capacitance of each net in `build/extracted/harvester
 
 SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of each is to VSS, mostly along the spine, which is 54 um long because the drivers, the upper VSS rail and the bias lines lie between stage 2 and the bank. Placing the bank directly above the VSTORE rail, with the drivers above it, would shorten each spine by about 25 um. The next largest parts are 4.0 fF to xrect_vmid, 2.5 fF to the bit-3 plate under the TopMetal2 plate, 1.8 fF between SECP and SECN and 1.7 fF to the stage-2 plate. Of the bit-3 plates' 29.9 fF, 14.0 fF is between b3p and b3n inside the row switches, whose interleaved source and drain straps couple across each finger. That part sits in series with the off capacitors rather than on SECP.
 
-**Stage 2's NMOS over 1.6 V to their bodies.** With the node near 1.3 V at 0 dBm, AP and AN peak about 0.42 V above VSTORE, and stage 2's NMOS (MN3, MN4) had their bodies on the substrate, so the harvest probe read 1.72 V drain-to-body at ss_cold (1.66 V at tt, 1.58 V at ff_hot), over the 1.6 V of the kit's model card. Both now sit in an isolated p-well tied to VMID, their own source, by their guard rings, inside a deep n-well (Magic's dnwell, the kit's nBuLay) ringed by NWell on VSTORE, so the well junctions stay reverse-biased by VSTORE less VMID and by VSTORE. The NWell ring is kept under 3 um wide and joins the PMOS wells through a narrow bridge on each side, because the process generates nBuLay under any wider NWell and NBL.b wants 1.5 um to it. With the body on the source, stage 2 also loses its body effect, and the extracted efficiency at 0 dBm rose from 20.6 %, 21.2 % and 17.8 % to 23.2 %, 24.0 % and 20.1 % at tt, ss_cold and ff_hot. The probe now takes every terminal, the gate too, to each device's own body: the largest is 1.21 V at ss_cold and 1.08 V at ff_hot, on stage 1's NMOS (project row `rectifier_vdb`, at most 1.5 V). DRC is clean, LVS matches, and the dropped via still fails LVS (`signoff run signoff/harvester_core.toml` on commit 533528a, SIGNOFF PASS). Magic's extraction gives no well diodes, so the p-well to deep n-well and deep n-well to substrate junctions are not in the netlist; both sit between DC nodes (VMID, VSTORE and VSS, with 1.35 pF and 1 nF on them), so they add no load at the carrier, and their reverse leakage is left out of the quiescent figures. The well was taken out once, when runs on a machine that had slowed about twice seemed to put a 2.4-fold cost on it; timed again one after the other on one quiet machine, the `harvest` bench at tt took 267 s of CPU with the well and 266 s without it, and the `shunt` bench 81 s and 80 s (`signoff sim signoff/boxtide.toml harvest --corner tt`, on commits 533528a and d1eb0fb), so the well went back in.
+**Stage 2's NMOS over 1.6 V to their bodies.** With the node near 1.3 V at 0 dBm, AP and AN peak about 0.42 V above VSTORE, and stage 2's NMOS (MN3, MN4) had their bodies on the substrate, so the harvest probe read 1.72 V drain-to-body at ss_cold (1.66 V at tt, 1.58 V at ff_hot), over the 1.6 V of the kit's model card. Both now sit in an isolated p-well tied to VMID, their own source, by their guard rings, inside a deep n-well (Magic's dnwell, the kit's nBuLay) ringed by NWell on VSTORE, so the well junctions stay reverse-biased by VSTORE less VMID and by VSTORE. The NWell ring is kept under 3 um wide and joins the PMOS wells through a narrow bridge on each side, because the process generates nBuLay under any wider NWell and NBL.b wants 1.5 um to it. With the body on the source, stage 2 also loses its body effect, and the extracted efficiency at 0 dBm rose from 20.6 %, 21.2 % and 17.8 % to 23.2 %, 24.0 % and 20.1 % at tt, ss_cold and ff_hot. The probe now takes every terminal, the gate too, to each device's own body: the largest is 1.21 V at ss_cold and 1.08 V at ff_hot, on stage 1's NMOS (project row `rectifier_vdb`, at most 1.5 V). DRC is clean, LVS matches, and the dropped via still fails LVS (`signoff run signoff/harvester_core.toml` on commit 533528a, SIGNOFF PASS). Magic's extraction gives no well diodes, so the p-well to deep n-well and deep n-well to substrate junctions are not in the netlist; both sit between DC nodes (VMID, VSTORE and VSS, with 1.35 pF and 1 nF on them), so they add no load at the carrier, and their reverse leakage is left out of the quiescent figures. The well was taken out once, when runs on a machine that had slowed about twice seemed to put a 2.4-fold cost on it; timed again side by side on one quiet machine, the `harvest` bench at tt took 267 s of CPU with the well and 266 s without it, and the `shunt` bench 81 s and 80 s (`signoff sim signoff/boxtide.toml harvest --corner tt`, on commits 533528a and d1eb0fb), so the well went back in.
 
 **Resistors missing from LVS.** Magic wrote the eight rhigh resistors without EXTBlock (111/0) and nSD (7/0), so the extraction found no resistors and every bias net was open. The script now adds both layers to each rhigh cell of the GDS through KLayout's Python module. Growing only the poly heads by 0.18 um left the body uncovered and failed Rhi.a and Rhi.f, so the script copies the kit's own rhigh cell: poly heads and body grown by 0.18 um, plus the salicide block.
 
