@@ -12,6 +12,7 @@ namespace eval trim {
     variable rate 1e3
     variable vlow 0.65
     variable vhigh 1.15
+    variable vtop 1.3
 }
 
 proc trim::fail {message} {
@@ -91,22 +92,30 @@ proc trim::ramp_time {from to} {
     return [expr {abs($to - $from) / $rate}]
 }
 
-# Rising threshold of one code at 25 C
+# Rising threshold of one code at 25 C. The ramp starts from 0 V, as a power-up
+# does: with mismatch at ss the reference can need 0.72 V before BIASOK rises,
+# and an operating point at the ramp's foot can settle in the reference's
+# unstarted state. BIASOK must then rise at least 50 mV of ramp (50 us)
+# before READY, so that VREF has settled when the threshold is read. The ramp
+# runs to the top of the node's range, since an untrimmed threshold with
+# mismatch at ss can pass 1.15 V.
 proc trim::vth_rise {code} {
-    variable vlow
-    variable vhigh
-    set rise [ramp_time $vlow $vhigh]
-    set stop [expr {20e-6 + $rise}]
-    set stimulus "PWL(0 $vlow 20u $vlow [expr {20e-6 + $rise}] $vhigh)"
+    variable vtop
+    variable rate
+    set stop [ramp_time 0 $vtop]
+    set stimulus "PWL(0 0 $stop $vtop)"
+    set foot [ramp_time 0 0.3]
     set path [deck trim_$code $code 25 $stimulus $stop [list \
-        "meas tran vth_rise find v(vstore) when half=0 rise=1" \
-        "meas tran biasok_start find v(biasok) at=19u"]]
-    set figures [run $path {temp_used vth_rise biasok_start}]
+        "meas tran vth_rise find v(vstore) when half=0 rise=1 td=$foot" \
+        "meas tran biasok_rise find v(vstore) when biasok_half=0 rise=last" \
+        "meas tran biasok_at_ready find biasok_half when half=0 rise=1 td=$foot"]]
+    set figures [run $path {temp_used vth_rise biasok_rise biasok_at_ready}]
     if {abs([dict get $figures temp_used] - 25) > 0.01} {
         trim::fail "trim run took [dict get $figures temp_used] C, not 25 C"
     }
-    if {[dict get $figures biasok_start] < 0.5 * $vlow} {
-        trim::fail "BIASOK low before the trim ramp at code $code"
+    if {[dict get $figures biasok_at_ready] <= 0 ||
+            [dict get $figures biasok_rise] > [dict get $figures vth_rise] - 0.05} {
+        trim::fail "BIASOK rose at [dict get $figures biasok_rise] V, less than 50 mV below READY at code $code"
     }
     return [dict get $figures vth_rise]
 }
