@@ -36,9 +36,9 @@ puts "best_code = $best"
 # at the best code into a lighter load, where the secondary swings widest. The
 # kit's model card allows sg13_lv 1.6 V between any two terminals, and an off
 # plate must stay above VSS to keep its switch and junctions reverse biased.
-# Only the outer corners are run: the plates swing widest at ss_cold, and
-# ff_hot has the fastest devices.
-if {$::env(SIGNOFF_CORNER) in {ss_cold ff_hot}} {
+# Every corner but tt is run: the plates swing widest at ss_cold, ff_hot has
+# the fastest devices, and the crossings outside CI move their passives.
+if {$::env(SIGNOFF_CORNER) ne "tt"} {
     set node 1.3
 
     # Near balance at 1.3 V at both corners, so the node moves little

@@ -100,7 +100,10 @@ proc logs::run {dir bench corner} {
         regsub -all {see build/signoff/[^ ]*/spec/[^/ ]+/([^/ ]+)/([^/ ]+)} $reason "see $dir/$bench.\\1.\\2"
     }]
 
-    if {[dict size [dict get $result figures]] == 0 && [llength $reasons] == 0} {
+    # A bench whose rows at this corner all take mismatch samples prints only
+    # the samples' summary
+    if {[dict size [dict get $result figures]] == 0 && [dict get $result mismatch] eq "" &&
+            [llength $reasons] == 0} {
         lappend reasons "no figures printed"
     }
     if {$code != 0 && $missed == 0 && [llength $reasons] == 0} {
