@@ -159,7 +159,7 @@ Every other detector figure of these runs stayed inside its row (thresholds 0.90
 
 **Comparator offset at ss_cold.** The offset had been measured with mismatch only at tt. At ss_cold, where the 0.8 V node leaves the input pair the least headroom, the same three seeds give 0.26, -0.39 and -0.04 mV with SWAP low and -0.80, 1.06 and 1.09 mV with SWAP high (`signoff sim signoff/boxtide.toml comparator --corner ss_cold --samples 3`, schematic), so the slow cold corner is no worse than tt (1.62 mV at most). The offset rows keep their samples at tt, since the sign-off has no CPU to spare. The model's search with these firing thresholds first did not run, because the model bench's detector deck with mismatch at ss_cold stopped: in sample 1 BIASOK stays above half the node down to the deck's ramp end at 0.1 V (it still reads 0.118 V with the node at 0.110 V), so there was no falling point to take. The bench now resets the model's code at the ramp's end in that case and says so; BIASOK then drops later than the model assumes, which only matters once the node has fallen far below READY's falling threshold. With that, sample 1 gave firing thresholds of +0.352 mV and -0.820 mV and the search landed within one code at 0 dBm in all six cases, while at the lowest powers with CLK at 32.768 kHz three of six cases ended in a brown-out at code 14, as in the `search` row (`signoff sim signoff/boxtide.toml model --corner ss_cold --samples 3`, outside CI, on commit db91ccd, whose core had stage 2 in the isolated p-well that was later taken out). Samples 2 and 3 stopped in the detector's trim with BIASOK low before the trim ramp, the reference's late start that `crossing_detector` lists at ss_bcs_cold. A reference whose BIASOK never falls on a slow brown-out also leaves the logic without a reset when the node comes back; that stays listed (`biasok_brown_out`).
 
-**Detector trim stopped by its own start.** The trim runs began at 0.65 V from an operating point and demanded BIASOK high 19 us later. With mismatch at ss_cold that failed in two of three samples for two reasons. In sample 3 the operating point at 0.65 V settled in the reference's unstarted state, although BIASOK rises at 0.565 V on a slow ramp from 0 V. In sample 2 BIASOK needs 0.723 V on that ramp, so it is low at 0.65 V whatever the start, which does the circuit no harm because READY's thresholds lie above 0.76 V. Each trim run now ramps from 0 V at 1 mV/us, as a slow power-up does, up to 1.3 V, and fails unless BIASOK rises at least 50 mV of ramp before READY, so that VREF has settled when the threshold is read. The longer ramp is needed because sample 3's untrimmed threshold is 1.171 V. At the three locked corners the trim codes and thresholds are unchanged (16, 7 and 23, with 0.90338 V, 0.90395 V and 0.91393 V). At ss_cold with mismatch all three samples now trim, to 0.905 V to 0.973 V. Sample 3 reaches only 0.973 V at code 0, the bottom of the trim range, because its untrimmed threshold sits 18% above the nominal 0.996 V (`signoff sim signoff/boxtide.toml detector --corner ss_cold --samples 3`, schematic, outside CI, since the mismatch rows take their samples at tt).
+**Detector trim stopped by its own start.** The trim runs began at 0.65 V from an operating point and demanded BIASOK high 19 us later. With mismatch at ss_cold that failed in two of three samples for two reasons. In sample 3 the operating point at 0.65 V settled in the reference's unstarted state, although BIASOK rises at 0.565 V on a slow ramp from 0 V. In sample 2 BIASOK needs 0.723 V on that ramp, so it is low at 0.65 V whatever the start, which does the circuit no harm because READY's thresholds lie above 0.76 V. Each trim run now ramps from 0 V at 1 mV/us, as a slow power-up does, up to 1.3 V, and fails unless BIASOK rises at least 50 mV of ramp before READY, so that VREF has settled when the threshold is read. The longer ramp is needed because sample 3's untrimmed threshold is 1.171 V. At the three locked corners the trim codes and thresholds are unchanged (16, 7 and 23, with 0.90338 V, 0.90395 V and 0.91393 V). At ss_cold with mismatch all three samples now trim, to 0.905 V to 0.973 V. Sample 3 reaches only 0.973 V at code 0, the bottom of the trim range, because its untrimmed threshold sits 18% above the nominal 0.996 V (`signoff sim signoff/boxtide.toml detector --corner ss_cold --samples 3`, schematic, outside CI, since the mismatch rows take their samples at tt). With every sample trimmed, the model's search ran on all three (`signoff sim signoff/boxtide.toml model --corner ss_cold --samples 3`, outside CI, on commit 49e3063). Samples 1 and 2 land within one code at 0 dBm in all six cases. Sample 3 does not: its falling threshold sits at 0.818 V, 53 mV above the nominal 0.765 V, and with LP and LS at 0.92 the probes of the search drop the node through it 17 times, so the search stops at code 3 (32.768 kHz) and code 11 (10 MHz) against a best of 10. Its firing thresholds of -0.117 mV and +1.055 mV play no part. What would mend it is a wider trim range in the detector, which is not built.
 
 **Firings lost to the time step.** After the latch change, the model's firing-threshold bisection stopped with "timestep too small" at the first firing of tt sample 1 with SWAP high (`signoff sim signoff/boxtide.toml model --corner tt`), and a comparator bench sample at ss_cold read fell at a 3.75 mV step but rose at 1 mV and at 5 mV. Both decks allowed steps of 20 ns through a firing that takes a few nanoseconds. Both now allow 1 ns at most, as the model must take the thresholds by the comparator bench's own method. The tt sample-1 deck then reads rose at a zero step, in line with the bench's -0.61 mV for that sample, and each firing run takes about 4 s in place of 1.3 s. In the next sign-off run (`.ci/run` on a fresh clone, 1986 s of sign-off on 8 cores) the model's bisection at ff_hot stopped the same way with 1 ns steps, where 0.5 ns, 2 ns, 5 ns and 20 ns all ran, while the tt sample had run only with 1 ns. Which step sizes trip ngspice at a firing looks arbitrary, so the bisection runs such a firing again with 0.5 ns and then 2 ns steps and fails only if all three stop. The comparator bench ran every corner and sample with 1 ns and keeps the one step.
 
