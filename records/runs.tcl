@@ -50,7 +50,7 @@ foreach bench $benches {
         set handle [open $log]
         set text [read $handle]
         close $handle
-        if {![regexp -line "^$bench $corner(?: mismatch)?: \[A-Za-z_\]\\w*=" $text]} {
+        if {![regexp -line "^$bench ${corner}(?: mismatch)?: \[A-Za-z_\]\\w*=" $text]} {
             puts stderr "runs: $bench at $corner printed no figures (exit $code), see $log"
             incr failed
         } elseif {$code != 0} {
