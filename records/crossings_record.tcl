@@ -278,5 +278,25 @@ dict for {bench by_corner} $runs {
 }
 append text "The runs above took [format %.0f [expr {$total / 60.0}]] minutes of wall time in all.\n"
 
+# The commit of each run, grouped
+set by_commit {}
+dict for {bench by_corner} $runs {
+    dict for {corner run} $by_corner {
+        set commit [dict get $run commit]
+        if {$commit eq ""} {
+            set commit "an unrecorded commit"
+        }
+        if {![dict exists $by_commit $commit] || $bench ni [dict get $by_commit $commit]} {
+            dict lappend by_commit $commit $bench
+        }
+    }
+}
+if {[dict size $by_commit] > 0} {
+    append text "\nThe runs were made on these commits:\n\n"
+    dict for {commit benches} $by_commit {
+        append text "- $commit: [join [lmap bench $benches {format `%s` $bench}] {, }]\n"
+    }
+}
+
 logs::finish $output $text $failures crossings
 puts "crossings record: [llength $misses] row misses; written to $output"

@@ -26,37 +26,43 @@ The `coil`, `harvest` and `detector` benches set their own node voltages and nev
 | Bench | Block | ff_hot_low | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|---|
 | `coil` | transformer | ran, 1 s | ran, 1 s | ran, 1 s |
-| `harvest` | front end and harvester core | ran, 516 s, 2 missed | ran, 514 s, 1 missed | ran, 793 s, 1 missed |
-| `reference` | reference | ran, 3 s | ran, 3 s | ran, 3 s |
-| `detector` | detector | ran, 14 s, 1 missed | ran, 13 s, 3 missed | **failed**, 15 s, 2 missed |
+| `harvest` | front end and harvester core | ran, 374 s, 2 missed | ran, 355 s, 1 missed | ran, 394 s, 1 missed |
+| `reference` | reference | ran, 4 s | ran, 4 s | ran, 3 s |
+| `detector` | detector | ran, 32 s, 1 missed | ran, 35 s, 3 missed | ran, 41 s, 3 missed |
 | `quiescent` | reference and detector | ran, 1 s | ran, 1 s, 1 missed | ran, 1 s |
-| `comparator` | comparator | **failed**, 72 s, 1 missed | ran, 62 s, 3 missed | ran, 55 s, 3 missed |
-| `calibration` | calibration | ran, 35 s, 1 missed | ran, 45 s, 1 missed | ran, 35 s |
+| `comparator` | comparator | **failed**, 74 s | ran, 80 s, 2 missed | ran, 67 s, 1 missed |
+| `hold` | comparator hold | ran, 1 s, 2 missed | ran, 2 s, 2 missed | ran, 1 s, 2 missed |
+| `calibration` | calibration | ran, 117 s, 2 missed | ran, 146 s, 2 missed | ran, 121 s |
 
 ## Rows missed at a crossing
 
 Each of these rows of `signoff/boxtide.toml` misses its locked limit at the crossing named:
 
-- `efficiency_stretch` (at least 25) reads 17.84941 % at ff_hot_low (bench `harvest`).
-- `efficiency_stretch` (at least 25) reads 22.85679 % at ff_wcs_hot (bench `harvest`).
-- `efficiency_stretch` (at least 25) reads 15.46795 % at ss_bcs_cold (bench `harvest`).
-- `return_loss` (at least 10) reads 9.198252 dB at ff_hot_low (bench `harvest`).
+- `efficiency_stretch` (at least 25) reads 20.07489 % at ff_hot_low (bench `harvest`).
+- `efficiency_stretch` (at least 25) reads 24.96602 % at ff_wcs_hot (bench `harvest`).
+- `efficiency_stretch` (at least 25) reads 19.19133 % at ss_bcs_cold (bench `harvest`).
+- `return_loss` (at least 10) reads 9.025945 dB at ff_hot_low (bench `harvest`).
 - `detector_threshold` (at least 0.87, at most 0.93) reads 0.936231 V at ff_wcs_hot (bench `detector`).
 - `detector_threshold_mismatch` (at least 0.87, at most 0.93) reads 0.9440759 V in sample 5; 5 values from 0.9084 to 0.94408, 2 outside at ff_wcs_hot (bench `detector`).
+- `detector_threshold_mismatch` (at least 0.87, at most 0.93) reads 0.9946261 V in sample 3; 5 values from 0.90405 to 0.99463, 1 outside at ss_bcs_cold (bench `detector`).
 - `cold_start_bias` (at most 0.9) reads 1.290652 V at ss_bcs_cold (bench `detector`).
 - `cold_start_release_delay` (at most 1) reads 2.251804 us at ff_hot_low (bench `detector`).
 - `cold_start_release_delay` (at most 1) reads 1.966748 us at ff_wcs_hot (bench `detector`).
 - `cold_start_release_delay` (at most 1) reads 4.434378 us at ss_bcs_cold (bench `detector`).
 - `quiescent` (at most 200) reads 222.415 nA at ff_wcs_hot (bench `quiescent`).
-- `comparator_offset` (at least -1, at most 1) reads 15.0513 mV in sample 2; 3 values from -4.1968 to 15.051, 3 outside at ff_wcs_hot (bench `comparator`).
-- `comparator_offset` (at least -1, at most 1) reads 10.0561 mV in sample 1; 3 values from -3.3325 to 10.056, 3 outside at ss_bcs_cold (bench `comparator`).
-- `comparator_offset_swapped` (at least -1, at most 1) reads -12.9565 mV in sample 2; 3 values from -12.957 to 12.605, 3 outside at ff_wcs_hot (bench `comparator`).
-- `comparator_offset_swapped` (at least -1, at most 1) reads -14.685 mV in sample 1; 3 values from -14.685 to 7.3901, 3 outside at ss_bcs_cold (bench `comparator`).
-- `hold_droop` (at least -1, at most 1) reads 3.7053 mV at ff_hot_low (bench `comparator`).
-- `hold_droop` (at least -1, at most 1) reads 2.139 mV at ff_wcs_hot (bench `comparator`).
-- `hold_droop` (at least -1, at most 1) reads -165.663 mV at ss_bcs_cold (bench `comparator`).
+- `comparator_offset` (at least -1, at most 1) reads 2.76123 mV in sample 1; 3 values from 0.44678 to 2.7612, 2 outside at ff_wcs_hot (bench `comparator`).
+- `comparator_offset_swapped` (at least -1, at most 1) reads 1.75049 mV in sample 3; 3 values from -1.2817 to 1.7505, 2 outside at ff_wcs_hot (bench `comparator`).
+- `comparator_offset_swapped` (at least -1, at most 1) reads 1.14991 mV in sample 2; 3 values from -0.81299 to 1.1499, 2 outside at ss_bcs_cold (bench `comparator`).
+- `hold_droop` (at least -1, at most 1) reads -243083.2 mV at ff_hot_low (bench `hold`).
+- `hold_droop` (at least -1, at most 1) reads -250827.1 mV at ff_wcs_hot (bench `hold`).
+- `hold_droop` (at least -1, at most 1) reads -982.8157 mV at ss_bcs_cold (bench `hold`).
+- `hold_leakage` (at least -1.2, at most 1.2) reads -263349.4 fA at ff_hot_low (bench `hold`).
+- `hold_leakage` (at least -1.2, at most 1.2) reads -331947 fA at ff_wcs_hot (bench `hold`).
+- `hold_leakage` (at least -1.2, at most 1.2) reads -1064.484 fA at ss_bcs_cold (bench `hold`).
 - `calibration_code` (at least 7, at most 7) reads 7.000025 at ff_hot_low (bench `calibration`).
 - `calibration_code` (at least 7, at most 7) reads 7.00001 at ff_wcs_hot (bench `calibration`).
+- `calibration_step` (at least 8, at most 8) reads 8.000019 at ff_hot_low (bench `calibration`).
+- `calibration_step` (at least 8, at most 8) reads 8.000007 at ff_wcs_hot (bench `calibration`).
 
 ## Failed runs
 
@@ -64,8 +70,7 @@ A failed run counts as a failure of the crossing, never as a pass. Each of these
 
 | Bench | Corner | Reason |
 |---|---|---|
-| `detector` | ss_bcs_cold | mismatch: 2 of 5 runs failed: the command of bench detector exited with 1: detector bench: BIASOK low before the trim ramp at code 16; see build/crossings/detector.ss_bcs_cold_sample_2.command.log; row detector_threshold_mismatch not measured |
-| `comparator` | ff_hot_low | mismatch: 1 of 3 runs failed: ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.50458e-06, timestep = 2.5e-20: trouble with node "vstore", tran simulation(s) aborted; see build/crossings/comparator.ff_hot_low_sample_3.run.log; row comparator_offset not measured; row comparator_offset_swapped not measured |
+| `comparator` | ff_hot_low | mismatch: 1 of 3 runs failed: ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.6884e-07, timestep = 1.25e-21: trouble with node "vstore", tran simulation(s) aborted and 2 more; see build/crossings/comparator.ff_hot_low_sample_1.run.log; row comparator_offset not measured; row comparator_offset_swapped not measured |
 
 ## Rows
 
@@ -75,26 +80,37 @@ Each row as `signoff sim` judged it against the locked limit. A row that the sig
 |---|---|---|---|---|
 | `coil_q` | at most 12 | 7.84401 | 7.84401 | 9.9898 |
 | `coil_srf` | at least 1.5 | 2.13843 | 2.13843 | 2.13922 |
-| `efficiency` | at least 15 | 17.84941 % | 22.85679 % | 15.46795 % |
-| `efficiency_stretch` | at least 25 | **17.84941 %, missed** | **22.85679 %, missed** | **15.46795 %, missed** |
-| `return_loss` | at least 10 | **9.198252 dB, missed** | 14.16806 dB | 11.23715 dB |
-| `best_code_0dbm` | at least 2, at most 13 | 9 | 4 | 10 |
+| `efficiency` | at least 15 | 20.07489 % | 24.96602 % | 19.19133 % |
+| `efficiency_stretch` | at least 25 | **20.07489 %, missed** | **24.96602 %, missed** | **19.19133 %, missed** |
+| `return_loss` | at least 10 | **9.025945 dB, missed** | 14.21277 dB | 10.43403 dB |
+| `best_code_0dbm` | at least 2, at most 13 | 9 | 4 | 9 |
+| `plate_high` | at most 1.5 | 1.153412 V | 1.179137 V | 1.276027 V |
+| `plate_low` | at least 0.1 | 0.4587569 V | 0.3964007 V | 0.5094695 V |
+| `bank_switch_vds` | at most 1.5 | 0.638465 V | 0.7210723 V | 0.7013925 V |
+| `bank_switch_vgd` | at most 1.5 | 1.147035 V | 1.166853 V | 1.267875 V |
+| `rectifier_vds` | at most 1.5 | 1.075606 V | 1.077829 V | 1.212598 V |
+| `rectifier_vgd` | at most 1.5 | 1.213942 V | 1.231333 V | 1.33754 V |
+| `rectifier_vdb` | at most 1.5 | 1.075606 V | 1.077829 V | 1.212598 V |
 | `reference_startup` | at most 50 | 3.56058 us | 4.03496 us | 11.6426 us |
 | `detector_threshold` | at least 0.87, at most 0.93 | 0.9139346 V | **0.936231 V, missed** | 0.9043235 V |
-| `detector_threshold_mismatch` | at least 0.87, at most 0.93 | 0.9210356 V in sample 5; 5 values from 0.89674 to 0.92104 | **0.9440759 V in sample 5; 5 values from 0.9084 to 0.94408, 2 outside, missed** | **not measured** |
-| `detector_threshold_untrimmed` | no limit | 0.8281996 V | 0.7992976 V | 1.02563 V |
+| `detector_threshold_mismatch` | at least 0.87, at most 0.93 | 0.9210356 V in sample 5; 5 values from 0.89674 to 0.92104 | **0.9440759 V in sample 5; 5 values from 0.9084 to 0.94408, 2 outside, missed** | **0.9946261 V in sample 3; 5 values from 0.90405 to 0.99463, 1 outside, missed** |
+| `detector_threshold_untrimmed` | no limit | 0.8282114 V | 0.7993061 V | 1.025623 V |
 | `detector_hysteresis` | at least 80 | 112.8291 mV | 116.1624 mV | 133.8953 mV |
 | `cold_start_bias` | at most 0.9 | 0.6823737 V | 0.8321649 V | **1.290652 V, missed** |
 | `cold_start_release` | at most 1.3 | 1.246282 V | 1.236172 V | 1.292749 V |
 | `cold_start_release_delay` | at most 1 | **2.251804 us, missed** | **1.966748 us, missed** | **4.434378 us, missed** |
 | `quiescent` | at most 200 | 178.738 nA | **222.415 nA, missed** | 117.819 nA |
-| `comparator_offset` | at least -1, at most 1 | **not measured** | **15.0513 mV in sample 2; 3 values from -4.1968 to 15.051, 3 outside, missed** | **10.0561 mV in sample 1; 3 values from -3.3325 to 10.056, 3 outside, missed** |
-| `comparator_offset_swapped` | at least -1, at most 1 | **not measured** | **-12.9565 mV in sample 2; 3 values from -12.957 to 12.605, 3 outside, missed** | **-14.685 mV in sample 1; 3 values from -14.685 to 7.3901, 3 outside, missed** |
-| `hold_droop` | at least -1, at most 1 | **3.7053 mV, missed** | **2.139 mV, missed** | **-165.663 mV, missed** |
+| `comparator_offset` | at least -1, at most 1 | **not measured** | **2.76123 mV in sample 1; 3 values from 0.44678 to 2.7612, 2 outside, missed** | -0.373536 mV in sample 2; 3 values from -0.37354 to 0.16846 |
+| `comparator_offset_swapped` | at least -1, at most 1 | **not measured** | **1.75049 mV in sample 3; 3 values from -1.2817 to 1.7505, 2 outside, missed** | **1.14991 mV in sample 2; 3 values from -0.81299 to 1.1499, 2 outside, missed** |
+| `hold_droop` | at least -1, at most 1 | **-243083.2 mV, missed** | **-250827.1 mV, missed** | **-982.8157 mV, missed** |
+| `hold_leakage` | at least -1.2, at most 1.2 | **-263349.4 fA, missed** | **-331947 fA, missed** | **-1064.484 fA, missed** |
 | `calibration_code` | at least 7, at most 7 | **7.000025, missed** | **7.00001, missed** | 7 |
+| `calibration_tie` | at least 1 | 1 | 1 | 1 |
+| `calibration_dwell_low` | at least 63.5, at most 64.5 | 64.0038 cycles | 64 cycles | 64.00402 cycles |
+| `calibration_dwell` | at least 63.5, at most 64.5 | 64 cycles | 64.0001 cycles | 64 cycles |
 | `calibration_rose` | at least 2 | 2 | 2 | 2 |
 | `calibration_fell` | at most 0 | 0 | 0 | 0 |
-| `calibration_dwell` | at least 8.5, at most 9.5 | 8.99634 cycles | 9.00004 cycles | 8.99616 cycles |
+| `calibration_step` | at least 8, at most 8 | **8.000019, missed** | **8.000007, missed** | 8 |
 
 ## Figures
 
@@ -115,9 +131,16 @@ Every figure that each bench printed, from the same runs.
 
 | Figure | ff_hot_low | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|
-| eff_pct | 17.849 | 22.857 | 15.468 |
-| return_loss_db | 9.1983 | 14.168 | 11.237 |
-| best_code | 9 | 4 | 10 |
+| eff_pct | 20.075 | 24.966 | 19.191 |
+| return_loss_db | 9.0259 | 14.213 | 10.434 |
+| best_code | 9 | 4 | 9 |
+| plate_high_v | 1.1534 | 1.1791 | 1.276 |
+| plate_low_v | 0.45876 | 0.3964 | 0.50947 |
+| switch_vds_v | 0.63846 | 0.72107 | 0.70139 |
+| switch_vgd_v | 1.147 | 1.1669 | 1.2679 |
+| rectifier_vds_v | 1.0756 | 1.0778 | 1.2126 |
+| rectifier_vgd_v | 1.2139 | 1.2313 | 1.3375 |
+| rectifier_vdb_v | 1.0756 | 1.0778 | 1.2126 |
 
 ### reference
 
@@ -142,7 +165,7 @@ Every figure that each bench printed, from the same runs.
 | Figure | ff_hot_low | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|
 | trim_code | 23 | 27 | 5 |
-| vth_rise_untrimmed_v | 0.8282 | 0.7993 | 1.0256 |
+| vth_rise_untrimmed_v | 0.82821 | 0.79931 | 1.0256 |
 | vth_rise_v | 0.91393 | 0.93623 | 0.90432 |
 | vth_fall_v | 0.80111 | 0.82007 | 0.77043 |
 | hysteresis_mv | 112.83 | 116.16 | 133.9 |
@@ -171,16 +194,17 @@ Every figure that each bench printed, from the same runs.
 
 ### comparator
 
+No figures: every run of `comparator` failed.
+
+### hold
+
 | Figure | ff_hot_low | ff_wcs_hot | ss_bcs_cold |
 |---|---|---|---|
-| rose_low | 5.5516e-06..5.5517e-06 | 3.72e-06..3.72e-06 | 1.8376e-08..1.8474e-08 |
-| rose_high | 0.82992..0.82992 | 1.3298..1.3298 | 0.82993..0.82993 |
-| rose_now | 5.2076e-06..0.79992 | 3.7321e-06..1.3148 | 1.6124e-08..0.81493 |
-| offset_mv | -0.0073243 | 0.54932 | 0.05127 |
-| offset_swapped_mv | -0.0073243 | 0.54932 | 0.05127 |
-| vheld | 0.80046 | 1.3007 | 0.80035 |
-| vheld_end | 0.80417 | 1.3028 | 0.63469 |
-| droop_mv | 3.7053 | 2.139 | -165.66 |
+| leak_rose_fa | 2.0237e+05 | 1.3578e+05 | -922.06 |
+| leak_fell_fa | -2.6335e+05 | -3.3195e+05 | -1064.5 |
+| leak_fa | -2.6335e+05 | -3.3195e+05 | -1064.5 |
+| hold_pf | 2.1667 | 2.6468 | 2.1662 |
+| droop_mv | -2.4308e+05 | -2.5083e+05 | -982.82 |
 
 ### calibration
 
@@ -189,22 +213,32 @@ Every figure that each bench printed, from the same runs.
 | code_reset | 8 | 8 | 8 |
 | tsample_first | 1.0033e-06 | 1.0032e-06 | 1.0037e-06 |
 | code_settle | 7 | 7 | 7 |
-| thold_first | 4.2037e-06 | 4.2032e-06 | 4.2041e-06 |
-| tfire_first | 4.7033e-06 | 4.7032e-06 | 4.7038e-06 |
-| tfire_second | 5.7033e-06 | 5.7032e-06 | 5.7038e-06 |
-| tswap_first | 4.9033e-06 | 4.9032e-06 | 4.9038e-06 |
-| rose_first | 0.80354 | 1.3032 | 0.80358 |
-| rose_second | 0.80455 | 1.3042 | 0.80458 |
-| thold_next | 9.1037e-06 | 9.1032e-06 | 9.1041e-06 |
-| tfire_third | 1.0003e-05 | 1.0003e-05 | 1.0004e-05 |
-| tfire_fourth | 1.1003e-05 | 1.1003e-05 | 1.1004e-05 |
-| rose_third | 5.1971e-06 | 3.741e-06 | 3.4204e-09 |
-| rose_fourth | 5.2069e-06 | 3.7401e-06 | 2.6424e-09 |
-| dwell_first_cycles | 4.9963 | 5.0001 | 4.9961 |
-| dwell_next_cycles | 8.9963 | 9 | 8.9962 |
-| swap_between | 1 | 1 | 1 |
-| rose_first_pair | 2 | 2 | 2 |
-| rose_second_pair | 0 | 0 | 0 |
+| tfire_first | 7.5033e-06 | 7.5032e-06 | 7.5037e-06 |
+| tfire_second | 8.5033e-06 | 8.5032e-06 | 8.5038e-06 |
+| tswap_first | 7.7033e-06 | 7.7032e-06 | 7.7038e-06 |
+| thold_first | 4.2037e-06 | 4.2032e-06 | 4.2042e-06 |
+| tcode_up_first | 4.3033e-06 | 4.3032e-06 | 4.3038e-06 |
+| rose_first | 0.80244 | 1.3019 | 0.80238 |
+| rose_second | 5.2788e-06 | 3.765e-06 | 6.6023e-08 |
+| tsample_retry | 8.7033e-06 | 8.7032e-06 | 8.7038e-06 |
+| code_retry | 7 | 7 | 7 |
+| thold_retry | 1.5104e-05 | 1.5103e-05 | 1.5104e-05 |
+| tcode_up_retry | 1.5203e-05 | 1.5203e-05 | 1.5204e-05 |
+| tfire_third | 2.1603e-05 | 2.1603e-05 | 2.1604e-05 |
+| tfire_fourth | 2.2603e-05 | 2.2603e-05 | 2.2604e-05 |
+| rose_third | 0.8029 | 1.3023 | 0.80284 |
+| rose_fourth | 0.80391 | 1.3034 | 0.80384 |
+| thold_reverse | 2.9204e-05 | 2.9203e-05 | 2.9204e-05 |
+| tcode_down_reverse | 2.9304e-05 | 2.9303e-05 | 2.9304e-05 |
+| tfire_fifth | 3.5703e-05 | 3.5703e-05 | 3.5704e-05 |
+| tfire_sixth | 3.6703e-05 | 3.6703e-05 | 3.6704e-05 |
+| rose_fifth | 5.26e-06 | 3.7623e-06 | 5.6202e-08 |
+| rose_sixth | 5.2701e-06 | 3.7615e-06 | 5.5172e-08 |
+| tsample_step | 3.6903e-05 | 3.6903e-05 | 3.6904e-05 |
+| code_step | 8 | 8 | 8 |
+| dwell_first_cycles | 32 | 32 | 32 |
+| dwell_low_cycles | 64.004 | 64 | 64.004 |
+| dwell_next_cycles | 64 | 64 | 64 |
 
 ## Mismatch
 
@@ -212,11 +246,17 @@ Every figure that each bench printed, from the same runs.
 
 | Bench | Corner | Ranges over the samples |
 |---|---|---|
-| `detector` | ff_hot_low | trim_code=8..31(sigma 8.9), vth_rise_untrimmed_v=0.75279..0.99179(sigma 0.0914), vth_rise_v=0.89674..0.92104(sigma 0.0102), vth_fall_v=0.76928..0.81381(sigma 0.0181), hysteresis_mv=106.84..127.45(sigma 8.14), release_v=1.2399..1.2474(sigma 0.003), biasok_v=0.61017..0.71814(sigma 0.04), release_delay_us=2.1731..2.3002(sigma 0.0499) |
-| `detector` | ff_wcs_hot | trim_code=11..31(sigma 8.43), vth_rise_untrimmed_v=0.72634..0.96089(sigma 0.09), vth_rise_v=0.9084..0.94408(sigma 0.0146), vth_fall_v=0.78122..0.82973(sigma 0.0185), hysteresis_mv=109.91..127.18(sigma 7.14), release_v=1.2003..1.2634(sigma 0.0267), biasok_v=0.7157..0.90298(sigma 0.0678), release_delay_us=1.6404..2.663(sigma 0.471) |
-| `comparator` | ff_wcs_hot | rose_low=2.8564e-06..4.2406e-06(sigma 6.41e-07), rose_high=1.3298..1.3298(sigma 4.26e-06), rose_now=2.8598e-06..1.3223(sigma 0.656), offset_mv=-4.1968..15.051(sigma 9.64), offset_swapped_mv=-12.957..12.605(sigma 12.8), vheld=1.3007..1.3007(sigma 1.1e-05), vheld_end=1.3027..1.3032(sigma 0.000263), droop_mv=2.003..2.507(sigma 0.268) |
-| `comparator` | ss_bcs_cold | rose_low=1.7185e-08..1.776e-08(sigma 2.03e-10), rose_high=0.82993..0.82993(sigma 6.15e-07), rose_now=1.4868e-08..0.81493(sigma 0.402), offset_mv=-3.3325..10.056(sigma 7.06), offset_swapped_mv=-14.685..7.3901(sigma 11.1), vheld=0.80035..0.80036(sigma 6.58e-06), vheld_end=0.6226..0.65867(sigma 0.0192), droop_mv=-177.76..-141.68(sigma 19.2) |
+| `detector` | ff_hot_low | trim_code=8..31(sigma 8.9), vth_rise_untrimmed_v=0.75278..0.99182(sigma 0.0914), vth_rise_v=0.89674..0.92104(sigma 0.0102), vth_fall_v=0.76928..0.81381(sigma 0.0181), hysteresis_mv=106.84..127.45(sigma 8.14), release_v=1.2399..1.2474(sigma 0.003), biasok_v=0.61017..0.71814(sigma 0.04), release_delay_us=2.1731..2.3002(sigma 0.0499) |
+| `detector` | ff_wcs_hot | trim_code=11..31(sigma 8.43), vth_rise_untrimmed_v=0.72632..0.96085(sigma 0.09), vth_rise_v=0.9084..0.94408(sigma 0.0146), vth_fall_v=0.78122..0.82973(sigma 0.0185), hysteresis_mv=109.91..127.18(sigma 7.14), release_v=1.2003..1.2634(sigma 0.0267), biasok_v=0.7157..0.90298(sigma 0.0678), release_delay_us=1.6404..2.663(sigma 0.471) |
+| `detector` | ss_bcs_cold | trim_code=0..12(sigma 4.97), vth_rise_untrimmed_v=0.9415..1.2023(sigma 0.101), vth_rise_v=0.90405..0.99463(sigma 0.0388), vth_fall_v=0.77058..0.87068(sigma 0.0462), hysteresis_mv=43.699..150.35(sigma 42.1), release_v=1.2794..1.2962(sigma 0.00631), biasok_v=1.2772..1.2963(sigma 0.00702), release_delay_us=2.8242..5.3865(sigma 0.941) |
+| `comparator` | ff_wcs_hot | rose_low=2.8376e-06..4.2799e-06(sigma 6.48e-07), rose_high=1.3296..1.3296(sigma 3.5e-06), rose_now=2.8413e-06..1.3146(sigma 0.652), offset_mv=0.44678..2.7612(sigma 1.17), offset_swapped_mv=-1.2817..1.7505(sigma 1.52) |
+| `comparator` | ss_bcs_cold | rose_low=5.0863e-08..5.2561e-08(sigma 6.91e-10), rose_high=0.82977..0.82977(sigma 2.49e-06), rose_now=4.1634e-08..0.81477(sigma 0.402), offset_mv=-0.37354..0.16846(sigma 0.297), offset_swapped_mv=-0.81299..1.1499(sigma 1.12) |
 
 ## Rerunning
 
-`make crossings` regenerates the configuration, reruns every bench at every crossing and rewrites this file. It exits non-zero when any run fails or is missing. The runs above took 36 minutes of wall time in all.
+`make crossings` regenerates the configuration, reruns every bench at every crossing and rewrites this file. It exits non-zero when any run fails or is missing. The runs above took 31 minutes of wall time in all.
+
+The runs were made on these commits:
+
+- 49e3063: `coil`, `reference`, `detector`, `quiescent`, `comparator`, `hold`, `calibration`
+- 9d786a0: `harvest`
