@@ -231,8 +231,8 @@ The landed tree with the drawn core was read again as netlists, benches and reco
    * - R18
      - The logic is timed only on the 1.08 V Liberty, while READY stays high down to 0.765 V at ss_cold, where the kit's cells are several times slower.
      - moderate
-     - Belongs to the calibration work that follows: a run of the mapped kit-cell netlist at ss_cold and 0.765 V with CLK at 10 MHz against the RTL, or a lower CLK limit at low VSTORE. Not built yet.
-     - listed in ``signoff/pending``
+     - The ``logic_low`` bench runs the mapped kit-cell netlist at ss_cold with its supply at 0.765 V and CLK at 10 MHz against the RTL, over the end of the longest dwell, the second pair, DONE, a stored code and a reset, with its flops started from a gate-level Icarus run. Every sampled output matched, and the latest settled 7.1 ns after its CLK edge (``doc/design_notes.md``).
+     - ``logic_low_vstore`` (met)
    * - R19
      - The calibration logic leaks about 1 uA idle at ff_hot, as much as the 1 Mohm load.
      - moderate

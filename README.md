@@ -90,7 +90,7 @@ The drawn core on its own (`signoff/harvester_core.toml`, kind analog) passes th
 
 The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 21.1% at tt into 5 kohm behind the load switch, with READY held. The overvoltage shunt holds VSTORE at 1.35 V to 1.37 V with the whole 0 dBm output and no load, draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot, and keeps a cold start at 0 dBm under 1.44 V at tt and ff_hot (`doc/coldstart.md`). The off bank plates sit at VMID, so with the node near 1.3 V they stay between 0.46 V and 1.34 V. The harvester model agrees with the front end on transistors within 2.38, 2.75 and 1.31 points at tt, ss_cold and ff_hot, always on the optimistic side. Its detector sits at the code that the 25 C trim picks at each corner. On the model the search lands within one code of the swept best at 0 dBm at every corner and shift, including ff_hot with LP and LS 8% down, where the reset code cannot hold 5 kohm and a brown-out steps the bank along a coarse sequence with no CLK. At each shift's lowest power into 1 Mohm it lands within one code except with LP and LS 8% up at 32.768 kHz at tt and ss_cold, where the reset code's node falls through the falling threshold within the first dwell and the coarse step cannot bring it back. At -12 dBm no code holds the node, so no search can finish there.
 
-Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12 dBm best code, the search at the lowest powers and at -12 dBm, the comparator's offset (1.6 mV at most with mismatch against 1 mV) and the hold leakage, the cold start (BIASOK at 1.25 V to 1.30 V, release 2.3 us to 7.0 us after the threshold), the cold-start record at ss_cold, the logic at the lowest VSTORE and the logic's idle leakage. The planted bank-bit fault is caught by the project row `bank_monotonic`; it also moves the model's search at 0 dBm by three codes, but a fault check on the model bench would cost more CPU than the sign-off has. `doc/calibrate.md` holds the `make calibrate` run on commit 1b16246, which differs from this tree only by the shunt (2.3 nA at 1.0 V).
+Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12 dBm best code, the search at the lowest powers and at -12 dBm, the comparator's offset (1.6 mV at most with mismatch against 1 mV) and the hold leakage, the cold start (BIASOK at 1.25 V to 1.30 V, release 2.3 us to 7.0 us after the threshold), the cold-start record at ss_cold and the logic's idle leakage. The project row `logic_low_vstore` came after that run: the mapped kit-cell logic at ss_cold with its supply at 0.765 V and CLK at 10 MHz matches the RTL in every sampled cycle (`signoff sim signoff/boxtide.toml logic_low --corner ss_cold --samples 0`). The planted bank-bit fault is caught by the project row `bank_monotonic`; it also moves the model's search at 0 dBm by three codes, but a fault check on the model bench would cost more CPU than the sign-off has. `doc/calibrate.md` holds the `make calibrate` run on commit 1b16246, which differs from this tree only by the shunt (2.3 nA at 1.0 V).
 
 ![Efficiency against code](doc/efficiency_by_code.png)
 
@@ -140,6 +140,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | calibration | logic through `d_cosim` driving the comparator, CLK at 10 MHz, a tie at the 32-cycle dwell, then VSTORE rising at c+1 and falling at c-1 | first code, tie, both dwells, both pairs, step |
 | model | block runs on the extracted core at the corner (the bank's admittance per code, the rectifier over amplitude and VSTORE), the transformer's values, the detector at its 25 C trim code, the comparator's firing thresholds and the IP's own draw, written to a table file; then the calibration RTL on the model in Icarus from release to DONE at 0 dBm into 5 kohm, at each shift's lowest power at which the node at 1.0 V rises into 1 Mohm, and at -12 dBm into 1 Mohm, LP and LS at 0.92, 1 and 1.08, CLK at 32.768 kHz and 10 MHz; then the model against the front end on transistors at 0 dBm at the best code and two either side, nominal and with LP and LS 8% up | codes from the swept best, lowest node against the falling threshold, step table, the model's sensitivity, efficiency against source power, model against transistors in points |
 | logic | reset test on the RTL and on the mapped kit cells; the search on the harvester model (plant tables `tests/cases/plant_tt.txt` and `plant_ff_hot.txt`) from release at 32.768 kHz and 10 MHz with LP and LS at 0.92, 1 and 1.08, a brown-out that stops CLK, a stored code with BIASOK low, a long dwell at -12 dBm into 1 Mohm, and a reset code that browns out at ff_hot with LP and LS 8% down | unknown outputs, failed checks |
+| logic_low | the mapped kit-cell netlist at ss_cold with its supply at 0.765 V (the falling threshold there) and CLK at 10 MHz, 21 cycles from two counts before the end of the 65536-cycle dwell through the second pair, DONE, a stored code, a READY fall and a BIASOK fall, its flops started from a gate-level Icarus run of the same netlist; the RTL in Icarus gives the stimulus and the expected outputs (`benches/calibration_low.sv`) | outputs that differ from the RTL's 1 ns before each CLK edge, latest output after a CLK edge |
 | flow | the calibration logic through the kit's stock OpenROAD flow at the slow (1.08 V) and fast Liberty corners, CLK at 10 MHz, 5% derate | worst setup and hold slack, router violations |
 
 The benches are in `benches/`, the measurement procedures in `measure/` and their tests in `tests/`. The long records that run outside CI (crossings, cold start, calibrate, sensitivity and swing), with the scripts that write their pages in `doc/`, are in `records/`. Design failures met while building are kept in `doc/design_notes.md`, and the review of the plan and of the first circuit in `doc/design_review.rst`. `doc/tank_budget.md` sets the secondary's capacitances against what the network needs at each corner and at LP and LS +-8% (made by `doc/tank_budget.tcl`), `doc/crossings.md` records the blocks' shortest benches at the crossings of process, supply, temperature and passives (`make crossings`), and `doc/coldstart.md` records a cold start from 0 V at 0 dBm (`make coldstart`).

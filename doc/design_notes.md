@@ -255,6 +255,15 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 **Bank-bit fault caught by the bank, not by the search.** The planted fault swaps the capacitors of bank bits 1 and 2 (`tests/faults/bank_bits_swapped.patch`, in the layout and the schematic alike), so the capacitance falls from code 3 to code 4. The `bank` bench prints the core's capacitance at every code from an AC run of the extracted core, and the project row `bank_monotonic` holds its smallest step above 0 fF. Clean, the smallest step is 3.05 fF at tt, 3.49 fF at ss_cold and 2.62 fF at ff_hot. With the fault it reads -11.42 fF at tt (`signoff sim signoff/boxtide.toml bank --corner tt`), and the bench takes seconds. The fault also moves the model's search. On a patched copy at 0 dBm the search lands 3 codes off at tt (LP and LS at 1.08: best 2, landed 5) and at ff_hot (nominal: best 13, landed 10), against 1 and 0 codes on the tree (`signoff sim signoff/boxtide.toml model --corner tt --samples 0` and `--corner ff_hot`), so `search_0dbm` would catch it too. The sign-off's fault check runs the bench of the row it names at every corner, and the model bench at three corners costs more CPU than the sign-off has left, so the fault stays on `bank_monotonic` and the search catch is listed.
 
 
+**Logic at the lowest VSTORE.** The flow times the logic on the 1.08 V Liberty alone, but READY stays high down to the detector's falling threshold, 0.765 V at ss_cold (0.9039 V rising less 138.8 mV of hysteresis in the `detector` bench). The `logic_low` bench maps `rtl/calibration.sv` onto the kit cells as the idle-current runs do (373 cells) and runs their transistor netlists at ss_cold with a 0.765 V supply and CLK at 10 MHz. OpenSTA on the mapped netlist with the slow 1.08 V Liberty (`tclsh records/logic_paths.tcl`) puts the longest paths at 2.2 ns to 2.8 ns. They run from `dwell_log` and `count` through the dwell comparator (`count` against 2^`dwell_log` - 1) into the `count` and `state` flops, and from `count[0]` through the incrementer to `count[15]`. The search's decision (`first_rose`, `reverse`, `forward_rose`, `moved` and `taken` into `stepped` and `base`) follows at 1.4 ns to 2.2 ns. A transient of the netlist costs about 20 CPU-seconds a cycle, so the 393000 cycles from release to the longest dwell are out of reach. The testbench (`benches/calibration_low.sv`) therefore runs the RTL in Icarus from a reset and CODE loaded at 14 through ties from the 32-cycle to the 32768-cycle dwell and a first pair at 65536 cycles, and a zero-delay Icarus run of the same gate-level netlist gives every flop's state two cycles before that dwell ends. ngspice starts there, with each flop's slave latch set by `.ic`, and runs 21 cycles:
+
+- `count` reaching 0xFFFF against `dwell_log` 16, which turns the comparator on all 16 bits,
+- the second pair, which steps onto code 15, raises DONE and stops the gated clock,
+- CODE_LOAD of code 15, which the search clamps to center 14 and so probes code 13,
+- a READY fall, which steps the coarse sequence to code 14, and a BIASOK fall.
+
+Every output sampled 1 ns before each CLK edge matched the RTL (`mismatches` 0 in 21 cycles), and the latest output settled 7.1 ns after its CLK edge, so 10 MHz holds with a wide margin and no lower CLK was needed. The incrementer's full carry (0x7FFF to 0x8000) is not in the window. At reltol 1e-3 ngspice stopped with timestep too small at the first CLK edge, so the deck keeps the corner's 1e-4 with steps of up to 10 ns. The bench took 7.4 CPU-minutes (445 s), more than the 3 aimed for (`signoff sim signoff/boxtide.toml logic_low --corner ss_cold --samples 0`). Figures come from the same command.
+
 ## Sign-off time
 
 **Sign-off over its CPU budget.** A sign-off of both configurations of the tree at fa89070, side by side on 8 cores, took 232 CPU-minutes and 1890 s of wall time (`boxtide` 12,592 s of CPU, `harvester_core` 1,320 s), against 180 CPU-minutes. Every command bench ran up to three ngspice processes at once on the one core that the sign-off's scheduler gives it, so about 24 processes shared 8 cores and the wall time hid the CPU. By bench, the ngspice runs took 3,699 s in `model`, 3,609 s in `sense`, 1,445 s in `top`, 1,279 s in each configuration's `harvest` and 1,199 s in `comparator`. The changes below keep what each bench measures, and each was checked against that run's figures with `signoff sim signoff/boxtide.toml BENCH` at the corners named.
