@@ -221,7 +221,7 @@ The landed tree with the drawn core was read again as netlists, benches and reco
    * - R16
      - A cold start at 0 dBm drove VSTORE to 2.02 V at tt and past 1.6 V at ff_hot, since nothing bounded the node before the reference and detector were up.
      - serious
-     - ``spice/shunt.spice``: self-referenced diode-stack taps, an hv against lv threshold pair and a PMOS shunt. It holds the node at 1.35 V to 1.37 V with the whole 0 dBm output and no load, draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot, and keeps a cold start under 1.44 V at tt and ff_hot. The ss_cold cold start was not finished and is listed.
+     - ``spice/shunt.spice``: self-referenced diode-stack taps, an hv against lv threshold pair and a PMOS shunt. It holds the node at 1.35 V to 1.37 V with the whole 0 dBm output and no load, draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot, and keeps a cold start at 0 dBm under 1.44 V at every corner (1.437 V, 1.393 V and 1.422 V at tt, ss_cold and ff_hot).
      - ``shunt`` at every corner (rows ``shunt_clamp``, ``shunt_draw``, ``shunt_draw_hot``, ``shunt_draw_top``); ``make coldstart`` (``doc/coldstart.md``)
    * - R17
      - ``hold_droop`` read a 2 s transient at the default ABSTOL of 1 pA, against the 1.2 fA that 1 mV over 2 s on 2.4 pF allows.

@@ -88,9 +88,9 @@ The drawn core on its own (`signoff/harvester_core.toml`, kind analog) passes th
 | rectifier_vds | <= 1.5 | - | 1.237 | 1.099 | - | V | extracted core |
 | rectifier_vgd | <= 1.5 | - | 1.368 | 1.233 | - | V | extracted core |
 
-The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 21.1% at tt into 5 kohm behind the load switch, with READY held. The overvoltage shunt holds VSTORE at 1.35 V to 1.37 V with the whole 0 dBm output and no load, draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot, and keeps a cold start at 0 dBm under 1.44 V at tt and ff_hot (`doc/coldstart.md`). The off bank plates sit at VMID, so with the node near 1.3 V they stay between 0.46 V and 1.34 V. The harvester model agrees with the front end on transistors within 2.38, 2.75 and 1.31 points at tt, ss_cold and ff_hot, always on the optimistic side. Its detector sits at the code that the 25 C trim picks at each corner. On the model the search lands within one code of the swept best at 0 dBm at every corner and shift, including ff_hot with LP and LS 8% down, where the reset code cannot hold 5 kohm and a brown-out steps the bank along a coarse sequence with no CLK. At each shift's lowest power into 1 Mohm it lands within one code except with LP and LS 8% up at 32.768 kHz at tt and ss_cold, where the reset code's node falls through the falling threshold within the first dwell and the coarse step cannot bring it back. At -12 dBm no code holds the node, so no search can finish there.
+The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 21.1% at tt into 5 kohm behind the load switch, with READY held. The overvoltage shunt holds VSTORE at 1.35 V to 1.37 V with the whole 0 dBm output and no load, draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot, and keeps a cold start at 0 dBm at 1.437 V, 1.393 V and 1.422 V at its peak at tt, ss_cold and ff_hot (`make coldstart` on commit 3696a8f, `doc/coldstart.md`). The off bank plates sit at VMID, so with the node near 1.3 V they stay between 0.46 V and 1.34 V. The harvester model agrees with the front end on transistors within 2.38, 2.75 and 1.31 points at tt, ss_cold and ff_hot, always on the optimistic side. Its detector sits at the code that the 25 C trim picks at each corner. On the model the search lands within one code of the swept best at 0 dBm at every corner and shift, including ff_hot with LP and LS 8% down, where the reset code cannot hold 5 kohm and a brown-out steps the bank along a coarse sequence with no CLK. At each shift's lowest power into 1 Mohm it lands within one code except with LP and LS 8% up at 32.768 kHz at tt and ss_cold, where the reset code's node falls through the falling threshold within the first dwell and the coarse step cannot bring it back. At -12 dBm no code holds the node, so no search can finish there.
 
-Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12 dBm best code, the search at the lowest powers and at -12 dBm, the comparator's offset (1.6 mV at most with mismatch against 1 mV) and the hold leakage, the cold start (BIASOK at 1.25 V to 1.30 V, release 2.3 us to 7.0 us after the threshold), the cold-start record at ss_cold and the logic's idle leakage. The project row `logic_low_vstore` came after that run: the mapped kit-cell logic at ss_cold with its supply at 0.765 V and CLK at 10 MHz matches the RTL in every sampled cycle (`signoff sim signoff/boxtide.toml logic_low --corner ss_cold --samples 0`). The planted bank-bit fault is caught by the project row `bank_monotonic`; it also moves the model's search at 0 dBm by three codes, but a fault check on the model bench would cost more CPU than the sign-off has. `doc/calibrate.md` holds the `make calibrate` run on commit 1b16246, which differs from this tree only by the shunt (2.3 nA at 1.0 V).
+Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12 dBm best code, the search at the lowest powers and at -12 dBm, the comparator's offset (1.6 mV at most with mismatch against 1 mV) and the hold leakage, the cold start (BIASOK at 1.25 V to 1.30 V, release 2.3 us to 7.0 us after the threshold) and the logic's idle leakage. The project row `logic_low_vstore` came after that run: the mapped kit-cell logic at ss_cold with its supply at 0.765 V and CLK at 10 MHz matches the RTL in every sampled cycle (`signoff sim signoff/boxtide.toml logic_low --corner ss_cold --samples 0`). The planted bank-bit fault is caught by the project row `bank_monotonic`; it also moves the model's search at 0 dBm by three codes, but a fault check on the model bench would cost more CPU than the sign-off has. `doc/calibrate.md` holds the `make calibrate` run on commit 1b16246, which differs from this tree only by the shunt (2.3 nA at 1.0 V).
 
 ![Efficiency against code](doc/efficiency_by_code.png)
 

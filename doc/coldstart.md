@@ -27,24 +27,17 @@ The harvester core is simulated extracted from its layout, the other blocks as s
 
 | Corner | Run (us) | Peak VSTORE (V) | Peak at (us) | BIASOK (us) | VSTORE at BIASOK (V) | READY (us) | VSTORE at READY (V) | VSTORE at the end (V) | Slope at the end (mV/us) | VLOAD at the end (V) | CPU (s) | CPU per us of run (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14.0 | 1.439 | 8.04 | 7.43 | 1.358 | 7.42 | 1.360 | 1.407 | 0.5 | 1.407 | 5637 | 403 |
-| ss_cold | **not run** | - | - | - | - | - | - | - | - | - | - | - |
-| ff_hot | 14.0 | 1.420 | 8.58 | 3.92 | 0.613 | 7.21 | 1.220 | 1.382 | -1.3 | 1.382 | 5617 | 401 |
+| tt | 14.0 | 1.437 | 7.37 | 7.06 | 1.408 | 7.05 | 1.410 | 1.408 | 1.6 | 1.408 | 5852 | 418 |
+| ss_cold | 30.0 | 1.393 | 7.12 | 10.43 | 1.376 | 10.43 | 1.378 | 1.385 | 0.6 | 1.385 | 12608 | 420 |
+| ff_hot | 14.0 | 1.422 | 7.76 | 3.65 | 0.663 | 6.53 | 1.234 | 1.381 | -1.5 | 1.381 | 5770 | 412 |
 
 The runs were made by these commands:
 
-- tt: `signoff sim build/coldstart.toml coldstart --corner tt`
-- ff_hot: `signoff sim build/coldstart_ff_hot.toml coldstart --corner ff_hot`
+- tt: `signoff sim build/coldstart.toml coldstart --corner tt` on commit 3696a8f
+- ss_cold: `signoff sim build/coldstart.toml coldstart --corner ss_cold` on commit 3696a8f
+- ff_hot: `signoff sim build/coldstart.toml coldstart --corner ff_hot` on commit 3696a8f
 
 VSTORE stays under 1.45 V in every run that finished. At the end of every run that finished, VSTORE rises by less than 5 mV in a microsecond, so the clamp holds.
-
-## Failed runs
-
-A failed run counts as a failure, never as a pass.
-
-| Corner | Reason |
-|---|---|
-| ss_cold | no log, the run was not made |
 
 ## Rerunning
 

@@ -37,7 +37,7 @@ The lowest source power at which the stored node, started at 1.0 V, still rises 
 
 ### Overvoltage shunt
 
-The shunt holds VSTORE at 1.37 V (tt), 1.35 V (ss_cold) and 1.35 V (ff_hot) with the whole 0 dBm output and no load, and draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot. On a cold start at 0 dBm VSTORE peaks at 1.439 V at tt and 1.420 V at ff_hot (`make coldstart`, `doc/coldstart.md`; ss_cold was not finished).
+The shunt holds VSTORE at 1.37 V (tt), 1.35 V (ss_cold) and 1.35 V (ff_hot) with the whole 0 dBm output and no load, and draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot. On a cold start at 0 dBm VSTORE peaks at 1.437 V at tt, 1.393 V at ss_cold and 1.422 V at ff_hot (`make coldstart` on commit 3696a8f, `doc/coldstart.md`).
 
 ### Extracted core
 
