@@ -93,6 +93,7 @@ foreach row $order {
     switch -- $bench {
         model { set from "model, tables from the extracted core" }
         logic { set from "RTL and mapped kit cells" }
+        logic_low { set from "mapped kit cells on transistors" }
         flow { set from "routed logic" }
         default {
             if {$bench in $drawn} {
@@ -107,6 +108,7 @@ set head "| Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From
 if {$by_view} {
     foreach {view title} {"extracted core" "Extracted core" schematic "Schematic transistors"
             "model, tables from the extracted core" "Harvester model" "RTL and mapped kit cells" "Calibration logic"
+            "mapped kit cells on transistors" "Calibration logic on transistors"
             "routed logic" "Calibration logic, routed"} {
         if {[dict exists $lines $view]} {
             puts "### $title\n\n$head"

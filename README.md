@@ -18,14 +18,14 @@ Boxtide is a 5.8 GHz RF energy-harvesting front end on IHP SG13G2. It takes the 
 
 ## Results
 
-Every figure below comes from one sign-off run of commit 9bcf093 on 2026-12-23 (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/boxtide.toml` and `signoff run signoff/harvester_core.toml` side by side), except where a paragraph names another run. That run shared the machine with the long records below, so its 3221 s of sign-off on 8 cores and 229 CPU-minutes overstate an unloaded run; the sign-off section of `doc/design_notes.md` has the figures of quieter runs. `harvester_core` ends SIGNOFF PASS and `boxtide` SIGNOFF OPEN. The From column says what was simulated: "extracted core" for benches that simulate the drawn harvester core as Magic extracted it (with the transformer model and the other blocks as schematic transistors), "schematic" for schematic transistors, "model" for the harvester model with tables from block runs on the extracted core, and the logic's own views. The tables were made by `doc/results.tcl` from each run's `spec/values.csv`; `doc/datasheet.md` gives them by view.
+Every figure below comes from one sign-off run of commit f51fad4 on 2026-12-23 (`.ci/run` on a fresh clone with an empty HOME, which runs `signoff run signoff/boxtide.toml` and `signoff run signoff/harvester_core.toml` side by side), except where a paragraph names another run. That run shared the machine with one other job for its first half, and took 2020 s of sign-off on 8 cores and 202.4 CPU-minutes, over the 30-minute aim and the 180 CPU-minute limit (`ci_time` in `signoff/pending`). `harvester_core` ends SIGNOFF PASS and `boxtide` SIGNOFF OPEN. The From column says what was simulated: "extracted core" for benches that simulate the drawn harvester core as Magic extracted it (with the transformer model and the other blocks as schematic transistors), "schematic" for schematic transistors, "model" for the harvester model with tables from block runs on the extracted core, and the logic's own views. The tables were made by `doc/results.tcl` from each run's `spec/values.csv`; `doc/datasheet.md` gives them by view.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
-| sensitivity | >= 0 | -1.243 | -1.146 | -2.493 | - | mV/us | extracted core |
-| efficiency | >= 15 | 20.63 | 21.18 | 17.76 | - | % | extracted core |
-| efficiency_stretch | >= 25, (stretch) | 20.63 | - | - | - | % | extracted core |
-| return_loss | >= 10 | 13.26 | - | - | - | dB | extracted core |
+| sensitivity | >= 0 | -1.322 | -1.174 | -2.521 | - | mV/us | extracted core |
+| efficiency | >= 15 | 23.25 | 24.04 | 20.07 | - | % | extracted core |
+| efficiency_stretch | >= 25, (stretch) | 23.25 | - | - | - | % | extracted core |
+| return_loss | >= 10 | 12.86 | - | - | - | dB | extracted core |
 | coil_q | <= 12 | 9.101 | 9.99 | 7.844 | - |  | schematic |
 | coil_srf | >= 1.5 | 2.139 | 2.139 | 2.138 | - |  | schematic |
 | detector_threshold | >= 0.87, <= 0.93 | 0.9034 | 0.9039 | 0.9139 | - | V | schematic |
@@ -34,11 +34,11 @@ Every figure below comes from one sign-off run of commit 9bcf093 on 2026-12-23 (
 | detector_hysteresis | >= 80 | 125.1 | 138.8 | 112.8 | - | mV | schematic |
 | reference_startup | <= 50 | 5.772 | 17.7 | 4.116 | - | us | schematic |
 | quiescent | <= 200 | 134.4 | - | - | - | nA | schematic |
-| function_typical | >= 15 | 21.06 | - | - | - | % | extracted core |
-| function | >= 15 | 21.06 | 21.96 | 17.84 | - | % | extracted core |
+| function_typical | >= 15 | 23.63 | - | - | - | % | extracted core |
+| function | >= 15 | 23.63 | 24.81 | 20.1 | - | % | extracted core |
 | search | <= 1 | 16 | 16 | 1 | - |  | model, tables from the extracted core |
-| search_mismatch | <= 1 | - | - | - | 1 to 16 (3) |  | model, tables from the extracted core |
-| model_agreement | <= 3 | 2.382 | 2.749 | 1.307 | - | points | model, tables from the extracted core |
+| search_mismatch | <= 1 | - | - | - | 16 to 16 (3) |  | model, tables from the extracted core |
+| model_agreement | <= 3 | 2.192 | 2.759 | 1.101 | - | points | model, tables from the extracted core |
 | logic_bench | <= 0 | 0 | - | - | - |  | RTL and mapped kit cells |
 | logic_reset | <= 0 | 0 | - | - | - |  | RTL and mapped kit cells |
 | logic_setup_slack | >= 0 | 29.92 | - | - | - | ns | routed logic |
@@ -46,18 +46,19 @@ Every figure below comes from one sign-off run of commit 9bcf093 on 2026-12-23 (
 | logic_route | <= 0 | 0 | - | - | - |  | routed logic |
 | best_code_0dbm | >= 2, <= 13 | 7 | 4 | 9 | - |  | extracted core |
 | best_code_12dbm | >= 2, <= 13 | 3 | 0 | 0 | - |  | extracted core |
-| bank_monotonic | >= 0 | 3.01 | 3.445 | 2.586 | - | fF | extracted core |
-| plate_high | <= 1.5 | - | 1.339 | 1.187 | - | V | extracted core |
-| plate_low | >= 0.1 | - | 0.4644 | 0.48 | - | V | extracted core |
-| bank_switch_vds | <= 1.5 | - | 0.799 | 0.6487 | - | V | extracted core |
-| bank_switch_vgd | <= 1.5 | - | 1.324 | 1.181 | - | V | extracted core |
-| rectifier_vds | <= 1.5 | - | 1.237 | 1.099 | - | V | extracted core |
-| rectifier_vgd | <= 1.5 | - | 1.368 | 1.233 | - | V | extracted core |
-| shunt_clamp | <= 1.45 | 1.369 | 1.35 | 1.353 | - | V | extracted core |
+| bank_monotonic | >= 0 | 3.012 | 3.447 | 2.588 | - | fF | extracted core |
+| plate_high | <= 1.5 | - | 1.285 | 1.153 | - | V | extracted core |
+| plate_low | >= 0.1 | - | 0.4274 | 0.4588 | - | V | extracted core |
+| bank_switch_vds | <= 1.5 | - | 0.7838 | 0.6385 | - | V | extracted core |
+| bank_switch_vgd | <= 1.5 | - | 1.27 | 1.147 | - | V | extracted core |
+| rectifier_vds | <= 1.5 | - | 1.205 | 1.076 | - | V | extracted core |
+| rectifier_vgd | <= 1.5 | - | 1.343 | 1.214 | - | V | extracted core |
+| rectifier_vdb | <= 1.5 | - | 1.205 | 1.076 | - | V | extracted core |
+| shunt_clamp | <= 1.45 | 1.372 | 1.354 | 1.355 | - | V | extracted core |
 | shunt_draw | <= 10 | 2.317 | - | - | - | nA | extracted core |
 | shunt_draw_hot | <= 50 | - | - | 28.64 | - | nA | extracted core |
 | shunt_draw_top | <= 1000 | 90.03 | 20.66 | 287.9 | - | nA | extracted core |
-| search_0dbm | <= 1 | 1 | 1 | 0 | - |  | model, tables from the extracted core |
+| search_0dbm | <= 1 | 1 | 1 | 1 | - |  | model, tables from the extracted core |
 | search_12dbm | <= 1 | 16 | 16 | 16 | - |  | model, tables from the extracted core |
 | cold_start_bias | <= 0.9 | 1.249 | 1.296 | 0.6824 | - | V | schematic |
 | cold_start_release | <= 1.3 | 1.251 | 1.298 | 1.246 | - | V | schematic |
@@ -73,24 +74,26 @@ Every figure below comes from one sign-off run of commit 9bcf093 on 2026-12-23 (
 | calibration_rose | >= 2 | 2 | - | - | - |  | schematic |
 | calibration_fell | <= 0 | 0 | - | - | - |  | schematic |
 | calibration_step | >= 8, <= 8 | 8 | - | - | - |  | schematic |
+| logic_low_vstore | <= 0 | - | 0 | - | - |  | mapped kit cells on transistors |
 
-`sensitivity` and `best_code_12dbm` are out of reach (the locked row records three attempts) and are printed with their best figures. The rectifier alone needs about 0.63 V to 0.66 V of swing to hold 1.0 V into 1 Mohm, and the tuned secondary gives 0.40 V to 0.46 V at -12 dBm (`make swing`). The harvester's sensitivity, the lowest power at which the node at 1.0 V still rises into 1 Mohm with the whole circuit's draw, is -9.0 dBm at tt and -8.5 dBm at ss_cold, and lies between -9.5 dBm and -7.5 dBm at ff_hot (`make sensitivity`, `doc/sensitivity.md`). Where VMID still drifts after the `sense` bench's two passes, the figure is taken from the last pass with the bound on what VMID's drift can still move printed beside it (at most 0.297 mV/us). `hold_droop` and `hold_leakage` come from the net current into the held node, which gate tunnelling and the open swap switches set far above the 1.2 fA that the row allows.
+`sensitivity` and `best_code_12dbm` are out of reach (the locked row records three attempts) and are printed with their best figures. The rectifier alone needs about 0.63 V to 0.66 V of swing to hold 1.0 V into 1 Mohm, and the tuned secondary gives 0.40 V to 0.46 V at -12 dBm (`make swing`). The harvester's sensitivity, the lowest power at which the node at 1.0 V still rises into 1 Mohm with the whole circuit's draw, is -9.0 dBm at tt and ss_cold and -8.0 dBm at ff_hot (`make sensitivity` on commit 533528a, whose circuit this tree keeps, `doc/sensitivity.md`). Where VMID still drifts after the `sense` bench's two passes, the figure is taken from the last pass with the bound on what VMID's drift can still move printed beside it (at most 0.297 mV/us). `hold_droop` and `hold_leakage` come from the net current into the held node, which gate tunnelling and the open swap switches set far above the 1.2 fA that the row allows.
 
 The drawn core on its own (`signoff/harvester_core.toml`, kind analog) passes the kit's DRC with no error, matches its schematic in LVS, fails LVS as it must with the planted dropped via, and delivers the efficiency below extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
-| efficiency | >= 15 | 20.63 | 21.18 | 17.76 | - | % | extracted core |
-| plate_high | <= 1.5 | - | 1.339 | 1.187 | - | V | extracted core |
-| plate_low | >= 0.1 | - | 0.4644 | 0.48 | - | V | extracted core |
-| bank_switch_vds | <= 1.5 | - | 0.799 | 0.6487 | - | V | extracted core |
-| bank_switch_vgd | <= 1.5 | - | 1.324 | 1.181 | - | V | extracted core |
-| rectifier_vds | <= 1.5 | - | 1.237 | 1.099 | - | V | extracted core |
-| rectifier_vgd | <= 1.5 | - | 1.368 | 1.233 | - | V | extracted core |
+| efficiency | >= 15 | 23.25 | 24.04 | 20.07 | - | % | extracted core |
+| plate_high | <= 1.5 | - | 1.285 | 1.153 | - | V | extracted core |
+| plate_low | >= 0.1 | - | 0.4274 | 0.4588 | - | V | extracted core |
+| bank_switch_vds | <= 1.5 | - | 0.7838 | 0.6385 | - | V | extracted core |
+| bank_switch_vgd | <= 1.5 | - | 1.27 | 1.147 | - | V | extracted core |
+| rectifier_vds | <= 1.5 | - | 1.205 | 1.076 | - | V | extracted core |
+| rectifier_vgd | <= 1.5 | - | 1.343 | 1.214 | - | V | extracted core |
+| rectifier_vdb | <= 1.5 | - | 1.205 | 1.076 | - | V | extracted core |
 
-The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 21.1% at tt into 5 kohm behind the load switch, with READY held. The overvoltage shunt holds VSTORE at 1.35 V to 1.37 V with the whole 0 dBm output and no load, draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot, and keeps a cold start at 0 dBm at 1.437 V, 1.393 V and 1.422 V at its peak at tt, ss_cold and ff_hot (`make coldstart` on commit 3696a8f, `doc/coldstart.md`). The off bank plates sit at VMID, so with the node near 1.3 V they stay between 0.46 V and 1.34 V. The harvester model agrees with the front end on transistors within 2.38, 2.75 and 1.31 points at tt, ss_cold and ff_hot, always on the optimistic side. Its detector sits at the code that the 25 C trim picks at each corner. On the model the search lands within one code of the swept best at 0 dBm at every corner and shift, including ff_hot with LP and LS 8% down, where the reset code cannot hold 5 kohm and a brown-out steps the bank along a coarse sequence with no CLK. At each shift's lowest power into 1 Mohm it lands within one code except with LP and LS 8% up at 32.768 kHz at tt and ss_cold, where the reset code's node falls through the falling threshold within the first dwell and the coarse step cannot bring it back. At -12 dBm no code holds the node, so no search can finish there.
+The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 23.6% at tt into 5 kohm behind the load switch, with READY held. The overvoltage shunt holds VSTORE at 1.35 V to 1.37 V with the whole 0 dBm output and no load, draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot, and keeps a cold start at 0 dBm at 1.437 V, 1.393 V and 1.422 V at its peak at tt, ss_cold and ff_hot (`make coldstart` on commit 3696a8f, `doc/coldstart.md`). The off bank plates sit at VMID, so with the node near 1.3 V they stay between 0.43 V and 1.29 V. The harvester model agrees with the front end on transistors within 2.19, 2.76 and 1.10 points at tt, ss_cold and ff_hot, always on the optimistic side. Its detector sits at the code that the 25 C trim picks at each corner. On the model the search lands within one code of the swept best at 0 dBm at every corner and shift, including ff_hot with LP and LS 8% down, where the reset code cannot hold 5 kohm and a brown-out steps the bank along a coarse sequence with no CLK. At each shift's lowest power into 1 Mohm it lands within one code except with LP and LS 8% up at 32.768 kHz at tt and ss_cold, where the reset code's node falls through the falling threshold within the first dwell and the coarse step cannot bring it back. At -12 dBm no code holds the node, so no search can finish there.
 
-Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12 dBm best code, the search at the lowest powers and at -12 dBm, the comparator's offset (1.6 mV at most with mismatch against 1 mV) and the hold leakage, the cold start (BIASOK at 1.25 V to 1.30 V, release 2.3 us to 7.0 us after the threshold) and the logic's idle leakage. The project row `logic_low_vstore` came after that run: the mapped kit-cell logic at ss_cold with its supply at 0.765 V and CLK at 10 MHz matches the RTL in every sampled cycle (`signoff sim signoff/boxtide.toml logic_low --corner ss_cold --samples 0`). The planted bank-bit fault is caught by the project row `bank_monotonic`; it also moves the model's search at 0 dBm by three codes, but a fault check on the model bench would cost more CPU than the sign-off has. `doc/calibrate.md` holds the `make calibrate` run on commit 1b16246, which differs from this tree only by the shunt (2.3 nA at 1.0 V).
+Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12 dBm best code, the search at the lowest powers and at -12 dBm, the comparator's offset (1.6 mV at most with mismatch against 1 mV) and the hold leakage, the cold start (BIASOK at 1.25 V to 1.30 V, release 2.3 us to 7.0 us after the threshold) and the logic's idle leakage. The mapped kit-cell logic at ss_cold with its supply at 0.765 V and CLK at 10 MHz matches the RTL in every sampled cycle (`logic_low_vstore`). The planted bank-bit fault is caught by the project row `bank_monotonic`; it also moves the model's search at 0 dBm by three codes, but a fault check on the model bench would cost more CPU than the sign-off has. `doc/calibrate.md` holds the `make calibrate` run on commit 1b16246, which differs from this tree only by the shunt (2.3 nA at 1.0 V).
 
 ![Efficiency against code](doc/efficiency_by_code.png)
 
@@ -98,7 +101,7 @@ Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12
 
 ![Harvester core layout](doc/layout.png)
 
-The plots were made by `doc/plots.tcl` from the same run: the model's settled efficiency against code with the extracted core's 60 ns search points, and the extracted core's 40 ns sweep at -12 dBm. The layout picture comes from `doc/layout_png.py`. `doc/datasheet.md` has the rest of the curves.
+The plots were made by `doc/plots.tcl` from the sign-off run of commit 9bcf093, on the core before stage 2 moved into its own p-well, and were not made again: the model's settled efficiency against code with the extracted core's 60 ns search points, and the extracted core's 40 ns sweep at -12 dBm. The layout picture comes from `doc/layout_png.py`. `doc/datasheet.md` has the rest of the curves.
 
 ## Use
 

@@ -29,7 +29,7 @@ If VSTORE falls below the falling threshold, READY drops, the load is cut and CL
 
 ## Characteristics
 
-The figures come from one sign-off run of commit 9bcf093 on 2026-12-23 (`.ci/run` on a fresh clone), grouped by the view that was simulated. The tables were made by `doc/results.tcl boxtide by_view` from the run's `spec/values.csv`. Rows that gave no value in that run are listed under "Not met".
+The figures come from one sign-off run of commit f51fad4 on 2026-12-23 (`.ci/run` on a fresh clone), grouped by the view that was simulated. The tables were made by `doc/results.tcl boxtide by_view` from the run's `spec/values.csv`. Rows that gave no value in that run are listed under "Not met".
 
 ### Sensitivity
 
@@ -43,22 +43,23 @@ The shunt holds VSTORE at 1.37 V (tt), 1.35 V (ss_cold) and 1.35 V (ff_hot) with
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
-| sensitivity | >= 0 | -1.243 | -1.146 | -2.493 | - | mV/us | extracted core |
-| efficiency | >= 15 | 20.63 | 21.18 | 17.76 | - | % | extracted core |
-| efficiency_stretch | >= 25, (stretch) | 20.63 | - | - | - | % | extracted core |
-| return_loss | >= 10 | 13.26 | - | - | - | dB | extracted core |
-| function_typical | >= 15 | 21.06 | - | - | - | % | extracted core |
-| function | >= 15 | 21.06 | 21.96 | 17.84 | - | % | extracted core |
+| sensitivity | >= 0 | -1.322 | -1.174 | -2.521 | - | mV/us | extracted core |
+| efficiency | >= 15 | 23.25 | 24.04 | 20.07 | - | % | extracted core |
+| efficiency_stretch | >= 25, (stretch) | 23.25 | - | - | - | % | extracted core |
+| return_loss | >= 10 | 12.86 | - | - | - | dB | extracted core |
+| function_typical | >= 15 | 23.63 | - | - | - | % | extracted core |
+| function | >= 15 | 23.63 | 24.81 | 20.1 | - | % | extracted core |
 | best_code_0dbm | >= 2, <= 13 | 7 | 4 | 9 | - |  | extracted core |
 | best_code_12dbm | >= 2, <= 13 | 3 | 0 | 0 | - |  | extracted core |
-| bank_monotonic | >= 0 | 3.01 | 3.445 | 2.586 | - | fF | extracted core |
-| plate_high | <= 1.5 | - | 1.339 | 1.187 | - | V | extracted core |
-| plate_low | >= 0.1 | - | 0.4644 | 0.48 | - | V | extracted core |
-| bank_switch_vds | <= 1.5 | - | 0.799 | 0.6487 | - | V | extracted core |
-| bank_switch_vgd | <= 1.5 | - | 1.324 | 1.181 | - | V | extracted core |
-| rectifier_vds | <= 1.5 | - | 1.237 | 1.099 | - | V | extracted core |
-| rectifier_vgd | <= 1.5 | - | 1.368 | 1.233 | - | V | extracted core |
-| shunt_clamp | <= 1.45 | 1.369 | 1.35 | 1.353 | - | V | extracted core |
+| bank_monotonic | >= 0 | 3.012 | 3.447 | 2.588 | - | fF | extracted core |
+| plate_high | <= 1.5 | - | 1.285 | 1.153 | - | V | extracted core |
+| plate_low | >= 0.1 | - | 0.4274 | 0.4588 | - | V | extracted core |
+| bank_switch_vds | <= 1.5 | - | 0.7838 | 0.6385 | - | V | extracted core |
+| bank_switch_vgd | <= 1.5 | - | 1.27 | 1.147 | - | V | extracted core |
+| rectifier_vds | <= 1.5 | - | 1.205 | 1.076 | - | V | extracted core |
+| rectifier_vgd | <= 1.5 | - | 1.343 | 1.214 | - | V | extracted core |
+| rectifier_vdb | <= 1.5 | - | 1.205 | 1.076 | - | V | extracted core |
+| shunt_clamp | <= 1.45 | 1.372 | 1.354 | 1.355 | - | V | extracted core |
 | shunt_draw | <= 10 | 2.317 | - | - | - | nA | extracted core |
 | shunt_draw_hot | <= 50 | - | - | 28.64 | - | nA | extracted core |
 | shunt_draw_top | <= 1000 | 90.03 | 20.66 | 287.9 | - | nA | extracted core |
@@ -95,9 +96,9 @@ The shunt holds VSTORE at 1.37 V (tt), 1.35 V (ss_cold) and 1.35 V (ff_hot) with
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
 |---|---|---|---|---|---|---|---|
 | search | <= 1 | 16 | 16 | 1 | - |  | model, tables from the extracted core |
-| search_mismatch | <= 1 | - | - | - | 1 to 16 (3) |  | model, tables from the extracted core |
-| model_agreement | <= 3 | 2.382 | 2.749 | 1.307 | - | points | model, tables from the extracted core |
-| search_0dbm | <= 1 | 1 | 1 | 0 | - |  | model, tables from the extracted core |
+| search_mismatch | <= 1 | - | - | - | 16 to 16 (3) |  | model, tables from the extracted core |
+| model_agreement | <= 3 | 2.192 | 2.759 | 1.101 | - | points | model, tables from the extracted core |
+| search_0dbm | <= 1 | 1 | 1 | 1 | - |  | model, tables from the extracted core |
 | search_12dbm | <= 1 | 16 | 16 | 16 | - |  | model, tables from the extracted core |
 
 ### Calibration logic
@@ -106,6 +107,12 @@ The shunt holds VSTORE at 1.37 V (tt), 1.35 V (ss_cold) and 1.35 V (ff_hot) with
 |---|---|---|---|---|---|---|---|
 | logic_bench | <= 0 | 0 | - | - | - |  | RTL and mapped kit cells |
 | logic_reset | <= 0 | 0 | - | - | - |  | RTL and mapped kit cells |
+
+### Calibration logic on transistors
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch samples | Unit | From |
+|---|---|---|---|---|---|---|---|
+| logic_low_vstore | <= 0 | - | 0 | - | - |  | mapped kit cells on transistors |
 
 ### Calibration logic, routed
 
@@ -117,7 +124,7 @@ The shunt holds VSTORE at 1.37 V (tt), 1.35 V (ss_cold) and 1.35 V (ff_hot) with
 
 ## Curves
 
-Made by `doc/plots.tcl` from the same run's bench logs and values.
+Made by `doc/plots.tcl` from the bench logs and values of the sign-off run of commit 9bcf093, on the core before stage 2 moved into its own p-well; they were not made again.
 
 ![Efficiency against source power](efficiency_by_power.png)
 
@@ -139,11 +146,11 @@ The harvester core (tuning bank and rectifier) is drawn by `layout/harvester_cor
 
 ## Not met
 
-- Sensitivity (rise at -12 dBm into 1 Mohm from 1.0 V, at least 0), out of reach: -1.243 mV/us at tt, -1.146 mV/us at ss_cold and -2.493 mV/us at ff_hot. The rectifier needs about 0.63 V to 0.66 V of swing to hold 1.0 V into 1 Mohm, and the coil's loss limits the secondary to 0.40 V to 0.46 V at -12 dBm.
+- Sensitivity (rise at -12 dBm into 1 Mohm from 1.0 V, at least 0), out of reach: -1.322 mV/us at tt, -1.174 mV/us at ss_cold and -2.521 mV/us at ff_hot. The rectifier needs about 0.63 V to 0.66 V of swing to hold 1.0 V into 1 Mohm, and the coil's loss limits the secondary to 0.40 V to 0.46 V at -12 dBm.
 - Best code at -12 dBm (2 to 13): 3 at tt and 0 at ss_cold and ff_hot, since the node falls at every code.
 - Search on the model (within one code): met at 0 dBm at every corner and shift. At each shift's lowest power into 1 Mohm, with LP and LS 8% up and CLK at 32.768 kHz, the search does not finish at tt and ss_cold, because the reset code's node falls through the falling threshold within the first dwell and the coarse step cannot bring it back without a clock. At -12 dBm every search ends in a brown-out.
 - Comparator offset (+-1 mV): up to 1.09 mV (SWAP low) and 1.62 mV (SWAP high) over three samples. Hold leakage: -12.8 pA at tt, -1.06 pA at ss_cold and -332 pA at ff_hot into the held node, against 1.2 fA, so the held sample relaxes toward the node within milliseconds at tt and within a 32.768 kHz dwell at ff_hot.
 - Cold start on a 0.2 V/us ramp: BIASOK at 1.25 V (tt) and 1.30 V (ss_cold) against 0.9 V, and READY 2.4 us to 7.0 us after the threshold against 1 us.
-- Stretch efficiency at tt (25%): 20.6%.
+- Stretch efficiency at tt (25%): 23.3%.
 
 Each open row has its reason in `signoff/pending`. Only a run that ends with SIGNOFF PASS is signed off.

@@ -266,6 +266,8 @@ SECP and SECN are still above the 15 fF to 20 fF that the tank can take. Half of
 
 Every output sampled 1 ns before each CLK edge matched the RTL (`mismatches` 0 in 21 cycles), and the latest output settled 7.1 ns after its CLK edge, so 10 MHz holds with a wide margin and no lower CLK was needed. The incrementer's full carry (0x7FFF to 0x8000) is not in the window. At reltol 1e-3 ngspice stopped with timestep too small at the first CLK edge, so the deck keeps the corner's 1e-4 with steps of up to 10 ns. The bench took 7.4 CPU-minutes (445 s), more than the 3 aimed for (`signoff sim signoff/boxtide.toml logic_low --corner ss_cold --samples 0`). Figures come from the same command.
 
+**Logic that sleeps after DONE, tried and not taken in.** The logic leaks 1018 nA idle at ff_hot, so a two-domain version was drawn up: the search on a rail behind one lv PMOS header (20 um by 0.5 um in four fingers, where the product of on-resistance and off-current was lowest among 0.13, 0.5 and 1 um), and 28 always-on cells on VSTORE that hold CODE in four keepers, hold DONE in a sleep flop, clamp the core's outputs, and wake the core on BIASOK low, READY low or CODE_LOAD, after which it reloads the kept code. The logic bench passed with it (0 failures, 0 unknown outputs, and the wrong-direction fault still caught), and the flow closed with 28.0 ns of setup slack. Asleep at 1.0 V it drew 3.09 nA at tt, 0.29 nA at ss_cold and 126.3 nA at ff_hot, against 100 nA at ff_hot, because each always-on flop leaks about 12 nA there. Latches in place of the sleep and isolation flops gave 121.7 nA but the flow's hold repair ran out of buffers, and clamps in place of the keeper muxes gave 102.3 nA but ngspice stopped with "timestep too small". The transistor-level idle runs also needed 5 ns steps through the sleep entry and cost about 17 CPU-minutes over the three corners, which the sign-off's 180 CPU-minute budget does not have. It was not merged, and `logic_sleep` stays open. A version under 100 nA needs fewer always-on storage cells or a lower-leakage keeper.
+
 ## Sign-off time
 
 **Sign-off over its CPU budget.** A sign-off of both configurations of the tree at fa89070, side by side on 8 cores, took 232 CPU-minutes and 1890 s of wall time (`boxtide` 12,592 s of CPU, `harvester_core` 1,320 s), against 180 CPU-minutes. Every command bench ran up to three ngspice processes at once on the one core that the sign-off's scheduler gives it, so about 24 processes shared 8 cores and the wall time hid the CPU. By bench, the ngspice runs took 3,699 s in `model`, 3,609 s in `sense`, 1,445 s in `top`, 1,279 s in each configuration's `harvest` and 1,199 s in `comparator`. The changes below keep what each bench measures, and each was checked against that run's figures with `signoff sim signoff/boxtide.toml BENCH` at the corners named.
