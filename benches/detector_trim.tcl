@@ -7,8 +7,9 @@ namespace eval trim {
     variable netlist $::env(SIGNOFF_NETLIST)
     variable target 0.9
 
-    # Ramps at 1 mV/us are quasi-static here: the coupling of VSTORE into VREF moves the
-    # threshold by about 1.4 mV per mV/us of ramp rate, and a faster ramp inflates the hysteresis.
+    # Ramps at 1 mV/us. They are not quasi-static: the comparator's delay on the ramp reads the
+    # rising threshold high and the falling one low, so the hysteresis read here is larger than
+    # the static one.
     variable rate 1e3
     variable vlow 0.65
     variable vhigh 1.15

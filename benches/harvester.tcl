@@ -289,7 +289,7 @@ proc harvester::settle_codes {deck codes dbm rload stop} {
 }
 
 # Straps of a bus to VSTORE or VSS from a parameter, for the trim and the
-# stored code. They are metal options or the sensor's outputs, so no buffer.
+# stored code. They are fuses or straps set on each die, or the sensor's outputs, so no buffer.
 proc harvester::bus_straps {parameter nets} {
     set text ".param $parameter=0\n"
     set bit 0

@@ -243,3 +243,8 @@ The landed tree with the drawn core was read again as netlists, benches and reco
      - moderate
      - Each bench runs its decks one after another, and the comparator, ``sense``, ``harvest``, the model and the idle logic run were cut without weakening what they measure (``doc/design_notes.md``, "Sign-off time").
      - the sign-off wall time and CPU time that ``.ci/run`` prints
+   * - R21
+     - Documents claimed the search at 32.768 kHz, quasi-static detector ramps and a metal-option trim, and left out VLOAD's capacitance.
+     - moderate
+     - Datasheet, README and open items now state each limit.
+     - documents only (``doc/design_notes.md``)

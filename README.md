@@ -76,7 +76,7 @@ Every figure below comes from one sign-off run of commit f51fad4 on 2026-12-23 (
 | calibration_step | >= 8, <= 8 | 8 | - | - | - |  | schematic |
 | logic_low_vstore | <= 0 | - | 0 | - | - |  | mapped kit cells on transistors |
 
-`sensitivity` and `best_code_12dbm` are out of reach (the locked row records three attempts) and are printed with their best figures. The rectifier alone needs about 0.63 V to 0.66 V of swing to hold 1.0 V into 1 Mohm, and the tuned secondary gives 0.40 V to 0.46 V at -12 dBm (`make swing`). The harvester's sensitivity, the lowest power at which the node at 1.0 V still rises into 1 Mohm with the whole circuit's draw, is -9.0 dBm at tt and ss_cold and -8.0 dBm at ff_hot (`make sensitivity` on commit 533528a, whose circuit this tree keeps, `doc/sensitivity.md`). Where VMID still drifts after the `sense` bench's two passes, the figure is taken from the last pass with the bound on what VMID's drift can still move printed beside it (at most 0.297 mV/us). `hold_droop` and `hold_leakage` come from the net current into the held node, which gate tunnelling and the open swap switches set far above the 1.2 fA that the row allows.
+`sensitivity` and `best_code_12dbm` are out of reach (the locked row records three attempts) and are printed with their best figures. The rectifier alone needs about 0.63 V to 0.66 V of swing to hold 1.0 V into 1 Mohm, and the tuned secondary gives 0.40 V to 0.46 V at -12 dBm (`make swing`). The harvester's sensitivity, the lowest power at which the node at 1.0 V still rises into 1 Mohm with the whole circuit's draw, is -9.0 dBm at tt and ss_cold and -8.0 dBm at ff_hot (`make sensitivity` on commit 533528a, whose circuit this tree keeps, `doc/sensitivity.md`). Where VMID still drifts after the `sense` bench's two passes, the figure is taken from the last pass with the bound on what VMID's drift can still move printed beside it (at most 0.297 mV/us). `hold_droop` and `hold_leakage` come from the net current into the held node, which gate tunnelling and the open swap switches set far above the 1.2 fA that the row allows. The detector's thresholds and hysteresis are read on 1 mV/us ramps. On a slower ramp the rising threshold reads lower and the falling one higher, so the static hysteresis is smaller than the figure given.
 
 The drawn core on its own (`signoff/harvester_core.toml`, kind analog) passes the kit's DRC with no error, matches its schematic in LVS, fails LVS as it must with the planted dropped via, and delivers the efficiency below extracted.
 
@@ -91,7 +91,7 @@ The drawn core on its own (`signoff/harvester_core.toml`, kind analog) passes th
 | rectifier_vgd | <= 1.5 | - | 1.343 | 1.214 | - | V | extracted core |
 | rectifier_vdb | <= 1.5 | - | 1.205 | 1.076 | - | V | extracted core |
 
-The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 23.6% at tt into 5 kohm behind the load switch, with READY held. The overvoltage shunt holds VSTORE at 1.35 V to 1.37 V with the whole 0 dBm output and no load, draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot, and keeps a cold start at 0 dBm at 1.437 V, 1.393 V and 1.422 V at its peak at tt, ss_cold and ff_hot (`make coldstart` on commit 3696a8f, `doc/coldstart.md`). The off bank plates sit at VMID, so with the node near 1.3 V they stay between 0.43 V and 1.29 V. The harvester model agrees with the front end on transistors within 2.19, 2.76 and 1.10 points at tt, ss_cold and ff_hot, always on the optimistic side. Its detector sits at the code that the 25 C trim picks at each corner. On the model the search lands within one code of the swept best at 0 dBm at every corner and shift, including ff_hot with LP and LS 8% down, where the reset code cannot hold 5 kohm and a brown-out steps the bank along a coarse sequence with no CLK. At each shift's lowest power into 1 Mohm it lands within one code except with LP and LS 8% up at 32.768 kHz at tt and ss_cold, where the reset code's node falls through the falling threshold within the first dwell and the coarse step cannot bring it back. At -12 dBm no code holds the node, so no search can finish there.
+The whole circuit (`top`, every analog block on transistors, the core extracted and the logic through `d_cosim`) delivers 23.6% at tt into 5 kohm behind the load switch, with READY held. The overvoltage shunt holds VSTORE at 1.35 V to 1.37 V with the whole 0 dBm output and no load, draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot, and keeps a cold start at 0 dBm at 1.437 V, 1.393 V and 1.422 V at its peak at tt, ss_cold and ff_hot (`make coldstart` on commit 3696a8f, `doc/coldstart.md`). The off bank plates sit at VMID, so with the node near 1.3 V they stay between 0.43 V and 1.29 V. The harvester model agrees with the front end on transistors within 2.19, 2.76 and 1.10 points at tt, ss_cold and ff_hot, always on the optimistic side. Its detector sits at the code that the 25 C trim picks at each corner. On the model the search lands within one code of the swept best at 0 dBm at every corner and shift with CLK at 10 MHz, including ff_hot with LP and LS 8% down, where the reset code cannot hold 5 kohm and a brown-out steps the bank along a coarse sequence with no CLK. The model holds the comparator's sample ideally. On the chip the sample relaxes toward the node with a time constant of about 2.5 ms at tt and 40 us at ff_hot, so at 32.768 kHz at ff_hot every firing reads rose and the search stops at its start code, which fails the row with LP and LS 8% up. At each shift's lowest power into 1 Mohm it lands within one code except with LP and LS 8% up at 32.768 kHz at tt and ss_cold, where the reset code's node falls through the falling threshold within the first dwell and the coarse step cannot bring it back. At -12 dBm no code holds the node, so no search can finish there.
 
 Open rows stand in `signoff/pending` with their reasons: sensitivity and the -12 dBm best code, the search at the lowest powers and at -12 dBm, the comparator's offset (1.6 mV at most with mismatch against 1 mV) and the hold leakage, the cold start (BIASOK at 1.25 V to 1.30 V, release 2.3 us to 7.0 us after the threshold) and the logic's idle leakage. The mapped kit-cell logic at ss_cold with its supply at 0.765 V and CLK at 10 MHz matches the RTL in every sampled cycle (`logic_low_vstore`). The planted bank-bit fault is caught by the project row `bank_monotonic`; it also moves the model's search at 0 dBm by three codes, but a fault check on the model bench would cost more CPU than the sign-off has. `doc/calibrate.md` holds the `make calibrate` run on commit 1b16246, which differs from this tree only by the shunt (2.3 nA at 1.0 V).
 
@@ -123,7 +123,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | detector | `spice/detector.spice` | rhigh divider with a 5-bit trim, hysteresis by a shorted top segment while READY is high, READY gated by BIASOK, PMOS load switch |
 | comparator | `spice/comparator.spice` | T-form PMOS sampling switch onto cap_cmim, NMOS StrongARM with 400 fF on its inner nodes so the input pair keeps its gain up to the decision, swapped-input firing |
 | calibration | `rtl/calibration.sv`, `spice/calibration.spice` | Hill-climbing search in SystemVerilog, run in ngspice through `d_cosim` and Icarus behind kit buffers on VSTORE |
-| harvester model | `model/harvester.sv`, `model/search_tb.sv` | Real-number model: the source, Cser and transformer solved as phasors, the bank's admittance per code and the rectifier's large-signal admittance and DC current over amplitude and VSTORE from tables, the 1 nF node, the detector's thresholds, the comparator's firing thresholds and the IP's own draw |
+| harvester model | `model/harvester.sv`, `model/search_tb.sv` | Real-number model: the source, Cser and transformer solved as phasors, the bank's admittance per code and the rectifier's large-signal admittance and DC current over amplitude and VSTORE from tables, the 1 nF node, the detector's thresholds, the comparator's firing thresholds and the IP's own draw. The held sample is ideal, so the model does not show the hold leakage. |
 | boxtide | `spice/boxtide.spice` | Top level |
 
 ## Benches

@@ -10,10 +10,10 @@ Boxtide is a 5.8 GHz RF energy-harvesting front end for IHP SG13G2. It takes an 
 | RFGND | in | Antenna return, joined to VSS at the pad |
 | VSTORE | supply | Storage capacitor node (1 nF to VSS), the IP's only supply |
 | VSS | ground | Substrate and return |
-| VLOAD | out | Sensor supply, switched from VSTORE while READY is high |
+| VLOAD | out | Sensor supply, switched from VSTORE while READY is high. The release is characterised with 1 pF on VLOAD. A larger decoupling capacitor on VLOAD takes its charge from VSTORE at release and can make READY fall again at once, and each such fall before the search has moved steps the coarse sequence. |
 | READY | out | High while the load is released |
-| TRIM[4:0] | in | Detector trim, static straps to VSTORE or VSS (metal option or fuse) |
-| CLK | in | From the sensor once it runs, 32 kHz to 10 MHz |
+| TRIM[4:0] | in | Detector trim, set on each die from its own 25 C measurement (fuse, or straps set after test). One code for every die, as a metal option gives, leaves the reference's mismatch in the threshold, far outside the 0.87 V to 0.93 V window. |
+| CLK | in | From the sensor once it runs, 32 kHz to 10 MHz. At 32.768 kHz the held sample droops by a few millivolts within the shortest dwell at tt and is lost at ff_hot, so the comparator then reads a fall of a few millivolts as a rise. |
 | CODE_IN[3:0] | in | Stored tuning code |
 | CODE_LOAD | in | High loads CODE_IN and restarts the search from it |
 | CODE[3:0] | out | Tuning code on the bank |
@@ -38,6 +38,10 @@ The lowest source power at which the stored node, started at 1.0 V, still rises 
 ### Overvoltage shunt
 
 The shunt holds VSTORE at 1.37 V (tt), 1.35 V (ss_cold) and 1.35 V (ff_hot) with the whole 0 dBm output and no load, and draws 2.3 nA at 1.0 V at tt and 28.6 nA at ff_hot. On a cold start at 0 dBm VSTORE peaks at 1.437 V at tt, 1.393 V at ss_cold and 1.422 V at ff_hot (`make coldstart` on commit 3696a8f, `doc/coldstart.md`).
+
+### Supply detector
+
+The detector's thresholds and hysteresis are read on 1 mV/us ramps. On a slower ramp the rising threshold reads lower and the falling one higher, so the static hysteresis is smaller than the figure given (rows `detector_threshold` and `detector_hysteresis` below).
 
 ### Extracted core
 
@@ -148,7 +152,7 @@ The harvester core (tuning bank and rectifier) is drawn by `layout/harvester_cor
 
 - Sensitivity (rise at -12 dBm into 1 Mohm from 1.0 V, at least 0), out of reach: -1.322 mV/us at tt, -1.174 mV/us at ss_cold and -2.521 mV/us at ff_hot. The rectifier needs about 0.63 V to 0.66 V of swing to hold 1.0 V into 1 Mohm, and the coil's loss limits the secondary to 0.40 V to 0.46 V at -12 dBm.
 - Best code at -12 dBm (2 to 13): 3 at tt and 0 at ss_cold and ff_hot, since the node falls at every code.
-- Search on the model (within one code): met at 0 dBm at every corner and shift. At each shift's lowest power into 1 Mohm, with LP and LS 8% up and CLK at 32.768 kHz, the search does not finish at tt and ss_cold, because the reset code's node falls through the falling threshold within the first dwell and the coarse step cannot bring it back without a clock. At -12 dBm every search ends in a brown-out.
+- Search on the model (within one code): met at 0 dBm at every corner and shift with CLK at 10 MHz. The model holds the comparator's sample ideally. On the chip the sample relaxes toward the node with a time constant of about 2.5 ms at tt and 40 us at ff_hot, so at 32.768 kHz at ff_hot every firing reads rose and the search stops at its start code, which fails the row with LP and LS 8% up. At each shift's lowest power into 1 Mohm, with LP and LS 8% up and CLK at 32.768 kHz, the search does not finish at tt and ss_cold, because the reset code's node falls through the falling threshold within the first dwell and the coarse step cannot bring it back without a clock. At -12 dBm every search ends in a brown-out.
 - Comparator offset (+-1 mV): up to 1.09 mV (SWAP low) and 1.62 mV (SWAP high) over three samples. Hold leakage: -12.8 pA at tt, -1.06 pA at ss_cold and -332 pA at ff_hot into the held node, against 1.2 fA, so the held sample relaxes toward the node within milliseconds at tt and within a 32.768 kHz dwell at ff_hot.
 - Cold start on a 0.2 V/us ramp: BIASOK at 1.25 V (tt) and 1.30 V (ss_cold) against 0.9 V, and READY 2.4 us to 7.0 us after the threshold against 1 us.
 - Stretch efficiency at tt (25%): 23.3%.

@@ -100,7 +100,11 @@ The rectifier needs half again the swing that the tank can give at every corner,
 
 **Timestep too small at release.** ngspice stopped at the READY edge, where the load switch turns on. The benches carry the 1 nF store on VSTORE and 1 pF beside the load on VLOAD.
 
-**READY glitch with a large VLOAD capacitor.** With 10 pF on VLOAD at ff_hot, READY fell 0.1 us after release and the hysteresis read 9 mV. The switch's turn-on dips VSTORE by about 1% at once, while the hysteresis step reaches the tap only through the divider's RC of about 1 us. The bench uses 1 pF, and a larger sensor decoupling capacitor remains an open hazard.
+**READY glitch with a large VLOAD capacitor.** With 10 pF on VLOAD at ff_hot, READY fell 0.1 us after release and the hysteresis read 9 mV. The switch's turn-on dips VSTORE by about 1% at once, while the hysteresis step reaches the tap only through the divider's RC of about 1 us. The bench uses 1 pF, and a larger sensor decoupling capacitor remains an open hazard. In scratch runs of the reference, detector and shunt on the 1 nF node charged at 2 mV/us with 1 Mohm on VLOAD, READY rose once with 2 pF or 10 pF on VLOAD and three times with 100 pF at tt and ff_hot, falling first 0.28 us (tt) and 0.13 us (ff_hot) after release. The datasheet's VLOAD pin says that the release is characterised with 1 pF.
+
+**Thresholds read on a moving ramp.** The trim and detector benches read the thresholds on 1 mV/us ramps, which the trim bench took for quasi-static. In scratch runs of the trim deck at tt and code 16 the hysteresis read 125.2 mV at 1 mV/us, 115.1 mV at 0.5 mV/us and 109.6 mV at 0.25 mV/us, about 105 mV taken to zero rate (116 mV at ss_cold, 102 mV at ff_hot): the comparator's delay reads the rising threshold 8 mV to 11 mV high and the falling one about as much low. The rows keep 1 mV/us, and the datasheet says so.
+
+**Trim is per die.** The datasheet gave TRIM as a metal option or fuse. With the nominal die's code held on five mismatch samples per corner, scratch runs put the rising threshold between 0.813 V and 1.078 V at tt, ss_cold and ff_hot, against 0.87 V to 0.93 V; the mismatch rows trim each sample on its own. TRIM is now given as set on each die from its own 25 C measurement.
 
 **Divider too slow on a cold start.** Without a capacitor across it, the divider's own substrate capacitance held the tap about 2 us behind VSTORE on a 0.2 V/us ramp, and release came at 1.294 V against the 1.3 V bound. A 384 fF cap_cmim from VSTORE to the tap cancels the lag (433 fF overshot).
 
@@ -147,7 +151,7 @@ Every other detector figure of these runs stayed inside its row (thresholds 0.90
 
 **Gate leakage during evaluation.** About 1.4 nA of gate tunnelling at tt costs the held sample 9 mV over half a 32 kHz period if the tail stays on. A one-shot evaluation pulse turns the tail off after the decision.
 
-**Hold droop was leakage, not numerics.** The first hold bench ran a 2 s transient at ngspice's default ABSTOL of 1 pA, far above the 1.2 fA that 1 mV over 2 s on 2.4 pF allows, so its -5.3 mV, -158 mV and +2.0 mV were taken for numerics. The bench now reads the net current into the held node from two operating points, HOLD held 4.5 mV below and above VSTORE with SAMPLE, SWAP and CMP_CLK low, at ABSTOL 1e-15 and GMIN 1e-18 (tighter settings moved it by at most 0.6 fA, and ABSTOL below 1e-15 stalled the operating point at ss_cold). It reads -12.8 pA at tt, -1.06 pA at ss_cold and -332 pA at ff_hot in the worse direction (`signoff sim signoff/boxtide.toml hold --corner CORNER`), so the old transient was right about where HOLD goes. Device by device, the closed swap switch's gate tunnelling leads at tt and ss_cold (8 pA and 1 pA), the open swap switches' subthreshold current leads at ff_hot (about 240 pA with 4.5 mV across them), and the input pair's own gate takes 2 fA at tt and 14 fA at ff_hot, so 1.2 fA is out of reach with thin-oxide input devices. Two things had to be mended in the bench: `reset` in a `.control` block drops the options, so they are set again after it, and the 55 mohm series resistor inside cap_cmim put up to 6 fA of rounding on the current, so it is raised to 1 kohm for the DC points, where it carries no current. Thick-oxide swap switches (1 um and 4 um wide) and sampling switches were tried: they cut the leakage to 24 fA, 0.85 fA and 2.3 pA but raised the offset with mismatch to as much as 4.8 mV, so none was kept and the rows `hold_droop` and `hold_leakage` stay listed. From the two currents HOLD relaxes toward about 8.9 mV below VSTORE with a time constant of about 2.5 ms at tt and 40 us at ff_hot, so at 32.768 kHz the sample is lost within a dwell at ff_hot. The harvester model leaves hold leakage out, so its search rows do not see this.
+**Hold droop was leakage, not numerics.** The first hold bench ran a 2 s transient at ngspice's default ABSTOL of 1 pA, far above the 1.2 fA that 1 mV over 2 s on 2.4 pF allows, so its -5.3 mV, -158 mV and +2.0 mV were taken for numerics. The bench now reads the net current into the held node from two operating points, HOLD held 4.5 mV below and above VSTORE with SAMPLE, SWAP and CMP_CLK low, at ABSTOL 1e-15 and GMIN 1e-18 (tighter settings moved it by at most 0.6 fA, and ABSTOL below 1e-15 stalled the operating point at ss_cold). It reads -12.8 pA at tt, -1.06 pA at ss_cold and -332 pA at ff_hot in the worse direction (`signoff sim signoff/boxtide.toml hold --corner CORNER`), so the old transient was right about where HOLD goes. Device by device, the closed swap switch's gate tunnelling leads at tt and ss_cold (8 pA and 1 pA), the open swap switches' subthreshold current leads at ff_hot (about 240 pA with 4.5 mV across them), and the input pair's own gate takes 2 fA at tt and 14 fA at ff_hot, so 1.2 fA is out of reach with thin-oxide input devices. Two things had to be mended in the bench: `reset` in a `.control` block drops the options, so they are set again after it, and the 55 mohm series resistor inside cap_cmim put up to 6 fA of rounding on the current, so it is raised to 1 kohm for the DC points, where it carries no current. Thick-oxide swap switches (1 um and 4 um wide) and sampling switches were tried: they cut the leakage to 24 fA, 0.85 fA and 2.3 pA but raised the offset with mismatch to as much as 4.8 mV, so none was kept and the rows `hold_droop` and `hold_leakage` stay listed. From the two currents HOLD relaxes toward about 8.9 mV below VSTORE with a time constant of about 2.5 ms at tt and 40 us at ff_hot, so at 32.768 kHz the sample is lost within a dwell at ff_hot. The harvester model leaves hold leakage out, so its search rows do not see this. In a scratch run of the RTL in Icarus around a node model whose held sample relaxes with about 43 us at ff_hot (0 dBm into 5 kohm, reset code 8, LP and LS at 1.08, CLK at 32.768 kHz), every firing read rose and the search stopped at code 8 against a best of 5; with an ideal hold it landed on 5, and at 10 MHz within one code. The datasheet gives the search as met at 10 MHz, and the CLK pin states the loss at 32.768 kHz.
 
 **Double clock edges.** An adc_bridge with in_low below in_high gives an unknown level in between, so each CLK rise reached Icarus as two edges. The bridges use a single 0.4 V threshold.
 
