@@ -100,7 +100,7 @@ The rectifier needs half again the swing that the tank can give at every corner,
 
 **Timestep too small at release.** ngspice stopped at the READY edge, where the load switch turns on. The benches carry the 1 nF store on VSTORE and 1 pF beside the load on VLOAD.
 
-**READY glitch with a large VLOAD capacitor.** With 10 pF on VLOAD at ff_hot, READY fell 0.1 us after release and the hysteresis read 9 mV. The switch's turn-on dips VSTORE by about 1% at once, while the hysteresis step reaches the tap only through the divider's RC of about 1 us. The bench uses 1 pF, and a larger sensor decoupling capacitor remains an open hazard. In scratch runs of the reference, detector and shunt on the 1 nF node charged at 2 mV/us with 1 Mohm on VLOAD, READY rose once with 2 pF or 10 pF on VLOAD and three times with 100 pF at tt and ff_hot, falling first 0.28 us (tt) and 0.13 us (ff_hot) after release. The datasheet's VLOAD pin says that the release is characterised with 1 pF.
+**READY glitch with a large VLOAD capacitor.** When this was first met, with 10 pF on VLOAD at ff_hot, READY fell 0.1 us after release and the hysteresis read 9 mV. The switch's turn-on dips VSTORE by about 1% at once, while the hysteresis step reaches the tap only through the divider's RC of about 1 us. The benches use 1 pF. In later scratch runs of the reference, detector and shunt on the 1 nF node charged at 2 mV/us with 1 Mohm on VLOAD, READY rose once with 2 pF or 10 pF on VLOAD and three times with 100 pF at tt and ff_hot, falling first 0.28 us (tt) and 0.13 us (ff_hot) after release. A larger sensor decoupling capacitor remains an open hazard, which the datasheet's VLOAD pin states.
 
 **Thresholds read on a moving ramp.** The trim and detector benches read the thresholds on 1 mV/us ramps, which the trim bench took for quasi-static. In scratch runs of the trim deck at tt and code 16 the hysteresis read 125.2 mV at 1 mV/us, 115.1 mV at 0.5 mV/us and 109.6 mV at 0.25 mV/us, about 105 mV taken to zero rate (116 mV at ss_cold, 102 mV at ff_hot): the comparator's delay reads the rising threshold 8 mV to 11 mV high and the falling one about as much low. The rows keep 1 mV/us, and the datasheet says so.
 
